@@ -1,0 +1,183 @@
+import pathlib
+import sys
+
+import klayout.db as db
+
+from brelay import tech
+from brelay.draw import Drawing, grow, new_layout, to_dbu
+from brelay.guard_ring import draw_ring
+from brelay.mosfet import Params, draw_device, mosfet, ring_box
+
+NMOS = Params("nfet_01v8_lvt", 1.0, 0.5, 2)
+PMOS = Params("pfet_01v8_lvt", 1.0, 0.5, 2)
+
+
+def _ring_of(cell, layout):
+    """Box of the ring's tap in cell, in um."""
+    box = db.Region(cell.shapes(layout.layer(*tech.TAP))).bbox()
+    return tuple(value * layout.dbu for value in (box.left, box.bottom, box.right, box.top))
+
+
+def _cut(layout, cell, layer, box):
+    index = layout.layer(*layer)
+    region = db.Region(cell.shapes(index)) - db.Region(db.Box(*(to_dbu(value) for value in box)))
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(region)
+
+
+def _drop_cuts(layout, cell, layer, box, keep=0):
+    """Delete the cuts inside box, keeping the first `keep` of them."""
+    index = layout.layer(*layer)
+    area = db.Box(*(to_dbu(value) for value in box))
+    inside = [shape for shape in cell.shapes(index).each() if area.contains(shape.bbox().center())]
+    for shape in sorted(inside, key=lambda shape: (shape.bbox().left, shape.bbox().bottom))[keep:]:
+        cell.shapes(index).erase(shape)
+
+
+def good(layout, model="nfet_01v8_lvt"):
+    cell, _ = mosfet(layout, "good", Params(model, 1.0, 0.5 if model != "nfet_03v3_nvt" else 0.6, 2))
+    return cell
+
+
+def gap(layout):
+    """The tap cut across by one grid step on the left side."""
+    cell, _ = mosfet(layout, "gap", NMOS)
+    x0, y0, x1, y1 = _ring_of(cell, layout)
+    middle = round((y0 + y1) / 2, 3)
+    _cut(layout, cell, tech.TAP, (x0 - 0.1, middle, x0 + tech.LV.tap_width + 0.1, middle + tech.GRID))
+    return cell
+
+
+def side_without_contacts(layout, side="right", keep=0):
+    cell, _ = mosfet(layout, f"no_contacts_{side}", NMOS)
+    x0, y0, x1, y1 = _ring_of(cell, layout)
+    width = tech.LV.tap_width
+    box = {
+        "right": (x1 - width, y0 + width, x1, y1 - width),
+        "top": (x0 + width, y1 - width, x1 - width, y1),
+    }[side]
+    _drop_cuts(layout, cell, tech.LICON, box, keep)
+    _drop_cuts(layout, cell, tech.MCON, box, keep)
+    return cell
+
+
+def top_side_without_mcon(layout):
+    cell, _ = mosfet(layout, "no_mcon_top", NMOS)
+    x0, y0, x1, y1 = _ring_of(cell, layout)
+    width = tech.LV.tap_width
+    _drop_cuts(layout, cell, tech.MCON, (x0 + width, y1 - width, x1 - width, y1))
+    return cell
+
+
+def bare(layout, name, params=NMOS):
+    drawing = Drawing(layout, name)
+    draw_device(drawing, params)
+    return drawing
+
+
+def island(layout, inner_ring):
+    """A child device cell inside a ring drawn by the enclosing cell."""
+    if inner_ring:
+        child, _ = mosfet(layout, "device", NMOS)
+    else:
+        child = bare(layout, "device").cell
+    top = Drawing(layout, "island")
+    top.place(child, 2.0, 2.0)
+    box = grow(top.bbox(tech.DIFF, tech.POLY, tech.LI, tech.MET1, tech.TAP, tech.NSDM, tech.PSDM, tech.LVTN), 0.5)
+    draw_ring(top, "p", tuple(round(value, 3) for value in box), "VSS")
+    return top.cell
+
+
+def wrong_type(layout):
+    """An n tap ring in an n-well around an NMOS device."""
+    drawing = bare(layout, "wrong_type")
+    draw_ring(drawing, "n", ring_box(drawing), "B")
+    return drawing.cell
+
+
+def two_findings(layout, order):
+    """An unringed NMOS and a PMOS in a p tap ring, created in the given order."""
+    makers = {
+        "unringed": lambda: bare(layout, "unringed").cell,
+        "wrong_ring": lambda: _pmos_in_p_ring(layout),
+    }
+    children = [makers[name]() for name in order]
+    top = Drawing(layout, "pair")
+    for i, child in enumerate(children):
+        top.place(child, 12.0 * i, 0.0)
+    return top.cell
+
+
+def _pmos_in_p_ring(layout):
+    drawing = bare(layout, "wrong_ring", PMOS)
+    draw_ring(drawing, "p", ring_box(drawing), "B")
+    return drawing.cell
+
+
+def ring_only(layout):
+    drawing = Drawing(layout, "ring_only")
+    draw_ring(drawing, "p", (0.0, 0.0, 3.0, 3.0), "B")
+    return drawing.cell
+
+
+def split_gate(layout):
+    """Poly in the top cell over diffusion drawn in a ringed child."""
+    child, _ = mosfet(layout, "child", NMOS)
+    top = Drawing(layout, "split")
+    top.place(child)
+    top.box(tech.POLY, 0.9, 0.1, 0.97, 0.9)
+    return top.cell
+
+
+def two_tops(layout):
+    mosfet(layout, "first", NMOS)
+    mosfet(layout, "second", NMOS)
+
+
+CASES = {
+    "good_n": lambda layout: good(layout),
+    "good_p": lambda layout: good(layout, "pfet_01v8_lvt"),
+    "good_native": lambda layout: good(layout, "nfet_03v3_nvt"),
+    "gap": gap,
+    "no_contacts_right": side_without_contacts,
+    "one_contact_right": lambda layout: side_without_contacts(layout, keep=1),
+    "no_mcon_top": top_side_without_mcon,
+    "island_inner_removed": lambda layout: island(layout, inner_ring=False),
+    "island_inner_kept": lambda layout: island(layout, inner_ring=True),
+    "wrong_type": wrong_type,
+    "two_findings_ab": lambda layout: two_findings(layout, ("unringed", "wrong_ring")),
+    "two_findings_ba": lambda layout: two_findings(layout, ("wrong_ring", "unringed")),
+    "ring_only": ring_only,
+    "split_gate": split_gate,
+    "two_tops": two_tops,
+}
+
+
+def write(name, folder):
+    layout = new_layout()
+    CASES[name](layout)
+    path = pathlib.Path(folder) / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+def write_garbled(folder):
+    path = pathlib.Path(folder) / "garbled.gds"
+    path.write_bytes(bytes(range(256)) * 8)
+    return path
+
+
+def write_truncated(folder):
+    whole = write("good_n", folder).read_bytes()
+    path = pathlib.Path(folder) / "truncated.gds"
+    path.write_bytes(whole[: len(whole) // 2])
+    return path
+
+
+if __name__ == "__main__":
+    folder = pathlib.Path(sys.argv[1])
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in CASES:
+        print(write(name, folder))
+    print(write_garbled(folder))
+    print(write_truncated(folder))

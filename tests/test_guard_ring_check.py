@@ -1,0 +1,79 @@
+import pytest
+
+import guard_ring_cases as cases
+from brelay.checks import guard_ring
+
+
+def run(capsys, *argv):
+    code = guard_ring.main([str(arg) for arg in argv])
+    return code, capsys.readouterr().out
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("guard_ring")
+
+
+@pytest.mark.parametrize("name", ["good_n", "good_p", "good_native", "island_inner_kept", "one_contact_right"])
+def test_good_layouts_pass(capsys, folder, name):
+    code, out = run(capsys, cases.write(name, folder))
+    assert code == 0, out
+    assert "each ringed in its own cell" in out
+
+
+@pytest.mark.parametrize("name, text", [
+    ("gap", "not inside a closed p tap ring"),
+    ("island_inner_removed", "device (0.935, 0.500): nMOS device is not inside a closed p tap ring"),
+    ("wrong_type", "nMOS device is not inside a closed p tap ring"),
+    ("no_contacts_right", "on its right side"),
+    ("no_mcon_top", "on its top side"),
+    ("split_gate", "gate formed by poly and diffusion of different cells"),
+])
+def test_bad_layouts_fail(capsys, folder, name, text):
+    code, out = run(capsys, cases.write(name, folder))
+    assert code == 1
+    assert text in out
+
+
+@pytest.mark.parametrize("name", ["two_findings_ab", "two_findings_ba"])
+def test_two_findings_in_either_order(capsys, folder, name):
+    code, out = run(capsys, cases.write(name, folder))
+    findings = [line for line in out.splitlines() if line.startswith("guard ring:")]
+    assert code == 1
+    assert len(findings) == 2
+    assert "unringed (0.935, 0.500): nMOS device is not inside a closed p tap ring" in findings[0]
+    assert "wrong_ring (0.935, 0.500): pMOS device is not inside a closed n tap ring" in findings[1]
+
+
+@pytest.mark.parametrize("name, text", [
+    ("ring_only", "no device in ring_only"),
+    ("two_tops", "expected one top cell, found 2"),
+])
+def test_unusable_layouts_fail(capsys, folder, name, text):
+    code, out = run(capsys, cases.write(name, folder))
+    assert code != 0
+    assert text in out
+
+
+def test_missing_top_cell_fails(capsys, folder):
+    code, out = run(capsys, cases.write("good_n", folder), "--top", "nokit_top")
+    assert code != 0
+    assert "no top cell named nokit_top" in out
+
+
+def test_missing_file_fails(capsys, folder):
+    code, out = run(capsys, folder / "absent.gds")
+    assert code != 0
+    assert "no such file" in out
+
+
+@pytest.mark.parametrize("writer", [cases.write_garbled, cases.write_truncated])
+def test_garbled_file_fails(capsys, folder, writer):
+    code, out = run(capsys, writer(folder))
+    assert code != 0
+    assert "unreadable GDS" in out
+
+
+def test_one_bad_file_among_good_ones_fails(capsys, folder):
+    code, out = run(capsys, cases.write("good_n", folder), folder / "absent.gds")
+    assert code != 0

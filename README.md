@@ -1,0 +1,57 @@
+# Brelay
+
+Brelay is a Python library of SKY130 layout primitives and the two-stage Miller op-amp that is built from them. The op-amp drives the IF output of an FMCW receive chain at 1.2 V. Every primitive is a klayout.db generator that returns its cell together with a netlist written by separate code from the same parameters, so LVS shows that the two agree.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds every GDS, netlist and view into build/ and runs `signoff run signoff/miller_opamp.toml` |
+| `make test` | runs the unit tests and the layout checks, then `signoff run signoff/miller_opamp.toml` whole, and prints signoff/pending |
+
+`.ci/run` installs what these need into a venv inside the clone and calls `make test`.
+
+## Tools
+
+The project needs ngspice, Magic, Netgen, KLayout and the SKY130A PDK under `$PDK_ROOT`, Python 3.11 with the klayout module, and the sign-off command `signoff`. The specification's limits are a locked copy in signoff/miller_opamp.limits.toml, and signoff/miller_opamp.toml configures the run. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, a row for each figure, cell, bench, view or fault that is not met or not built yet. No release is cut while that list holds a row.
+
+## Primitives
+
+| Primitive | Module | Draws |
+|---|---|---|
+| mosfet | brelay/mosfet.py | one nfet_01v8_lvt, pfet_01v8_lvt or nfet_03v3_nvt with its fingers on shared diffusion, source and drain straps on li and met1, a poly gate strap, and its own guard ring |
+| guard_ring | brelay/guard_ring.py | a closed p tap ring (substrate) or n tap ring (in an n-well) around an inner box, contacted on li and met1 along all four sides and labelled with its net |
+
+Layers, rules, device markers and model bins are kept in brelay/tech.py. A parameter outside the kit's model bins, or an lvt length under the project's floor of 0.35 um, raises an error that names the parameter, its value and the allowed range, and no file is written.
+
+| Model | W per finger | L |
+|---|---|---|
+| nfet_01v8_lvt | 0.42 to 1010 um | 0.35 to 20.2 um |
+| pfet_01v8_lvt | 0.42 to 1010 um | 0.35 to 20.2 um |
+| nfet_03v3_nvt | 0.42 to 101 um | 0.5 to 0.908 um |
+
+The mosfet netlist has one line a finger, so that each finger draws its own mismatch sample.
+
+## Layout checks
+
+`make check-layout` runs brelay/checks/guard_ring.py on every built GDS. Each device must lie inside a closed tap ring of the right type (p tap outside n-well for NMOS, n tap in n-well for PMOS) that is drawn in the device's own cell or in a ring-only subcell of it, with licon to li and mcon to met1 on each of the ring's four sides. A ring drawn by an enclosing cell does not count. The check prints one line per finding and exits non-zero on a finding, a missing or unreadable file, a missing or ambiguous top cell, or a layout without a device.
+
+## Signed-off cells
+
+| Cell | Device | Area (um2) | Wiring (fF) |
+|---|---|---|---|
+| mosfet_nlvt | nfet_01v8_lvt, W 4 um x 4, L 0.5 um | 37.69 | 5.26 |
+| mosfet_plvt | pfet_01v8_lvt, W 5 um x 6, L 0.35 um | 50.09 | 16.72 |
+| mosfet_nat | nfet_03v3_nvt, W 4 um x 4, L 0.6 um | 42.36 | 5.41 |
+| guard_ring | nfet_01v8_lvt, W 0.42 um, L 0.35 um, in a p tap ring | 12.38 | 0.65 |
+
+The figures are signoff's `area_um2` and `wiring_fF` from report.json of the `make test` run of 2026-12-19 on this commit's sources. All four cells pass drc (the kit's KLayout deck and Magic's full rules), lvs and pex in that run.
+
+## Repository
+
+| Path | Holds |
+|---|---|
+| brelay/ | primitives, tech data, cell list and build script, layout checks |
+| signoff/ | configuration, locked limits copy, pending list |
+| tests/ | unit tests, cases/ (inputs drawn at test time), faults/ (patches for signoff's fault runs) |
+| doc/ | design review table |
