@@ -19,10 +19,13 @@ def ring_around_device(layout, name):
     return drawing.cell, subckt
 
 
-# Sizes as the op-amp will use them: tail and sink (n), second stage (p), pair cascode (native).
+# Sizes as the op-amp will use them: tail and sink (n), second stage (p), pair cascode (native),
+# then the smallest devices of the bins
 CELLS = {
     "mosfet_nlvt": lambda layout, name: mosfet(layout, name, Params("nfet_01v8_lvt", 4.0, 0.5, 4)),
     "mosfet_plvt": lambda layout, name: mosfet(layout, name, Params("pfet_01v8_lvt", 5.0, 0.35, 6)),
     "mosfet_nat": lambda layout, name: mosfet(layout, name, Params("nfet_03v3_nvt", 4.0, 0.6, 4)),
     "guard_ring": ring_around_device,
+    "mosfet_plvt_min": lambda layout, name: mosfet(layout, name, Params("pfet_01v8_lvt", 0.42, 0.35, 1)),
+    "mosfet_nat_min": lambda layout, name: mosfet(layout, name, Params("nfet_03v3_nvt", 0.42, 0.5, 1)),
 }

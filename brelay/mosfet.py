@@ -100,10 +100,12 @@ def draw_device(drawing, params, nets=PORTS):
     implant = tech.NSDM if model.polarity == "n" else tech.PSDM
     drawing.box(implant, *grow((0, 0, length, w), rules.implant_enclosure))
     gate_area = (gates[0][0], 0, gates[-1][1], w)
-    drawing.box(tech.LVTN, *grow(gate_area, rules.lvtn_enclosure))
-    if model.thick:
+    if tech.LVTN in model.markers:
+        drawing.box(tech.LVTN, *grow(gate_area, rules.lvtn_enclosure))
+    if tech.LVID in model.markers:
         for x0, x1 in gates:
             drawing.box(tech.LVID, *grow((x0, 0, x1, w), rules.lvid_enclosure))
+    if tech.HVNTM in model.markers:
         drawing.box(tech.HVNTM, *grow((0, 0, length, w), rules.hvntm_enclosure))
 
     # LABELS
@@ -126,6 +128,6 @@ def mosfet(layout, name, params, nets=PORTS):
     model = draw_device(drawing, params, nets)
     kind = "p" if model.polarity == "n" else "n"
     outer = draw_ring(drawing, kind, ring_box(drawing), nets[3], thick=model.thick)
-    if model.thick:
+    if tech.HVI in model.markers:
         drawing.box(tech.HVI, *grow(outer, model.rules.hvi_enclosure))
     return drawing.cell, netlist(name, params, nets)

@@ -85,7 +85,8 @@ class Model:
     w_max: float
     l_min: float
     l_max: float
-    thick: bool = False  # 3.3 V oxide under HVI, native with LVID
+    markers: tuple  # layers that Magic's GDS rules need to see this device
+    thick: bool = False
 
     @property
     def spice(self):
@@ -100,9 +101,9 @@ class Model:
 L_FLOOR_LVT = 0.35
 
 MODELS = {
-    "nfet_01v8_lvt": Model("nfet_01v8_lvt", "n", 0.42, 1010.0, L_FLOOR_LVT, 20.2),
-    "pfet_01v8_lvt": Model("pfet_01v8_lvt", "p", 0.42, 1010.0, L_FLOOR_LVT, 20.2),
-    "nfet_03v3_nvt": Model("nfet_03v3_nvt", "n", 0.42, 101.0, 0.5, 0.908, thick=True),
+    "nfet_01v8_lvt": Model("nfet_01v8_lvt", "n", 0.42, 1010.0, L_FLOOR_LVT, 20.2, (LVTN,)),
+    "pfet_01v8_lvt": Model("pfet_01v8_lvt", "p", 0.42, 1010.0, L_FLOOR_LVT, 20.2, (LVTN,)),
+    "nfet_03v3_nvt": Model("nfet_03v3_nvt", "n", 0.42, 101.0, 0.5, 0.908, (LVTN, HVI, LVID, HVNTM), thick=True),
 }
 
 

@@ -14,7 +14,8 @@ def folder(tmp_path_factory):
     return tmp_path_factory.mktemp("guard_ring")
 
 
-@pytest.mark.parametrize("name", ["good_n", "good_p", "good_native", "island_inner_kept", "one_contact_right"])
+@pytest.mark.parametrize("name", ["good_n", "good_p", "good_native", "island_inner_kept", "one_contact_right",
+                                  "double_outer_contacted"])
 def test_good_layouts_pass(capsys, folder, name):
     code, out = run(capsys, cases.write(name, folder))
     assert code == 0, out
@@ -33,6 +34,14 @@ def test_bad_layouts_fail(capsys, folder, name, text):
     code, out = run(capsys, cases.write(name, folder))
     assert code == 1
     assert text in out
+
+
+@pytest.mark.parametrize("name", ["double_inner_first", "double_outer_first"])
+def test_innermost_ring_is_reported_in_either_order(capsys, folder, name):
+    code, out = run(capsys, cases.write(name, folder))
+    assert code == 1
+    assert "p tap ring has no licon to li and mcon to met1 on its right side" in out
+    assert "top side" not in out
 
 
 @pytest.mark.parametrize("name", ["two_findings_ab", "two_findings_ba"])

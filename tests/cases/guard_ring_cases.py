@@ -114,6 +114,24 @@ def _pmos_in_p_ring(layout):
     return drawing.cell
 
 
+def double_ring(layout, inner_first, outer_contacted=False):
+    """Two rings in the device's cell: the inner one lacks contacts on its right side, the outer one on its top."""
+    drawing = bare(layout, "double")
+    inner = ring_box(drawing)
+    outer = grow(inner, 1.5)
+    width = tech.LV.tap_width
+    for box in ((inner, outer) if inner_first else (outer, inner)):
+        draw_ring(drawing, "p", tuple(round(value, 3) for value in box), "B")
+    x0, y0, x1, y1 = grow(inner, width)
+    for layer in (tech.LICON, tech.MCON):
+        _drop_cuts(layout, drawing.cell, layer, (x1 - width, y0 + width, x1, y1 - width))
+    if not outer_contacted:
+        x0, y0, x1, y1 = grow(outer, width)
+        for layer in (tech.LICON, tech.MCON):
+            _drop_cuts(layout, drawing.cell, layer, (x0 + width, y1 - width, x1 - width, y1))
+    return drawing.cell
+
+
 def ring_only(layout):
     drawing = Drawing(layout, "ring_only")
     draw_ring(drawing, "p", (0.0, 0.0, 3.0, 3.0), "B")
@@ -147,6 +165,9 @@ CASES = {
     "wrong_type": wrong_type,
     "two_findings_ab": lambda layout: two_findings(layout, ("unringed", "wrong_ring")),
     "two_findings_ba": lambda layout: two_findings(layout, ("wrong_ring", "unringed")),
+    "double_inner_first": lambda layout: double_ring(layout, inner_first=True),
+    "double_outer_first": lambda layout: double_ring(layout, inner_first=False),
+    "double_outer_contacted": lambda layout: double_ring(layout, inner_first=True, outer_contacted=True),
     "ring_only": ring_only,
     "split_gate": split_gate,
     "two_tops": two_tops,

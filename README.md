@@ -40,12 +40,16 @@ The mosfet netlist has one line a finger, so that each finger draws its own mism
 
 | Cell | Device | Area (um2) | Wiring (fF) |
 |---|---|---|---|
-| mosfet_nlvt | nfet_01v8_lvt, W 4 um x 4, L 0.5 um | 37.69 | 5.26 |
-| mosfet_plvt | pfet_01v8_lvt, W 5 um x 6, L 0.35 um | 50.09 | 16.72 |
-| mosfet_nat | nfet_03v3_nvt, W 4 um x 4, L 0.6 um | 42.36 | 5.41 |
+| mosfet_nlvt | nfet_01v8_lvt, 4 fingers of W 4 um, L 0.5 um | 37.69 | 5.26 |
+| mosfet_plvt | pfet_01v8_lvt, 6 fingers of W 5 um, L 0.35 um | 50.09 | 16.72 |
+| mosfet_nat | nfet_03v3_nvt, 4 fingers of W 4 um, L 0.6 um | 42.36 | 5.41 |
 | guard_ring | nfet_01v8_lvt, W 0.42 um, L 0.35 um, in a p tap ring | 12.38 | 0.65 |
+| mosfet_plvt_min | pfet_01v8_lvt, W 0.42 um, L 0.35 um | 10.43 | 2.81 |
+| mosfet_nat_min | nfet_03v3_nvt, W 0.42 um, L 0.5 um | 11.19 | 0.74 |
 
-The figures are signoff's `area_um2` and `wiring_fF` from report.json of the `make test` run of 2026-12-19 on this commit's sources. All four cells pass drc (the kit's KLayout deck and Magic's full rules), lvs and pex in that run.
+The figures are signoff's `area_um2` and `wiring_fF` from report.json of the `make test` run of 2026-12-19 on this commit's sources. All six cells pass drc (the kit's KLayout deck and Magic's full rules), lvs and pex in that run.
+
+The first three cells are at sizes the op-amp will use (tail and sink, second stage, pair cascode). The last two are the smallest devices that their bins allow.
 
 ## Repository
 
