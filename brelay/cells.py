@@ -1,8 +1,7 @@
 from . import tech
-from .draw import Drawing, grow, snap
+from .draw import Drawing
 from .guard_ring import guard_ring
-from .mosfet import Params, draw_device, mosfet
-from .netlist import Subckt
+from .mosfet import Params, draw_device, mosfet, netlist, ring_box
 
 
 def ring_around_device(layout, name):
@@ -10,13 +9,11 @@ def ring_around_device(layout, name):
     params = Params("nfet_01v8_lvt", 0.42, 0.35, 1)
     drawing = Drawing(layout, name)
     draw_device(drawing, params)
-    inner = tuple(snap(value) for value in grow(drawing.bbox(tech.DIFF, tech.POLY, tech.LI, tech.MET1, tech.NSDM, tech.LVTN), 0.5))
+    inner = ring_box(drawing, margin=0.5)
     ring, _ = guard_ring(layout, name + "_ring", "p", inner, "B")
     drawing.place(ring)
     drawing.label(tech.MET1, "B", (inner[0] + inner[2]) / 2, inner[1] - tech.LV.tap_width / 2)
-    subckt = Subckt(name, ["D", "G", "S", "B"])
-    subckt.device("M1", ["D", "G", "S", "B"], "sky130_fd_pr__nfet_01v8_lvt", w=params.w, l=params.l)
-    return drawing.cell, subckt
+    return drawing.cell, netlist(name, params)
 
 
 # Sizes as the op-amp will use them: tail and sink (n), second stage (p), pair cascode (native),

@@ -1,5 +1,5 @@
 from . import tech
-from .draw import cuts, grow, snap
+from .draw import Drawing, cuts, grow, snap
 from .netlist import Subckt
 
 KINDS = ("p", "n")
@@ -47,11 +47,11 @@ def draw_ring(drawing, kind, inner, net, thick=False):
     # IMPLANT AND WELL
     implant = tech.PSDM if kind == "p" else tech.NSDM
     inside, outside = grow(inner, -rules.implant_enclosure), grow(outer, rules.implant_enclosure)
-    for layer, box in ((implant, (outside[0], outside[1], outside[2], inside[1])),
-                       (implant, (outside[0], inside[3], outside[2], outside[3])),
-                       (implant, (outside[0], inside[1], inside[0], inside[3])),
-                       (implant, (inside[2], inside[1], outside[2], inside[3]))):
-        drawing.box(layer, *box)
+    for box in ((outside[0], outside[1], outside[2], inside[1]),
+                (outside[0], inside[3], outside[2], outside[3]),
+                (outside[0], inside[1], inside[0], inside[3]),
+                (inside[2], inside[1], outside[2], inside[3])):
+        drawing.box(implant, *box)
     if kind == "n":
         drawing.box(tech.NWELL, *grow(outer, rules.nwell_enclosure))
 
@@ -61,8 +61,6 @@ def draw_ring(drawing, kind, inner, net, thick=False):
 
 def guard_ring(layout, name, kind, inner, net="B", thick=False):
     """A ring on its own, for a device that the caller draws inside it."""
-    from .draw import Drawing
-
     drawing = Drawing(layout, name)
     draw_ring(drawing, kind, inner, net, thick)
     return drawing.cell, Subckt(name, [net])

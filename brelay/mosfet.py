@@ -69,18 +69,17 @@ def draw_device(drawing, params, nets=PORTS):
     source_strap = (-0.45, -0.15)
     drain_strap = (contact[1] + 0.2, contact[1] + 0.5)
     columns = [snap(end - rules.licon_gate_space - half + i * pitch) for i in range(fingers + 1)]
+    reach = half + rules.met1_mcon_enclosure
     for i, x in enumerate(columns):
         for y in licon_rows:
             drawing.box(tech.LICON, x - half, y - half, x + half, y + half)
         for y in mcon_rows:
             drawing.box(tech.MCON, x - half, y - half, x + half, y + half)
         drawing.box(tech.LI, x - half, low - rules.li_licon_end, x + half, high + rules.li_licon_end)
-        reach = half + rules.met1_mcon_enclosure
         if i % 2 == 0:
             drawing.box(tech.MET1, x - reach, source_strap[0], x + reach, metal_high)
         else:
             drawing.box(tech.MET1, x - reach, metal_low, x + reach, drain_strap[1])
-    reach = half + rules.met1_mcon_enclosure
     sources, drains = columns[0::2], columns[1::2]
     drawing.box(tech.MET1, sources[0] - reach, source_strap[0], sources[-1] + reach, source_strap[1])
     drawing.box(tech.MET1, drains[0] - reach, drain_strap[0], drains[-1] + reach, drain_strap[1])
@@ -118,9 +117,9 @@ def draw_device(drawing, params, nets=PORTS):
 RING_MARGIN = 0.3
 
 
-def ring_box(drawing):
+def ring_box(drawing, margin=RING_MARGIN):
     box = drawing.bbox(tech.DIFF, tech.POLY, tech.LI, tech.MET1, tech.NSDM, tech.PSDM, tech.LVTN, tech.HVNTM)
-    return tuple(snap(value) for value in grow(box, RING_MARGIN))
+    return tuple(snap(value) for value in grow(box, margin))
 
 
 def mosfet(layout, name, params, nets=PORTS):
