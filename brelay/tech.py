@@ -86,11 +86,14 @@ class Model:
     l_min: float
     l_max: float
     markers: tuple  # layers that Magic's GDS rules need to see this device
-    thick: bool = False
 
     @property
     def spice(self):
         return "sky130_fd_pr__" + self.name
+
+    @property
+    def thick(self):
+        return HVI in self.markers
 
     @property
     def rules(self):
@@ -103,7 +106,7 @@ L_FLOOR_LVT = 0.35
 MODELS = {
     "nfet_01v8_lvt": Model("nfet_01v8_lvt", "n", 0.42, 1010.0, L_FLOOR_LVT, 20.2, (LVTN,)),
     "pfet_01v8_lvt": Model("pfet_01v8_lvt", "p", 0.42, 1010.0, L_FLOOR_LVT, 20.2, (LVTN,)),
-    "nfet_03v3_nvt": Model("nfet_03v3_nvt", "n", 0.42, 101.0, 0.5, 0.908, (LVTN, HVI, LVID, HVNTM), thick=True),
+    "nfet_03v3_nvt": Model("nfet_03v3_nvt", "n", 0.42, 101.0, 0.5, 0.908, (LVTN, HVI, LVID, HVNTM)),
 }
 
 

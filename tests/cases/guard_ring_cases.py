@@ -18,6 +18,16 @@ def _ring_of(cell, layout):
     return tuple(value * layout.dbu for value in (box.left, box.bottom, box.right, box.top))
 
 
+def _side(tap, side):
+    """The straight part of one side of a ring whose tap spans the box tap, corners left out."""
+    x0, y0, x1, y1 = tap
+    width = tech.LV.tap_width
+    return {
+        "right": (x1 - width, y0 + width, x1, y1 - width),
+        "top": (x0 + width, y1 - width, x1 - width, y1),
+    }[side]
+
+
 def _cut(layout, cell, layer, box):
     index = layout.layer(*layer)
     region = db.Region(cell.shapes(index)) - db.Region(db.Box(*(to_dbu(value) for value in box)))
@@ -50,12 +60,7 @@ def gap(layout):
 
 def side_without_contacts(layout, side="right", keep=0):
     cell, _ = mosfet(layout, f"no_contacts_{side}", NMOS)
-    x0, y0, x1, y1 = _ring_of(cell, layout)
-    width = tech.LV.tap_width
-    box = {
-        "right": (x1 - width, y0 + width, x1, y1 - width),
-        "top": (x0 + width, y1 - width, x1 - width, y1),
-    }[side]
+    box = _side(_ring_of(cell, layout), side)
     _drop_cuts(layout, cell, tech.LICON, box, keep)
     _drop_cuts(layout, cell, tech.MCON, box, keep)
     return cell
@@ -63,9 +68,7 @@ def side_without_contacts(layout, side="right", keep=0):
 
 def top_side_without_mcon(layout):
     cell, _ = mosfet(layout, "no_mcon_top", NMOS)
-    x0, y0, x1, y1 = _ring_of(cell, layout)
-    width = tech.LV.tap_width
-    _drop_cuts(layout, cell, tech.MCON, (x0 + width, y1 - width, x1 - width, y1))
+    _drop_cuts(layout, cell, tech.MCON, _side(_ring_of(cell, layout), "top"))
     return cell
 
 
@@ -119,16 +122,12 @@ def double_ring(layout, inner_first, outer_contacted=False):
     drawing = bare(layout, "double")
     inner = ring_box(drawing)
     outer = grow(inner, 1.5)
-    width = tech.LV.tap_width
     for box in ((inner, outer) if inner_first else (outer, inner)):
         draw_ring(drawing, "p", tuple(round(value, 3) for value in box), "B")
-    x0, y0, x1, y1 = grow(inner, width)
     for layer in (tech.LICON, tech.MCON):
-        _drop_cuts(layout, drawing.cell, layer, (x1 - width, y0 + width, x1, y1 - width))
-    if not outer_contacted:
-        x0, y0, x1, y1 = grow(outer, width)
-        for layer in (tech.LICON, tech.MCON):
-            _drop_cuts(layout, drawing.cell, layer, (x0 + width, y1 - width, x1 - width, y1))
+        _drop_cuts(layout, drawing.cell, layer, _side(grow(inner, tech.LV.tap_width), "right"))
+        if not outer_contacted:
+            _drop_cuts(layout, drawing.cell, layer, _side(grow(outer, tech.LV.tap_width), "top"))
     return drawing.cell
 
 
