@@ -12,7 +12,7 @@ def check(kind, inner):
     for name, value in zip(("x0", "y0", "x1", "y1"), inner):
         if not tech.on_grid(value):
             raise ValueError(f"inner {name} = {value:g} um: must lie on the {tech.GRID:g} um grid")
-    for name, size in (("width", x1 - x0), ("height", y1 - y0)):
+    for name, size in (("width", round(x1 - x0, 6)), ("height", round(y1 - y0, 6))):
         tech.check_range(f"inner {name}", size, 1.0, 500.0)
 
 

@@ -75,6 +75,10 @@ LV = Rules()
 # thick-oxide diffusion under HVI
 MV = Rules(diff_width=0.29, diff_space=0.3, diff_tap_space=0.38)
 
+# Longest uncontacted stretch along a ring side, in um. A longer one adds series resistance to the
+# substrate or well tie. The ring primitive's own rows leave at most 0.66 um, at a corner.
+RING_CONTACT_GAP_MAX = 1.0
+
 
 # DEVICES
 @dataclass(frozen=True)

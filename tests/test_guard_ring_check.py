@@ -14,8 +14,9 @@ def folder(tmp_path_factory):
     return tmp_path_factory.mktemp("guard_ring")
 
 
-@pytest.mark.parametrize("name", ["good_n", "good_p", "good_native", "island_inner_kept", "one_contact_right",
-                                  "double_outer_contacted"])
+@pytest.mark.parametrize("name", ["good_n", "good_p", "good_native", "island_inner_kept", "double_outer_contacted",
+                                  "licon_right_under", "licon_top_under", "mcon_right_under", "mcon_top_under",
+                                  "licon_right_at", "licon_top_at", "mcon_right_at", "mcon_top_at"])
 def test_good_layouts_pass(capsys, folder, name):
     code, out = run(capsys, cases.write(name, folder))
     assert code == 0, out
@@ -28,6 +29,11 @@ def test_good_layouts_pass(capsys, folder, name):
     ("wrong_type", "nMOS device is not inside a closed p tap ring"),
     ("no_contacts_right", "on its right side"),
     ("no_mcon_top", "on its top side"),
+    ("one_contact_right", "p tap ring has a 2.870 um gap in licon to li on its right side"),
+    ("licon_right_over", "p tap ring has a 1.005 um gap in licon to li on its right side"),
+    ("licon_top_over", "p tap ring has a 1.005 um gap in licon to li on its top side"),
+    ("mcon_right_over", "p tap ring has a 1.005 um gap in mcon to met1 on its right side"),
+    ("mcon_top_over", "p tap ring has a 1.005 um gap in mcon to met1 on its top side"),
     ("split_gate", "gate formed by poly and diffusion of different cells"),
 ])
 def test_bad_layouts_fail(capsys, folder, name, text):
@@ -42,6 +48,33 @@ def test_innermost_ring_is_reported_in_either_order(capsys, folder, name):
     assert code == 1
     assert "p tap ring has no licon to li and mcon to met1 on its right side" in out
     assert "top side" not in out
+
+
+@pytest.mark.parametrize("name", ["two_gaps_long_first", "two_gaps_long_last"])
+def test_longest_gap_of_a_side_is_reported_in_either_order(capsys, folder, name):
+    code, out = run(capsys, cases.write(name, folder))
+    findings = [line for line in out.splitlines() if line.startswith("guard ring:")]
+    assert code == 1
+    assert len(findings) == 1
+    assert "p tap ring has a 1.400 um gap in licon to li on its right side" in findings[0]
+
+
+@pytest.mark.parametrize("name", ["two_sides_right_first", "two_sides_top_first"])
+def test_gaps_on_two_sides_are_reported_in_either_order(capsys, folder, name):
+    code, out = run(capsys, cases.write(name, folder))
+    findings = [line for line in out.splitlines() if line.startswith("guard ring:")]
+    assert code == 1
+    assert len(findings) == 2
+    assert "p tap ring has a 1.300 um gap in licon to li on its top side" in findings[0]
+    assert "p tap ring has a 1.200 um gap in licon to li on its right side" in findings[1]
+
+
+@pytest.mark.parametrize("name", ["ring_sweep_p", "ring_sweep_n", "ring_sweep_p_thick"])
+def test_ring_primitive_keeps_its_contact_gaps(folder, name):
+    findings, count, largest = guard_ring.check(cases.write(name, folder))
+    print(f"{name}: largest contact gap " + ", ".join(f"{gap:.3f} um {pair}" for pair, gap in largest.items()))
+    assert findings == []
+    assert count == len(cases.RING_SIZES)
 
 
 @pytest.mark.parametrize("name", ["two_findings_ab", "two_findings_ba"])

@@ -78,6 +78,12 @@ def test_bad_ring_raises(kind, inner, text):
         guard_ring(new_layout(), "ring", kind, inner)
 
 
+def test_ring_of_least_size_off_the_origin_draws():
+    layout = new_layout()
+    cell, _ = guard_ring(layout, "ring", "p", (0.005, 0.005, 1.005, 1.005))
+    assert not cell.bbox().empty()
+
+
 def test_ring_is_labelled_with_its_net():
     layout = new_layout()
     cell, subckt = guard_ring(layout, "ring", "n", (0.0, 0.0, 3.0, 3.0), "VDD")

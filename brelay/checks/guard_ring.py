@@ -7,6 +7,7 @@ import klayout.db as db
 from .. import tech
 
 SIDES = ("bottom", "top", "left", "right")
+PAIRS = ("licon to li", "mcon to met1")
 
 
 class InputError(Exception):
@@ -79,27 +80,65 @@ def _hole_regions(polygon):
 
 
 def _side_strips(polygon, hole):
+    """Each side of the ring across its whole outer length, corner squares included."""
     outer, inner = polygon.bbox(), hole.bbox()
     boxes = {
         "bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
         "top": db.Box(outer.left, inner.top, outer.right, outer.top),
-        "left": db.Box(outer.left, inner.bottom, inner.left, inner.top),
-        "right": db.Box(inner.right, inner.bottom, outer.right, inner.top),
+        "left": db.Box(outer.left, outer.bottom, inner.left, outer.top),
+        "right": db.Box(inner.right, outer.bottom, outer.right, outer.top),
     }
     ring = db.Region(polygon)
     return {side: ring & db.Region(box) for side, box in boxes.items()}
 
 
-def _uncontacted_sides(polygon, hole, scope):
+def _contacts(scope):
     li, met1 = scope.region(tech.LI), scope.region(tech.MET1)
-    licon, mcon = scope.region(tech.LICON), scope.region(tech.MCON)
-    missing = []
+    return {
+        "licon to li": scope.region(tech.LICON).inside(li),
+        "mcon to met1": scope.region(tech.MCON).inside(li).inside(met1),
+    }
+
+
+def _longest_gap(start, stop, cuts, vertical):
+    """Longest stretch from start to stop that no cut covers, in dbu."""
+    spans = sorted((box.bottom, box.top) if vertical else (box.left, box.right)
+                   for box in (polygon.bbox() for polygon in cuts.each()))
+    longest, reached = 0, start
+    for low, high in spans:
+        longest = max(longest, low - reached)
+        reached = max(reached, high)
+    return max(longest, stop - reached)
+
+
+def _ring_gaps(polygon, hole, contacts):
+    """For each side, its length and the longest gap of each layer pair, in dbu."""
+    gaps = {}
     for side, strip in _side_strips(polygon, hole).items():
-        through_li = licon.inside(strip).inside(li)
-        through_met1 = mcon.inside(strip).inside(li).inside(met1)
-        if through_li.is_empty() or through_met1.is_empty():
-            missing.append(side)
-    return missing
+        vertical = side in ("left", "right")
+        box = strip.bbox()
+        start, stop = (box.bottom, box.top) if vertical else (box.left, box.right)
+        longest = {pair: _longest_gap(start, stop, contacts[pair].inside(strip), vertical) for pair in PAIRS}
+        gaps[side] = (stop - start, longest)
+    return gaps
+
+
+def _gap_findings(ring_type, gaps, dbu):
+    limit = round(tech.RING_CONTACT_GAP_MAX / dbu)
+    allowed = f"longest allowed {tech.RING_CONTACT_GAP_MAX:.3f} um"
+    findings = []
+    for side in SIDES:
+        length, longest = gaps[side]
+        over = [pair for pair in PAIRS if longest[pair] > limit]
+        bare = [pair for pair in over if longest[pair] == length]
+        if bare:
+            findings.append(f"{ring_type} tap ring has no {' and '.join(bare)} on its {side} side "
+                            f"({length * dbu:.3f} um gap, {allowed})")
+        for pair in over:
+            if pair not in bare:
+                findings.append(f"{ring_type} tap ring has a {longest[pair] * dbu:.3f} um gap in {pair} "
+                                f"on its {side} side ({allowed})")
+    return findings
 
 
 def _point(box, dbu):
@@ -107,8 +146,11 @@ def _point(box, dbu):
 
 
 def check_cell(layout, cell, device_cells):
+    """Findings, and the longest gap of each layer pair over the rings around the devices, in dbu."""
     scope = Scope(layout, cell, device_cells)
+    contacts = _contacts(scope)
     findings = []
+    largest = dict.fromkeys(PAIRS, 0)
     gates = own_gates(layout, cell).merged()
     diff = db.Region(cell.shapes(layout.find_layer(*tech.DIFF))).merged()
     psdm = scope.region(tech.PSDM)
@@ -132,13 +174,19 @@ def check_cell(layout, cell, device_cells):
             findings.append(f"{where}: {polarity}MOS device is not inside a closed {ring_type} tap ring drawn in its own cell")
             continue
         enclosing.sort(key=lambda item: item[0])
-        missing = [_uncontacted_sides(polygon, hole, scope) for _, polygon, hole in enclosing]
-        if all(missing):
-            findings.append(f"{where}: {ring_type} tap ring has no licon to li and mcon to met1 on its {', '.join(missing[0])} side")
-    return findings
+        gaps = [_ring_gaps(polygon, hole, contacts) for _, polygon, hole in enclosing]
+        for sides in gaps:
+            for _, longest in sides.values():
+                for pair in PAIRS:
+                    largest[pair] = max(largest[pair], longest[pair])
+        problems = [_gap_findings(ring_type, sides, layout.dbu) for sides in gaps]
+        if all(problems):
+            findings.extend(f"{where}: {problem}" for problem in problems[0])
+    return findings, largest
 
 
 def check(path, top=None):
+    """Findings, the number of device cells and the longest contact gap of each layer pair in um."""
     layout, top_cell = load(path, top)
     cells = {top_cell.cell_index()} | _all_below(layout, top_cell)
     device_cells = {index for index in cells if not own_gates(layout, layout.cell(index)).is_empty()}
@@ -151,6 +199,7 @@ def check(path, top=None):
         raise InputError(f"{path}: no device in {top_cell.name}")
 
     findings = []
+    largest = dict.fromkeys(PAIRS, 0)
     marked = layout.layer()
     for index in device_cells:
         layout.cell(index).shapes(marked).insert(own_gates(layout, layout.cell(index)))
@@ -159,8 +208,11 @@ def check(path, top=None):
         findings.append(f"{top_cell.name} {_point(polygon.bbox(), layout.dbu)}: gate formed by poly and diffusion of different cells")
 
     for index in sorted(device_cells, key=lambda index: layout.cell(index).name):
-        findings.extend(check_cell(layout, layout.cell(index), device_cells - {index}))
-    return findings, len(device_cells)
+        cell_findings, cell_largest = check_cell(layout, layout.cell(index), device_cells - {index})
+        findings.extend(cell_findings)
+        for pair in PAIRS:
+            largest[pair] = max(largest[pair], cell_largest[pair])
+    return findings, len(device_cells), {pair: gap * layout.dbu for pair, gap in largest.items()}
 
 
 def _all_below(layout, cell):
@@ -183,7 +235,7 @@ def main(argv=None):
     failed = False
     for path in args.gds:
         try:
-            findings, count = check(path, args.top)
+            findings, count, largest = check(path, args.top)
         except InputError as error:
             print(f"guard ring: {error}")
             failed = True
@@ -193,7 +245,8 @@ def main(argv=None):
         if findings:
             failed = True
         else:
-            print(f"guard ring: {path}: {count} device cells, each ringed in its own cell")
+            gaps = ", ".join(f"{gap:.3f} um {pair}" for pair, gap in largest.items())
+            print(f"guard ring: {path}: {count} device cells, each ringed in its own cell, largest contact gap {gaps}")
     return 1 if failed else 0
 
 

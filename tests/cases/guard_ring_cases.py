@@ -10,6 +10,17 @@ from brelay.mosfet import Params, draw_device, mosfet, ring_box
 
 NMOS = Params("nfet_01v8_lvt", 1.0, 0.5, 2)
 PMOS = Params("pfet_01v8_lvt", 1.0, 0.5, 2)
+TALL = Params("nfet_01v8_lvt", 2.0, 0.5, 2)
+
+CUTS = {tech.LICON: (tech.LV.licon, tech.LV.licon_space), tech.MCON: (tech.LV.mcon, tech.LV.mcon_space)}
+NEAR_LIMIT = {
+    "under": round(tech.RING_CONTACT_GAP_MAX - tech.GRID, 3),
+    "at": tech.RING_CONTACT_GAP_MAX,
+    "over": round(tech.RING_CONTACT_GAP_MAX + tech.GRID, 3),
+}
+
+# inner sizes for the ring primitive, stepped off the contact pitch
+RING_SIZES = [round(1.0 + 0.235 * i, 3) for i in range(47)]
 
 
 def _ring_of(cell, layout):
@@ -44,6 +55,33 @@ def _drop_cuts(layout, cell, layer, box, keep=0):
         cell.shapes(index).erase(shape)
 
 
+def _redraw_cuts(layout, cell, layer, side, gaps):
+    """Redraw one side's cuts of layer: the given gaps between the first cuts, then the usual space to the corner."""
+    box = _side(_ring_of(cell, layout), side)
+    _drop_cuts(layout, cell, layer, box)
+    size, space = CUTS[layer]
+    x0, y0, x1, y1 = box
+    vertical = side in ("left", "right")
+    start, stop = (y0, y1) if vertical else (x0, x1)
+    middle = (x0 + x1) / 2 if vertical else (y0 + y1) / 2
+
+    lows = [start + space]
+    for gap in gaps:
+        lows.append(lows[-1] + size + gap)
+    assert lows[-1] + size <= stop, f"the {side} side is too short for gaps {gaps}"
+    while lows[-1] + 2 * size + space <= stop:
+        lows.append(lows[-1] + size + space)
+
+    shapes = cell.shapes(layout.layer(*layer))
+    across = (to_dbu(middle - size / 2), to_dbu(middle + size / 2))
+    for low in lows:
+        along = (to_dbu(low), to_dbu(low + size))
+        if vertical:
+            shapes.insert(db.Box(across[0], along[0], across[1], along[1]))
+        else:
+            shapes.insert(db.Box(along[0], across[0], along[1], across[1]))
+
+
 def good(layout, model="nfet_01v8_lvt"):
     cell, _ = mosfet(layout, "good", Params(model, 1.0, 0.5 if model != "nfet_03v3_nvt" else 0.6, 2))
     return cell
@@ -70,6 +108,48 @@ def top_side_without_mcon(layout):
     cell, _ = mosfet(layout, "no_mcon_top", NMOS)
     _drop_cuts(layout, cell, tech.MCON, _side(_ring_of(cell, layout), "top"))
     return cell
+
+
+def one_gap(layout, layer, side, gap):
+    """A ring whose longest gap in one layer's cuts is gap, on one side."""
+    cell, _ = mosfet(layout, "one_gap", NMOS)
+    _redraw_cuts(layout, cell, layer, side, (gap,))
+    return cell
+
+
+def _near_limit(layer, side, where):
+    return lambda layout: one_gap(layout, layer, side, NEAR_LIMIT[where])
+
+
+def two_gaps(layout, gaps):
+    """Two too-long licon gaps on the right side, in the given order from the bottom."""
+    cell, _ = mosfet(layout, "two_gaps", TALL)
+    _redraw_cuts(layout, cell, tech.LICON, "right", gaps)
+    return cell
+
+
+def two_sides(layout, order):
+    """Too-long licon gaps on the right side (1.2 um) and the top side (1.3 um), redrawn in the given order."""
+    cell, _ = mosfet(layout, "two_sides", NMOS)
+    gaps = {"right": (1.2,), "top": (1.3,)}
+    for side in order:
+        _redraw_cuts(layout, cell, tech.LICON, side, gaps[side])
+    return cell
+
+
+def ring_sweep(layout, kind, thick=False):
+    """One cell per inner size pair, each a dot of a device inside a ring from the primitive."""
+    top = Drawing(layout, "sweep")
+    for i, (width, height) in enumerate(zip(RING_SIZES, reversed(RING_SIZES))):
+        drawing = Drawing(layout, f"ring_{width:.3f}_{height:.3f}")
+        x, y = width / 2, height / 2
+        drawing.box(tech.DIFF, x - 0.075, y - 0.2, x + 0.075, y + 0.2)
+        drawing.box(tech.POLY, x - 0.2, y - 0.075, x + 0.2, y + 0.075)
+        if kind == "n":
+            drawing.box(tech.PSDM, x - 0.325, y - 0.325, x + 0.325, y + 0.325)
+        draw_ring(drawing, kind, (0.0, 0.0, width, height), "B", thick)
+        top.place(drawing.cell, 15.0 * i, 0.0)
+    return top.cell
 
 
 def bare(layout, name, params=NMOS):
@@ -158,6 +238,14 @@ CASES = {
     "gap": gap,
     "no_contacts_right": side_without_contacts,
     "one_contact_right": lambda layout: side_without_contacts(layout, keep=1),
+    **{f"{name}_{side}_{where}": _near_limit(layer, side, where)
+       for name, layer in (("licon", tech.LICON), ("mcon", tech.MCON))
+       for side in ("right", "top")
+       for where in NEAR_LIMIT},
+    "two_gaps_long_first": lambda layout: two_gaps(layout, (1.4, 1.1)),
+    "two_gaps_long_last": lambda layout: two_gaps(layout, (1.1, 1.4)),
+    "two_sides_right_first": lambda layout: two_sides(layout, ("right", "top")),
+    "two_sides_top_first": lambda layout: two_sides(layout, ("top", "right")),
     "no_mcon_top": top_side_without_mcon,
     "island_inner_removed": lambda layout: island(layout, inner_ring=False),
     "island_inner_kept": lambda layout: island(layout, inner_ring=True),
@@ -169,6 +257,9 @@ CASES = {
     "double_outer_contacted": lambda layout: double_ring(layout, inner_first=True, outer_contacted=True),
     "ring_only": ring_only,
     "split_gate": split_gate,
+    "ring_sweep_p": lambda layout: ring_sweep(layout, "p"),
+    "ring_sweep_n": lambda layout: ring_sweep(layout, "n"),
+    "ring_sweep_p_thick": lambda layout: ring_sweep(layout, "p", thick=True),
     "two_tops": two_tops,
 }
 
