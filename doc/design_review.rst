@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the Miller op-amp and its primitives was reviewed before design work by reading and by short ngspice runs on the kit's combined models. Eleven findings came out of it, and a second reading of the plan added one more case. Every fix is carried in the plan. No limit of the specification was eased.
+The plan of the Miller op-amp and its primitives was reviewed before design work by reading and by short ngspice runs on the kit's combined models. Eleven findings came out of it (R1 to R11). Hand-sizing runs at all nine corner points after the first primitives added R12 to R14, and the topology search that answers R12 and R13 had a review of its own, by reading and one operating-point run, which added R15 to R19. A second reading of the plan added case S1. Every fix is carried in the plan. No limit of the specification was eased.
 
 A finding is covered once the test or run that shows it passes in CI. Until then its row stays on signoff/pending, which is named in the last column.
 
@@ -72,6 +72,46 @@ Findings
      - low
      - Corner models built as the locked corners say.
      - the test of R4. Open (release:review:R4).
+   * - R12
+     - Variant A, hand-sized. The first-stage output sits at VDD minus VSG6, and VSG6 of a wide pfet_01v8_lvt runs from about 0.26 V (ff, 125 C) to 0.73 V (ss, -40 C), so one cascode stack is always squeezed. Gain is 40 to 56 dB, and some device is within 50 mV of triode at most points.
+     - high
+     - The sizing study searches the topology as well as the sizes, with a flipped variant C (PMOS pair, native-cascoded NMOS load, NMOS second stage) beside A and B.
+     - doc/sizing.md with the worst figure of every variant at all nine points. Open (release:sizing:variants).
+   * - R13
+     - Variant C, hand-sized. The tail sits at VCM plus VSG1, which spreads about 0.43 V over the nine points against a window of about 0.36 V, so the gain falls to 45 dB at ff, 125 C.
+     - high
+     - The input common mode is a sized variable inside the window that every corner allows, and the datasheet records it.
+     - doc/sizing.md; loop bench VCM from the sizing result. Open (release:sizing:variants, release:review:R16).
+   * - R14
+     - The older libs.tech/ngspice library holds nfet_03v3_nvt in nine discrete bins, so mosfet_nat (W 4 um, L 0.6 um) cannot be simulated with it, and it loads in 8 to 25 s.
+     - medium
+     - Every simulation of ours includes the combined models as signoff does, from brelay/models.py.
+     - tests/test_models.py loads every built netlist at tt in one ngspice run, fails the native case at L 0.95 um, matches the model lines of signoff's run decks at tt, ss and ff, and compares the kit's bins with brelay/tech.py. Covered.
+   * - R15
+     - Variant C. VCM is capped near 0.43 V minus VSDSAT5 by the tail at ss, -40 C and must be at least 0.54 V at ff, 125 C, so the input window is empty and no choice of VCM fixes it.
+     - high
+     - The study intersects each candidate's input window over the nine points and rejects one narrower than 100 mV plus three offset sigma.
+     - a sizing test that rejects a candidate with an empty window. Open (release:review:R15).
+   * - R16
+     - The benches were fixed at 0.9 V and the step at 0.85 to 0.95 V. For variant C at 0.95 V the tail would need 1.22 V at ff, 125 C, above VDD, so the step runs in overload.
+     - high
+     - Benches include a parameter file that ``make`` writes from the sizing result, and the step runs VCM plus and minus 50 mV.
+     - step bench at all nine points with the chosen VCM. Open (release:review:R16).
+   * - R17
+     - diff_pair is NMOS only. A PMOS pair in the VDD well has its bulk at VDD instead of the tail, and a PMOS dummy with its gate at VSS is on.
+     - high if C is chosen
+     - diff_pair takes the model and a well net. A PMOS pair sits in its own n-well on the tail net, and its dummy gates are tied to the well.
+     - diff_pair cells of both types through drc, lvs and pex. Applies only if variant C is chosen (release:sizing:variants).
+   * - R18
+     - The offset estimate used the NMOS coefficient for the pair. For a PMOS pair of W L = 25 um2 it gives 1.54 mV where the kit's coefficient gives 3.08 mV.
+     - medium
+     - Each Avt comes from its own device's model.
+     - a test of the estimate against a hand calculation for a PMOS pair. Open (release:review:R18).
+   * - R19
+     - In variant C the native cascodes sit on a replica-biased low-voltage mirror, whose headroom is two saturation voltages whatever the threshold, so they save nothing.
+     - low
+     - lvt cascodes in C unless the study shows a saving.
+     - doc/sizing.md. Open (release:sizing:variants).
    * - S1
      - Variant A's indirect compensation gives a complex pole pair, so the loop gain can rise above 1 again after the first crossing. The case holds on a linear model of the filed example (tests/cases/loop_recrossing.sp): the first crossing is at 445 MHz with 82.7 degrees, the third at 1.16 GHz with -26.6 degrees, and the closed follower oscillates at 1.08 GHz.
      - high

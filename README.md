@@ -13,7 +13,7 @@ Brelay is a Python library of SKY130 layout primitives and the two-stage Miller 
 
 ## Tools
 
-The project needs ngspice, Magic, Netgen, KLayout and the SKY130A PDK under `$PDK_ROOT`, Python 3.11 with the klayout module, and the sign-off command `signoff`. The specification's limits are a locked copy in signoff/miller_opamp.limits.toml, and signoff/miller_opamp.toml configures the run. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, a row for each figure, cell, bench, view or fault that is not met or not built yet. No release is cut while that list holds a row.
+The project needs ngspice, Magic, Netgen, KLayout and the SKY130A PDK under `$PDK_ROOT`, Python 3.11 with the klayout module, and the sign-off command `signoff`. Every simulation of ours loads the kit's combined models (libs.tech/combined) file by file, as signoff's own run decks do, through brelay/models.py, which takes a corner of the locked limits and swaps in its resistor and capacitor corner. The older libs.tech/ngspice library is not used, because it holds the native device in nine discrete bins only, so mosfet_nat cannot be simulated with it (design review table, finding R14). The specification's limits are a locked copy in signoff/miller_opamp.limits.toml, and signoff/miller_opamp.toml configures the run. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, a row for each figure, cell, bench, view or fault that is not met or not built yet. No release is cut while that list holds a row.
 
 ## Primitives
 
@@ -34,20 +34,20 @@ The mosfet netlist has one line a finger, so that each finger draws its own mism
 
 ## Layout checks
 
-`make check-layout` runs brelay/checks/guard_ring.py on every built GDS. Each device must lie inside a closed tap ring of the right type (p tap outside n-well for NMOS, n tap in n-well for PMOS) that is drawn in the device's own cell or in a ring-only subcell of it, with licon to li and mcon to met1 on each of the ring's four sides. A ring drawn by an enclosing cell does not count. The check prints one line per finding and exits non-zero on a finding, a missing or unreadable file, a missing or ambiguous top cell, or a layout without a device.
+`make check-layout` runs brelay/checks/guard_ring.py on every built GDS. Each device must lie inside a closed tap ring of the right type (p tap outside n-well for NMOS, n tap in n-well for PMOS) that is drawn in the device's own cell or in a ring-only subcell of it, contacted all round. Along each of the ring's four sides, corners included, no stretch of tap may be longer than `RING_CONTACT_GAP_MAX` (brelay/tech.py) without a licon to li, and the same holds for mcon to met1. A ring drawn by an enclosing cell does not count. The check prints one line per finding, or the largest contact gap when the layout passes, and exits non-zero on a finding, a missing or unreadable file, a missing or ambiguous top cell, or a layout without a device.
 
 ## Signed-off cells
 
-| Cell | Device | Area (um2) | Wiring (fF) |
-|---|---|---|---|
-| mosfet_nlvt | nfet_01v8_lvt, 4 fingers of W 4 um, L 0.5 um | 37.69 | 5.26 |
-| mosfet_plvt | pfet_01v8_lvt, 6 fingers of W 5 um, L 0.35 um | 50.09 | 16.72 |
-| mosfet_nat | nfet_03v3_nvt, 4 fingers of W 4 um, L 0.6 um | 42.36 | 5.41 |
-| guard_ring | nfet_01v8_lvt, W 0.42 um, L 0.35 um, in a p tap ring | 12.38 | 0.65 |
-| mosfet_plvt_min | pfet_01v8_lvt, W 0.42 um, L 0.35 um | 10.43 | 2.81 |
-| mosfet_nat_min | nfet_03v3_nvt, W 0.42 um, L 0.5 um | 11.19 | 0.74 |
+| Cell | Device | Area (um2) | Wiring (fF) | Wire resistors |
+|---|---|---|---|---|
+| mosfet_nlvt | nfet_01v8_lvt, 4 fingers of W 4 um, L 0.5 um | 37.69 | 5.26 | 33 |
+| mosfet_plvt | pfet_01v8_lvt, 6 fingers of W 5 um, L 0.35 um | 50.09 | 16.72 | 146 |
+| mosfet_nat | nfet_03v3_nvt, 4 fingers of W 4 um, L 0.6 um | 42.36 | 5.41 | 32 |
+| guard_ring | nfet_01v8_lvt, W 0.42 um, L 0.35 um, in a p tap ring | 12.38 | 0.65 | 4 |
+| mosfet_plvt_min | pfet_01v8_lvt, W 0.42 um, L 0.35 um | 10.43 | 2.81 | 18 |
+| mosfet_nat_min | nfet_03v3_nvt, W 0.42 um, L 0.5 um | 11.19 | 0.74 | 4 |
 
-The figures are signoff's `area_um2` and `wiring_fF` from report.json of the `make test` run of 2026-12-19 on this commit's sources. All six cells pass drc (the kit's KLayout deck and Magic's full rules), lvs and pex in that run.
+The figures are signoff's `area_um2` and `wiring_fF` and the resistor count of pex's item text, from report.json of the `.ci/run` of 2026-12-19 on this commit's sources. Every cell is extracted with wire resistance (`parasitics = "rc"`). All six cells pass drc (the kit's KLayout deck and Magic's full rules), lvs and pex in that run, and every built netlist loads in ngspice with the combined models at tt (tests/test_models.py).
 
 The first three cells are at sizes the op-amp will use (tail and sink, second stage, pair cascode). The last two are the smallest devices that their bins allow.
 
@@ -57,5 +57,5 @@ The first three cells are at sizes the op-amp will use (tail and sink, second st
 |---|---|
 | brelay/ | primitives, tech data, cell list and build script, layout checks |
 | signoff/ | configuration, locked limits copy, pending list |
-| tests/ | unit tests, cases/ (inputs drawn at test time), faults/ (patches for signoff's fault runs) |
+| tests/ | unit tests, cases/ (own inputs, drawn or written at test time), fixtures/ (model lines of signoff's run decks, with their generator), faults/ (patches for signoff's fault runs) |
 | doc/ | design review table |
