@@ -50,23 +50,28 @@ def test_innermost_ring_is_reported_in_either_order(capsys, folder, name):
     assert "top side" not in out
 
 
-@pytest.mark.parametrize("name", ["two_gaps_long_first", "two_gaps_long_last"])
-def test_longest_gap_of_a_side_is_reported_in_either_order(capsys, folder, name):
+LONGEST = ["p tap ring has a 1.400 um gap in licon to li on its right side"]
+TWO_SIDES = ["p tap ring has a 1.300 um gap in licon to li on its top side",
+             "p tap ring has a 1.200 um gap in licon to li on its right side"]
+TWO_FINDINGS = ["unringed (0.935, 0.500): nMOS device is not inside a closed p tap ring",
+                "wrong_ring (0.935, 0.500): pMOS device is not inside a closed n tap ring"]
+
+
+@pytest.mark.parametrize("name, texts", [
+    ("two_gaps_long_first", LONGEST),
+    ("two_gaps_long_last", LONGEST),
+    ("two_sides_right_first", TWO_SIDES),
+    ("two_sides_top_first", TWO_SIDES),
+    ("two_findings_ab", TWO_FINDINGS),
+    ("two_findings_ba", TWO_FINDINGS),
+])
+def test_findings_come_in_fixed_order_whatever_the_drawing_order(capsys, folder, name, texts):
     code, out = run(capsys, cases.write(name, folder))
     findings = [line for line in out.splitlines() if line.startswith("guard ring:")]
     assert code == 1
-    assert len(findings) == 1
-    assert "p tap ring has a 1.400 um gap in licon to li on its right side" in findings[0]
-
-
-@pytest.mark.parametrize("name", ["two_sides_right_first", "two_sides_top_first"])
-def test_gaps_on_two_sides_are_reported_in_either_order(capsys, folder, name):
-    code, out = run(capsys, cases.write(name, folder))
-    findings = [line for line in out.splitlines() if line.startswith("guard ring:")]
-    assert code == 1
-    assert len(findings) == 2
-    assert "p tap ring has a 1.300 um gap in licon to li on its top side" in findings[0]
-    assert "p tap ring has a 1.200 um gap in licon to li on its right side" in findings[1]
+    assert len(findings) == len(texts)
+    for finding, text in zip(findings, texts):
+        assert text in finding
 
 
 @pytest.mark.parametrize("name", ["ring_sweep_p", "ring_sweep_n", "ring_sweep_p_thick"])
@@ -75,16 +80,6 @@ def test_ring_primitive_keeps_its_contact_gaps(folder, name):
     print(f"{name}: largest contact gap " + ", ".join(f"{gap:.3f} um {pair}" for pair, gap in largest.items()))
     assert findings == []
     assert count == len(cases.RING_SIZES)
-
-
-@pytest.mark.parametrize("name", ["two_findings_ab", "two_findings_ba"])
-def test_two_findings_in_either_order(capsys, folder, name):
-    code, out = run(capsys, cases.write(name, folder))
-    findings = [line for line in out.splitlines() if line.startswith("guard ring:")]
-    assert code == 1
-    assert len(findings) == 2
-    assert "unringed (0.935, 0.500): nMOS device is not inside a closed p tap ring" in findings[0]
-    assert "wrong_ring (0.935, 0.500): pMOS device is not inside a closed n tap ring" in findings[1]
 
 
 @pytest.mark.parametrize("name, text", [
