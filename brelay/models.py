@@ -115,8 +115,6 @@ def header(corner, temp=None, seed=None):
 
 
 # BINS
-
-
 def bins(model_name):
     """The (l_min, l_max, w_min, w_max) of every bin of a transistor in the combined models, in um."""
     path = combined() / "continuous" / "models_fet.spice"

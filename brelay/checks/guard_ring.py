@@ -141,6 +141,11 @@ def _gap_findings(ring_type, gaps, dbu):
     return findings
 
 
+def _widen(largest, longest):
+    for pair in PAIRS:
+        largest[pair] = max(largest[pair], longest[pair])
+
+
 def _point(box, dbu):
     return f"({box.center().x * dbu:.3f}, {box.center().y * dbu:.3f})"
 
@@ -177,8 +182,7 @@ def check_cell(layout, cell, device_cells):
         gaps = [_ring_gaps(polygon, hole, contacts) for _, polygon, hole in enclosing]
         for sides in gaps:
             for _, longest in sides.values():
-                for pair in PAIRS:
-                    largest[pair] = max(largest[pair], longest[pair])
+                _widen(largest, longest)
         problems = [_gap_findings(ring_type, sides, layout.dbu) for sides in gaps]
         if all(problems):
             findings.extend(f"{where}: {problem}" for problem in problems[0])
@@ -210,8 +214,7 @@ def check(path, top=None):
     for index in sorted(device_cells, key=lambda index: layout.cell(index).name):
         cell_findings, cell_largest = check_cell(layout, layout.cell(index), device_cells - {index})
         findings.extend(cell_findings)
-        for pair in PAIRS:
-            largest[pair] = max(largest[pair], cell_largest[pair])
+        _widen(largest, cell_largest)
     return findings, len(device_cells), {pair: gap * layout.dbu for pair, gap in largest.items()}
 
 
