@@ -1,15 +1,24 @@
 PYTHON ?= $(firstword $(wildcard .venv/bin/python) $(PYTHON_EXE) python3)
 CONFIG := signoff/miller_opamp.toml
+CELLS ?=
+PAIRS := diff_pair diff_pair_small
 
-.PHONY: all cells check-layout signoff test unit
+.PHONY: all cells check-dummies check-layout check-rings signoff test unit
 
 all: cells signoff
 
 cells:
-	$(PYTHON) -m brelay.build
+	$(PYTHON) -m brelay.build $(CELLS)
 
 check-layout: cells
+	$(MAKE) -k --no-print-directory check-rings check-dummies
+
+# these two check what is built, without a rebuild
+check-rings:
 	$(PYTHON) -m brelay.checks.guard_ring build/gds/*.gds
+
+check-dummies:
+	$(PYTHON) -m brelay.checks.dummies $(PAIRS:%=build/gds/%.gds)
 
 signoff: cells
 	signoff run $(CONFIG)

@@ -1,4 +1,6 @@
 from . import tech
+from .diff_pair import Params as PairParams
+from .diff_pair import diff_pair
 from .draw import Drawing
 from .guard_ring import guard_ring
 from .mosfet import Params, draw_device, mosfet, netlist, ring_box
@@ -25,4 +27,6 @@ CELLS = {
     "guard_ring": ring_around_device,
     "mosfet_plvt_min": lambda layout, name: mosfet(layout, name, Params("pfet_01v8_lvt", 0.42, 0.35, 1)),
     "mosfet_nat_min": lambda layout, name: mosfet(layout, name, Params("nfet_03v3_nvt", 0.42, 0.5, 1)),
+    "diff_pair": lambda layout, name: diff_pair(layout, name, PairParams(5.0, 0.5, 4)),
+    "diff_pair_small": lambda layout, name: diff_pair(layout, name, PairParams(2.0, 1.0, 2)),
 }

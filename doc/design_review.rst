@@ -46,7 +46,7 @@ Findings
      - The pair's own guard ring is removed, but its devices still sit inside the NMOS island's ring, so a check for any enclosing ring passes and the fault is never caught.
      - high
      - The guard ring check counts only a ring drawn in the device's own cell. Islands draw no ring of their own.
-     - tests/test_guard_ring_check.py (case island_inner_removed fails as it must) and the guard_ring_removed fault, planted in the mosfet primitive, pass in CI. Covered for the mosfet; the diff_pair is not drawn yet.
+     - tests/test_guard_ring_check.py (case island_inner_removed fails as it must), the guard_ring_removed fault, planted in the diff_pair primitive, and the mosfet_ring_removed fault, planted in the mosfet primitive. Covered.
    * - R7
      - A native MZ with its gate at VDD spreads RZ times gm6 by 2.1 to 3 times over the nine corner points, which gives a right-half-plane zero at ss, -40 C.
      - medium
@@ -106,7 +106,7 @@ Findings
      - The offset estimate used the NMOS coefficient for the pair. For a PMOS pair of W L = 25 um2 it gives 1.54 mV where the kit's coefficient gives 3.08 mV.
      - medium
      - Each Avt comes from its own device's model.
-     - a test of the estimate against a hand calculation for a PMOS pair. Open (release:review:R18).
+     - tests/test_offset.py, which reads each coefficient from the kit and gives 3.080 mV for a pfet_01v8_lvt pair of W L = 25 um2. Covered.
    * - R19
      - In variant C the native cascodes sit on a replica-biased low-voltage mirror, whose headroom is two saturation voltages whatever the threshold, so they save nothing.
      - low

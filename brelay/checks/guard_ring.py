@@ -1,38 +1,12 @@
-import argparse
-import pathlib
 import sys
 
 import klayout.db as db
 
 from .. import tech
+from .gds import InputError, load, main as run_files
 
 SIDES = ("bottom", "top", "left", "right")
 PAIRS = ("licon to li", "mcon to met1")
-
-
-class InputError(Exception):
-    pass
-
-
-def load(path, top=None):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise InputError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise InputError(f"{path}: unreadable GDS ({str(error).splitlines()[0]})") from None
-    if top is not None:
-        cell = layout.cell(top)
-        if cell is None:
-            raise InputError(f"{path}: no top cell named {top}")
-        return layout, cell
-    tops = list(layout.each_top_cell())
-    if len(tops) != 1:
-        names = ", ".join(layout.cell(index).name for index in tops) or "none"
-        raise InputError(f"{path}: expected one top cell, found {len(tops)} ({names})")
-    return layout, layout.cell(tops[0])
 
 
 class Scope:
@@ -230,27 +204,14 @@ def _all_below(layout, cell):
     return seen
 
 
+def judge(path, top):
+    findings, count, largest = check(path, top)
+    gaps = ", ".join(f"{gap:.3f} um {pair}" for pair, gap in largest.items())
+    return findings, f"{count} device cells, each ringed in its own cell, largest contact gap {gaps}"
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m brelay.checks.guard_ring")
-    parser.add_argument("gds", nargs="+")
-    parser.add_argument("--top", help="top cell (default: the only one)")
-    args = parser.parse_args(argv)
-    failed = False
-    for path in args.gds:
-        try:
-            findings, count, largest = check(path, args.top)
-        except InputError as error:
-            print(f"guard ring: {error}")
-            failed = True
-            continue
-        for finding in findings:
-            print(f"guard ring: {path}: {finding}")
-        if findings:
-            failed = True
-        else:
-            gaps = ", ".join(f"{gap:.3f} um {pair}" for pair, gap in largest.items())
-            print(f"guard ring: {path}: {count} device cells, each ringed in its own cell, largest contact gap {gaps}")
-    return 1 if failed else 0
+    return run_files("python -m brelay.checks.guard_ring", "guard ring", judge, argv)
 
 
 if __name__ == "__main__":

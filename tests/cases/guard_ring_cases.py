@@ -4,9 +4,12 @@ import sys
 import klayout.db as db
 
 from brelay import tech
-from brelay.draw import Drawing, grow, new_layout, to_dbu
+from brelay.draw import Drawing, grow, to_dbu
 from brelay.guard_ring import draw_ring
 from brelay.mosfet import Params, draw_device, mosfet, ring_box
+
+import gds_files
+from gds_files import write_garbled
 
 NMOS = Params("nfet_01v8_lvt", 1.0, 0.5, 2)
 PMOS = Params("pfet_01v8_lvt", 1.0, 0.5, 2)
@@ -265,17 +268,7 @@ CASES = {
 
 
 def write(name, folder):
-    layout = new_layout()
-    CASES[name](layout)
-    path = pathlib.Path(folder) / f"{name}.gds"
-    layout.write(str(path))
-    return path
-
-
-def write_garbled(folder):
-    path = pathlib.Path(folder) / "garbled.gds"
-    path.write_bytes(bytes(range(256)) * 8)
-    return path
+    return gds_files.write(CASES, name, folder)
 
 
 def write_truncated(folder):

@@ -21,6 +21,7 @@ The project needs ngspice, Magic, Netgen, KLayout and the SKY130A PDK under `$PD
 |---|---|---|
 | mosfet | brelay/mosfet.py | one nfet_01v8_lvt, pfet_01v8_lvt or nfet_03v3_nvt with its fingers on shared diffusion, source and drain straps on li and met1, a poly gate strap, and its own guard ring |
 | guard_ring | brelay/guard_ring.py | a closed p tap ring (substrate) or n tap ring (in an n-well) around an inner box, contacted on li and met1 along all four sides and labelled with its net |
+| diff_pair | brelay/diff_pair.py | the op-amp's input pair of nfet_01v8_lvt as a two-row common centroid with dummies, mirror-image wiring and its own p tap ring |
 
 Layers, rules, device markers and model bins are kept in brelay/tech.py. A parameter outside the kit's model bins, or an lvt length under the project's floor of 0.35 um, raises an error that names the parameter, its value and the allowed range, and no file is written.
 
@@ -32,9 +33,40 @@ Layers, rules, device markers and model bins are kept in brelay/tech.py. A param
 
 The mosfet netlist has one line a finger, so that each finger draws its own mismatch sample.
 
+### Differential pair
+
+M1 and M2 are drawn in two rows, ABBA over BAAB, so the centroids of the two devices coincide in both axes. Neighbouring gates that share a drain column always belong to the same device, and every source column is shared. Each row ends in a dummy finger at both ends, on a diffusion of its own, with gate, source and drain tied on li to the p tap ring (B), so no dummy sits between an active terminal and VSS. The lower row and its wiring are the mirror image of the upper row about the centre line, with M1 and M2 swapped. The source columns run through the centre and are joined there by one met1 strap. Each row has a met2 bus for each drain and each gate, and every bus spans the full width, so D1 and D2, and G1 and G2, carry the same length of wire and the same number of vias. Short met1 ties at the two ends join the buses of the two rows, D1 and G1 on the left and D2 and G2 on the right.
+
+| Port | Layer | Description |
+|---|---|---|
+| D1, D2 | met2 | drains of M1 and M2 |
+| G1, G2 | met2 | gates of M1 and M2, the pair's inputs |
+| S | met1 | common source |
+| B | met1 | p tap ring, bulk and dummies |
+
+The parameters are w per finger, l, and fingers per device (even, 2 to 32). The netlist lists every finger of M1 and M2 on its own line, then the four dummies with every terminal on B.
+
+brelay/offset.py estimates the pair's input offset sigma as sqrt(2) Avt / sqrt(W L), with W the total width of one device and Avt read from the kit's models_global.spice for the device's own model (5.456 mV um for nfet_01v8_lvt, 10.89 mV um for pfet_01v8_lvt). At the size of the diff_pair cell the estimate is 2.440 mV. A Monte Carlo of 40 copies of the pair in one ngspice run at tt and 27 C (seed 11, each copy balanced by a high-gain loop to equal drain currents) gives 2.227 mV, from tests/test_offset.py on 2026-12-19.
+
 ## Layout checks
 
-`make check-layout` runs brelay/checks/guard_ring.py on every built GDS. Each device must lie inside a closed tap ring of the right type (p tap outside n-well for NMOS, n tap in n-well for PMOS) that is drawn in the device's own cell or in a ring-only subcell of it, contacted all round. Along each of the ring's four sides, corners included, no stretch of tap may be longer than `RING_CONTACT_GAP_MAX` (brelay/tech.py) without a licon to li, and the same holds for mcon to met1. A ring drawn by an enclosing cell does not count. The check prints one line per finding, or the largest contact gap when the layout passes, and exits non-zero on a finding, a missing or unreadable file, a missing or ambiguous top cell, or a layout without a device.
+`make check-layout` rebuilds the cells and runs both checks below. `make check-rings` and `make check-dummies` run one of them on what is already built.
+
+brelay/checks/guard_ring.py runs on every built GDS. Each device must lie inside a closed tap ring of the right type (p tap outside n-well for NMOS, n tap in n-well for PMOS) that is drawn in the device's own cell or in a ring-only subcell of it, contacted all round. Along each of the ring's four sides, corners included, no stretch of tap may be longer than `RING_CONTACT_GAP_MAX` (brelay/tech.py) without a licon to li, and the same holds for mcon to met1. A ring drawn by an enclosing cell does not count. The check prints one line per finding, or the largest contact gap when the layout passes, and exits non-zero on a finding, a missing or unreadable file, a missing or ambiguous top cell, or a layout without a device.
+
+brelay/checks/dummies.py runs on every GDS that holds a diff_pair (the cells diff_pair and diff_pair_small). A cell counts as a diff_pair when its name is diff_pair or begins with diff_pair_, and every placement of it under the top cell is checked in its own frame. The check groups the pair's diffusion into rows by their vertical span and orders the gates of a row by x. The first and the last gate of every row must be tied to neither input, that is, to no net that carries the pair's own G1 or G2 label, tracing connectivity from diffusion and poly up to met4 over the whole flattened top cell. It works from the drawn shapes and labels only. It exits non-zero on a finding, a missing or unreadable file, a layout without a diff_pair, or a diff_pair whose G1 or G2 label sits on no conductor.
+
+## Faults
+
+Each fault is a patch that signoff applies to a copy of the project before it rebuilds and runs the command. Its first lines say that it is a deliberate test bug.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| guard_ring_removed | diff_pair draws no guard ring | `make check-rings` |
+| mosfet_ring_removed | mosfet draws no guard ring | `make check-rings` |
+| dummies_deleted | diff_pair draws no dummy fingers | `make check-dummies` |
+
+LVS cannot catch dummies_deleted, because netgen drops devices whose terminals are all on one net.
 
 ## Signed-off cells
 
@@ -46,10 +78,12 @@ The mosfet netlist has one line a finger, so that each finger draws its own mism
 | guard_ring | nfet_01v8_lvt, W 0.42 um, L 0.35 um, in a p tap ring | 12.38 | 0.65 | 4 |
 | mosfet_plvt_min | pfet_01v8_lvt, W 0.42 um, L 0.35 um | 10.43 | 2.81 | 18 |
 | mosfet_nat_min | nfet_03v3_nvt, W 0.42 um, L 0.5 um | 11.19 | 0.74 | 4 |
+| diff_pair | nfet_01v8_lvt pair, 4 fingers of W 5 um, L 0.5 um a device, 4 dummies | 165.80 | 23.22 | 343 |
+| diff_pair_small | nfet_01v8_lvt pair, 2 fingers of W 2 um, L 1 um a device, 4 dummies | 111.32 | 14.80 | 213 |
 
-The figures are signoff's `area_um2` and `wiring_fF` and the resistor count of pex's item text, from report.json of the `.ci/run` of 2026-12-19 on this commit's sources. Every cell is extracted with wire resistance (`parasitics = "rc"`). All six cells pass drc (the kit's KLayout deck and Magic's full rules), lvs and pex in that run, and every built netlist loads in ngspice with the combined models at tt (tests/test_models.py).
+The figures are signoff's `area_um2` and `wiring_fF` and the resistor count of pex's item text, from report.json of the `.ci/run` of 2026-12-19 on this commit's sources. Every cell is extracted with wire resistance (`parasitics = "rc"`). All eight cells pass drc (the kit's KLayout deck and Magic's full rules), lvs and pex in that run, and every built netlist loads in ngspice with the combined models at tt (tests/test_models.py).
 
-The first three cells are at sizes the op-amp will use (tail and sink, second stage, pair cascode). The last two are the smallest devices that their bins allow.
+The first three cells are at sizes the op-amp will use (tail and sink, second stage, pair cascode). mosfet_plvt_min and mosfet_nat_min are the smallest devices that their bins allow. diff_pair is the op-amp's first pair size (20 um a device), and diff_pair_small exercises the generator at a second size. In the extracted netlist of diff_pair, D1 and D2 each carry 6.97 fF of wiring capacitance and G1 and G2 each 8.16 fF, the sum of every extracted capacitor on the net in that run. The centroids of the M1 and M2 gates, taken from the drawn shapes, coincide exactly in both cells (tests/test_diff_pair.py).
 
 ## Repository
 
