@@ -1,6 +1,3 @@
-import pathlib
-import sys
-
 import klayout.db as db
 
 from brelay import tech
@@ -191,8 +188,4 @@ def write(name, folder):
 
 
 if __name__ == "__main__":
-    folder = pathlib.Path(sys.argv[1])
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in CASES:
-        print(write(name, folder))
-    print(write_garbled(folder))
+    gds_files.main(CASES, write_garbled)

@@ -1,4 +1,5 @@
 import pathlib
+import sys
 
 from brelay.draw import new_layout
 
@@ -15,3 +16,13 @@ def write_garbled(folder):
     path = pathlib.Path(folder) / "garbled.gds"
     path.write_bytes(bytes(range(256)) * 8)
     return path
+
+
+def main(cases, *writers):
+    """Writes every case, then each extra writer's file, into the folder named on the command line."""
+    folder = pathlib.Path(sys.argv[1])
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in cases:
+        print(write(cases, name, folder))
+    for writer in writers:
+        print(writer(folder))

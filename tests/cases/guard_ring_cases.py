@@ -1,5 +1,4 @@
 import pathlib
-import sys
 
 import klayout.db as db
 
@@ -279,9 +278,4 @@ def write_truncated(folder):
 
 
 if __name__ == "__main__":
-    folder = pathlib.Path(sys.argv[1])
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in CASES:
-        print(write(name, folder))
-    print(write_garbled(folder))
-    print(write_truncated(folder))
+    gds_files.main(CASES, write_garbled, write_truncated)
