@@ -2,8 +2,9 @@ PYTHON ?= $(firstword $(wildcard .venv/bin/python) $(PYTHON_EXE) python3)
 CONFIG := signoff/miller_opamp.toml
 CELLS ?=
 PAIRS := diff_pair diff_pair_small
+MIMS := mim_array mim_array_dummies
 
-.PHONY: all cells check-dummies check-layout check-rings signoff test unit
+.PHONY: all cells characterise check-dummies check-layout check-rings signoff test unit
 
 all: cells signoff
 
@@ -13,9 +14,9 @@ cells:
 check-layout: cells
 	$(MAKE) -k --no-print-directory check-rings check-dummies
 
-# these two check what is built, without a rebuild
+# these two check what is built, without a rebuild; a MiM array holds no transistor to ring
 check-rings:
-	$(PYTHON) -m brelay.checks.guard_ring build/gds/*.gds
+	$(PYTHON) -m brelay.checks.guard_ring $(filter-out $(MIMS:%=build/gds/%.gds),$(wildcard build/gds/*.gds))
 
 check-dummies:
 	$(PYTHON) -m brelay.checks.dummies $(PAIRS:%=build/gds/%.gds)
@@ -23,11 +24,16 @@ check-dummies:
 signoff: cells
 	signoff run $(CONFIG)
 
+# on the extracted netlists of the last signoff run
+characterise:
+	$(PYTHON) -m brelay.characterise
+
 unit:
 	$(PYTHON) -m pytest -q
 
 # pending is printed whatever the verdict, and the verdict sets the exit status
 test: unit check-layout
 	status=0; signoff run $(CONFIG) || status=$$?; \
+	$(MAKE) --no-print-directory characterise || status=$$?; \
 	echo "signoff/pending:"; grep -vE '^[[:space:]]*(#|$$)' signoff/pending || true; \
 	exit $$status

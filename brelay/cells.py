@@ -1,8 +1,12 @@
 from . import tech
+from .cascode_mirror import Params as MirrorParams
+from .cascode_mirror import cascode_mirror
 from .diff_pair import Params as PairParams
 from .diff_pair import diff_pair
 from .draw import Drawing
 from .guard_ring import guard_ring
+from .mim_array import Params as MimParams
+from .mim_array import mim_array
 from .mosfet import Params, draw_device, mosfet, netlist, ring_box
 
 
@@ -18,8 +22,8 @@ def ring_around_device(layout, name):
     return drawing.cell, netlist(name, params)
 
 
-# Sizes as the op-amp will use them: tail and sink (n), second stage (p), pair cascode (native),
-# then the smallest devices of the bins
+# Sizes as the op-amp will use them: a replica branch of the bias (n), second stage (p), pair cascode (native),
+# then the smallest devices of the bins, the pair, the load, the tail and sink bias and the Miller capacitor
 CELLS = {
     "mosfet_nlvt": lambda layout, name: mosfet(layout, name, Params("nfet_01v8_lvt", 4.0, 0.5, 4)),
     "mosfet_plvt": lambda layout, name: mosfet(layout, name, Params("pfet_01v8_lvt", 5.0, 0.35, 6)),
@@ -29,4 +33,10 @@ CELLS = {
     "mosfet_nat_min": lambda layout, name: mosfet(layout, name, Params("nfet_03v3_nvt", 0.42, 0.5, 1)),
     "diff_pair": lambda layout, name: diff_pair(layout, name, PairParams(5.0, 0.5, 4)),
     "diff_pair_small": lambda layout, name: diff_pair(layout, name, PairParams(2.0, 1.0, 2)),
+    "cascode_mirror_p": lambda layout, name: cascode_mirror(
+        layout, name, MirrorParams("pfet_01v8_lvt", 5.4, 0.5, (1,), 5.4, 0.5, 16)),
+    "cascode_mirror_n": lambda layout, name: cascode_mirror(
+        layout, name, MirrorParams("nfet_01v8_lvt", 1.0, 0.5, (15, 15), 1.0, 0.5, 4)),
+    "mim_array": lambda layout, name: mim_array(layout, name, MimParams(7.0, 7.0, 2, 2)),
+    "mim_array_dummies": lambda layout, name: mim_array(layout, name, MimParams(5.0, 5.0, 2, 2, dummies=True)),
 }

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 
 def fmt(value):
-    return f"{value:.4g}"
+    return f"{value:.10g}"
 
 
 @dataclass

@@ -36,7 +36,7 @@ Findings
      - The MiM model adds dw to both sides of a unit, so 5 um units are 23 percent over drawn at the high corner. A pair sized only for offset is fast enough that the halved tail still passes the UGF row.
      - medium
      - CC corners from the kit's formula. The tail fault stays in the gate and is listed as a miss when the design is fast enough to pass it.
-     - tail_halved fault; a test of the CC estimate at the high corner. Open (release:review:R4, release:fault:tail_halved).
+     - tail_halved fault; tests/test_mim_array.py, which gives 61.35 fF for one 5 um unit at the high corner, as the hand calculation does. The test is in place, and the fault stays open (release:fault:tail_halved).
    * - R5
      - ff, 125 C. The load's output side gets only VSG of M6, below its two saturation voltages, so the gain drops about six times and the imbalance gives 15 to 30 mV of systematic offset.
      - high
@@ -71,7 +71,7 @@ Findings
      - The kit's ss and ff sections load nominal capacitors, so CC is 12 to 14 percent off in the favourable direction.
      - low
      - Corner models built as the locked corners say.
-     - the test of R4. Open (release:review:R4).
+     - tests/test_mim_array.py, which takes each capacitor corner from the locked corners and matches an ngspice run of the kit's MiM model at tt, ss and ff. Covered.
    * - R12
      - Variant A, hand-sized. The first-stage output sits at VDD minus VSG6, and VSG6 of a wide pfet_01v8_lvt runs from about 0.26 V (ff, 125 C) to 0.73 V (ss, -40 C), so one cascode stack is always squeezed. Gain is 40 to 56 dB, and some device is within 50 mV of triode at most points.
      - high

@@ -48,6 +48,11 @@ def test_netlist_of_known_device():
     )
 
 
+@pytest.mark.parametrize("w, l, text", [(1009.995, 20.195, "w=1009.995 l=20.195"), (0.425, 0.355, "w=0.425 l=0.355")])
+def test_netlist_keeps_every_grid_digit(w, l, text):
+    assert netlist("m", Params("nfet_01v8_lvt", w, l, 1)).lines[0].endswith(text)
+
+
 def test_drawn_gates_match_parameters():
     layout = new_layout()
     params = Params("nfet_03v3_nvt", 2.5, 0.6, 3)

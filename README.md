@@ -22,6 +22,8 @@ The project needs ngspice, Magic, Netgen, KLayout and the SKY130A PDK under `$PD
 | mosfet | brelay/mosfet.py | one nfet_01v8_lvt, pfet_01v8_lvt or nfet_03v3_nvt with its fingers on shared diffusion, source and drain straps on li and met1, a poly gate strap, and its own guard ring |
 | guard_ring | brelay/guard_ring.py | a closed p tap ring (substrate) or n tap ring (in an n-well) around an inner box, contacted on li and met1 along all four sides and labelled with its net |
 | diff_pair | brelay/diff_pair.py | the op-amp's input pair of nfet_01v8_lvt as a two-row common centroid with dummies, mirror-image wiring and its own p tap ring |
+| cascode_mirror | brelay/cascode_mirror.py | a low-voltage cascode mirror of nfet_01v8_lvt or pfet_01v8_lvt with one or more outputs, its main devices interdigitated as a common centroid, and its own guard ring |
+| mim_array | brelay/mim_array.py | rows and columns of cap_mim_m3_1 units on one met3 bottom plate, top plates joined on met4, with an optional ring of dummies |
 
 Layers, rules, device markers and model bins are kept in brelay/tech.py. A parameter outside the kit's model bins, or an lvt length under the project's floor of 0.35 um, raises an error that names the parameter, its value and the allowed range, and no file is written.
 
@@ -31,7 +33,7 @@ Layers, rules, device markers and model bins are kept in brelay/tech.py. A param
 | pfet_01v8_lvt | 0.42 to 1010 um | 0.35 to 20.2 um |
 | nfet_03v3_nvt | 0.42 to 101 um | 0.5 to 0.908 um |
 
-The mosfet netlist has one line a finger, so that each finger draws its own mismatch sample.
+The mosfet netlist has one line a finger, so that each finger draws its own mismatch sample. doc/primitives.md describes the cascode mirror and the MiM array, with the mirror's characterisation (`make characterise`) and the array's capacitance at each corner.
 
 ### Differential pair
 
@@ -52,7 +54,7 @@ brelay/offset.py estimates the pair's input offset sigma as sqrt(2) Avt / sqrt(W
 
 `make check-layout` rebuilds the cells and runs both checks below. `make check-rings` and `make check-dummies` run one of them on what is already built.
 
-brelay/checks/guard_ring.py runs on every built GDS. Each device must lie inside a closed tap ring of the right type (p tap outside n-well for NMOS, n tap in n-well for PMOS) that is drawn in the device's own cell or in a ring-only subcell of it, contacted all round. Along each of the ring's four sides, corners included, no stretch of tap may be longer than `RING_CONTACT_GAP_MAX` (brelay/tech.py) without a licon to li, and the same holds for mcon to met1. A ring drawn by an enclosing cell does not count. The check prints one line per finding, or the largest contact gap when the layout passes, and exits non-zero on a finding, a missing or unreadable file, a missing or ambiguous top cell, or a layout without a device.
+brelay/checks/guard_ring.py runs on every built GDS except the MiM arrays, which hold no transistor. Each device must lie inside a closed tap ring of the right type (p tap outside n-well for NMOS, n tap in n-well for PMOS) that is drawn in the device's own cell or in a ring-only subcell of it, contacted all round. Along each of the ring's four sides, corners included, no stretch of tap may be longer than `RING_CONTACT_GAP_MAX` (brelay/tech.py) without a licon to li, and the same holds for mcon to met1. A ring drawn by an enclosing cell does not count. The check prints one line per finding, or the largest contact gap when the layout passes, and exits non-zero on a finding, a missing or unreadable file, a missing or ambiguous top cell, or a layout without a device.
 
 brelay/checks/dummies.py runs on every GDS that holds a diff_pair (the cells diff_pair and diff_pair_small). A cell counts as a diff_pair when its name is diff_pair or begins with diff_pair_, and every placement of it under the top cell is checked in its own frame. The check groups the pair's diffusion into rows by their vertical span and orders the gates of a row by x. The first and the last gate of every row must be tied to neither input, that is, to no net that carries the pair's own G1 or G2 label, tracing connectivity from diffusion and poly up to met4 over the whole flattened top cell. It works from the drawn shapes and labels only. It exits non-zero on a finding, a missing or unreadable file, a layout without a diff_pair, or a diff_pair whose G1 or G2 label sits on no conductor.
 
@@ -80,16 +82,21 @@ LVS cannot catch dummies_deleted, because netgen drops devices whose terminals a
 | mosfet_nat_min | nfet_03v3_nvt, W 0.42 um, L 0.5 um | 11.19 | 0.74 | 4 |
 | diff_pair | nfet_01v8_lvt pair, 4 fingers of W 5 um, L 0.5 um a device, 4 dummies | 165.80 | 23.22 | 343 |
 | diff_pair_small | nfet_01v8_lvt pair, 2 fingers of W 2 um, L 1 um a device, 4 dummies | 111.32 | 14.80 | 213 |
+| cascode_mirror_p | pfet_01v8_lvt mirror 1:1, 16 fingers of W 5.4 um, L 0.5 um a device, cascodes alike | 529.15 | 161.74 | 2749 |
+| cascode_mirror_n | nfet_01v8_lvt mirror 1:15:15, units of 4 fingers of W 1 um, L 0.5 um, cascodes alike | 966.96 | 185.46 | 9501 |
+| mim_array | cap_mim_m3_1, 2 by 2 units of 7 by 7 um | 243.36 | 28.05 | 8 |
+| mim_array_dummies | cap_mim_m3_1, 2 by 2 units of 5 by 5 um in a ring of 12 dummies | 605.16 | 31.34 | 65 |
 
-The figures are signoff's `area_um2` and `wiring_fF` and the resistor count of pex's item text, from report.json of the `.ci/run` of 2026-12-19 on this commit's sources. Every cell is extracted with wire resistance (`parasitics = "rc"`). All eight cells pass drc (the kit's KLayout deck and Magic's full rules), lvs and pex in that run, and every built netlist loads in ngspice with the combined models at tt (tests/test_models.py).
+The figures are signoff's `area_um2` and `wiring_fF` and the resistor count of pex's item text, from report.json of the `.ci/run` of 2026-12-19 on this commit's sources. Every cell is extracted with wire resistance (`parasitics = "rc"`). All twelve cells pass drc (the kit's KLayout deck and Magic's full rules), lvs and pex in that run, and every built netlist loads in ngspice with the combined models at tt (tests/test_models.py).
 
-The first three cells are at sizes the op-amp will use (tail and sink, second stage, pair cascode). mosfet_plvt_min and mosfet_nat_min are the smallest devices that their bins allow. diff_pair is the op-amp's first pair size (20 um a device), and diff_pair_small exercises the generator at a second size. In the extracted netlist of diff_pair, D1 and D2 each carry 6.97 fF of wiring capacitance and G1 and G2 each 8.16 fF, the sum of every extracted capacitor on the net in that run. The centroids of the M1 and M2 gates, taken from the drawn shapes, coincide exactly in both cells (tests/test_diff_pair.py).
+The first three cells are at sizes the op-amp will use (a replica branch of the bias, second stage, pair cascode). mosfet_plvt_min and mosfet_nat_min are the smallest devices that their bins allow. diff_pair is the op-amp's first pair size (20 um a device), and diff_pair_small exercises the generator at a second size. cascode_mirror_p is the first-stage load, cascode_mirror_n the tail and sink bias, mim_array the Miller capacitor, and mim_array_dummies exercises the dummy ring. In the extracted netlist of diff_pair, D1 and D2 each carry 6.97 fF of wiring capacitance and G1 and G2 each 8.16 fF, the sum of every extracted capacitor on the net in that run. The centroids of the M1 and M2 gates, taken from the drawn shapes, coincide exactly in both cells (tests/test_diff_pair.py).
 
 ## Repository
 
 | Path | Holds |
 |---|---|
-| brelay/ | primitives, tech data, cell list and build script, layout checks |
+| brelay/ | primitives, tech data, cell list and build script, layout checks, mirror characterisation |
+| benches/ | ngspice decks (primitives/ holds the mirror's characterisation deck) |
 | signoff/ | configuration, locked limits copy, pending list |
 | tests/ | unit tests, cases/ (own inputs, drawn or written at test time), fixtures/ (model lines of signoff's run decks, with their generator), faults/ (patches for signoff's fault runs) |
-| doc/ | design review table |
+| doc/ | design review table, note on the cascode mirror and the MiM array |
