@@ -48,13 +48,13 @@ benches/primitives/cascode_mirror.sp measures one output of a mirror cell at tt 
 | cascode_mirror_n | OUT2 | 0.90 V | -0.029 % | 1.674 MOhm | 1.674 MOhm | 0.292 V | 0.611 V |
 | cascode_mirror_p | OUT1 | 0.85 V | +0.008 % | 0.196 MOhm | 0.196 MOhm | 0.426 V | 0.525 V |
 
-These figures come from `make characterise` in the `.ci/run` of 2026-12-19 on a fresh clone of the commit that draws both cells, and a run in the working tree gave the same table. The same run on the schematic netlists gives a ratio error of 0.000 % for every output, rout of 1.731 MOhm (n) and 0.198 MOhm (p), and headroom of 0.289 V and 0.424 V, so the ratio error of the extracted cells comes from the IR drop of the rail wiring. VC was chosen from scratch runs at 0.75 to 0.95 V, which are not committed. For the n cell, 0.9 V gives 1.65 MOhm with 0.29 V of headroom, where 0.95 V gives 1.82 MOhm but 0.32 V. At lower VC its main devices leave saturation, and the ratio error reaches -1.4 % at 0.75 V. For the p cell, 0.85 V gave the highest rout of the values tried.
+These figures come from `make characterise` in the `.ci/run` of 2026-12-19 on a fresh clone of the commit that draws both cells, and a run in the working tree gave the same table. The same run on the schematic netlists gives a ratio error of 0.000 % for every output, rout of 1.731 MOhm (n) and 0.198 MOhm (p), and headroom of 0.289 V and 0.424 V, so the ratio error of the extracted cells comes from the IR drop of the rail wiring. VC was chosen from scratch runs on the extracted netlists, which are not committed. For the n cell (0.75 to 0.95 V in 50 mV steps), 0.9 V gives 1.65 MOhm with 0.29 V of headroom, where 0.95 V gives 1.82 MOhm but 0.32 V. At lower VC its main devices leave saturation, and the ratio error reaches -1.4 % at 0.75 V. For the p cell, 0.85 V gave the highest rout of 0.8, 0.85 and 0.9 V.
 
 The p cell's rout is low for a cascode, because its 0.5 um devices have a low intrinsic gain. At the matched point on the schematic netlist each cascode finger has gm of 55.6 uS, gmbs of 10.6 uS and gds of 5.18 uS, and each main finger gds of 4.65 uS. With 16 fingers a device, ro_c + ro_m + (gm_c + gmbs_c) ro_c ro_m gives 0.197 MOhm by hand, against 0.198 MOhm from the deck. tests/test_characterise.py repeats that comparison. The sizing study has to take this into account for the first-stage gain.
 
 The deck was tested against behavioural stand-ins whose figures are known by hand (tests/cases/mirror_model.spice, tests/test_characterise.py). The two rout methods agree to within 0.01 percent on both the extracted and the schematic netlists.
 
-An extracted mirror with a long rail mesh (9501 resistors in the n cell) converges slowly in a DC sweep, because every point falls back to gmin stepping. The deck therefore uses the KLU solver, which gives the same figures several times faster. At low VC it is still slow, and the p cell at 0.6 V gave no result within the 600 s guard of brelay/spice.py.
+An extracted mirror with a long rail mesh (9501 resistors in the n cell) converges slowly in a DC sweep, because every point falls back to gmin stepping. The deck therefore uses the KLU solver, which gives the same figures several times faster. At low VC it is still slow, and the p cell at VC of 0.6 V gave no result within the 600 s guard of brelay/spice.py.
 
 ## MiM array
 
