@@ -5,6 +5,7 @@ from .draw import Drawing, cuts, grow, snap
 from .guard_ring import draw_ring
 from .mosfet import RING_MARGIN
 from .netlist import Subckt
+from .tech import BUS, VIA, VIA_PAD
 
 MODELS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 OUTPUTS_MAX = 4
@@ -13,14 +14,11 @@ FINGERS_MAX = 16
 
 # VERTICAL PLAN (um)
 RAIL_STRAP = (-0.45, -0.15)
-BUS = 0.3
 BUS_PITCH = 0.45
 BUS_CLEAR = 0.35  # gate bar to the first bus edge
 BUS_GAP = 0.6  # last drain bus to the first source bus, centre to centre less one pitch
 ROW_GAP = 0.5  # last source bus to the cascode diffusion
 STRAP = (0.2, 0.5)  # drain strap above the gate contacts
-VIA = 0.15
-VIA_PAD = (0.26, 0.32)
 PAD = (0.29, 0.32)
 SIDE = 0.6  # columns to the IN tie, and tie to tie
 
@@ -69,8 +67,13 @@ def check(params):
     return model
 
 
+def names(params):
+    """The input, then each output: the drain net of each cascode."""
+    return ["IN"] + [f"OUT{k + 1}" for k in range(len(params.ratio))]
+
+
 def ports(params):
-    return ["IN"] + [f"OUT{k + 1}" for k in range(len(params.ratio))] + ["VC", "RAIL"]
+    return names(params) + ["VC", "RAIL"]
 
 
 def units(params):
@@ -95,13 +98,12 @@ def arrangement(counts):
 
 def netlist(name, params):
     model = check(params)
-    names = ["IN"] + [f"OUT{k + 1}" for k in range(len(params.ratio))]
     subckt = Subckt(name, ports(params))
-    for drain, count in zip(names, units(params)):
+    for drain, count in zip(names(params), units(params)):
         for finger in range(count * params.fingers):
             subckt.device(f"M{drain}_{finger + 1}", (f"D{drain}", "IN", "RAIL", "RAIL"), model.spice,
                           w=params.w, l=params.l)
-    for drain, count in zip(names, units(params)):
+    for drain, count in zip(names(params), units(params)):
         for finger in range(count * params.fingers):
             subckt.device(f"MC{drain}_{finger + 1}", (drain, "VC", f"D{drain}", "RAIL"), model.spice,
                           w=params.cascode_w, l=params.cascode_l)
@@ -139,10 +141,8 @@ class Row:
     def centre(self, gate):
         return snap(self.gates[gate] + self.l / 2)
 
-    def draw_diffusion(self, implant=None):
+    def draw_diffusion(self):
         self.drawing.box(tech.DIFF, *self.diffusion)
-        if implant:
-            self.drawing.box(implant, *grow(self.diffusion, tech.LV.implant_enclosure))
 
     def draw_column(self, x):
         rules = tech.LV
@@ -165,9 +165,13 @@ class Row:
             self.draw_gate(gate)
             cut(self.drawing, tech.LICON, self.centre(gate), sum(self.head) / 2)
 
-    def draw_lvtn(self, first, last):
-        area = (self.gates[first], self.y0, self.gates[last] + self.l, self.y0 + self.w)
-        self.drawing.box(tech.LVTN, *grow(area, tech.LV.lvtn_enclosure))
+def markers(start, end, implant):
+    """Implant over the diffusions from row start to row end, and LVTN over their gates."""
+    rules = tech.LV
+    top = start.y0 + start.w
+    start.drawing.box(implant, *grow((start.x0, start.y0, end.diffusion[2], top), rules.implant_enclosure))
+    gates = (start.gates[0], start.y0, end.gates[-1] + end.l, top)
+    start.drawing.box(tech.LVTN, *grow(gates, rules.lvtn_enclosure))
 
 
 def gate_bar(start, first, end, last):
@@ -207,18 +211,18 @@ def cascode_mirror(layout, name, params):
     half = rules.licon / 2
     drawing = Drawing(layout, name)
     implant = tech.NSDM if model.polarity == "n" else tech.PSDM
-    names = ["IN"] + [f"OUT{k + 1}" for k in range(len(params.ratio))]
-    devices = len(names)
+    drains_of = names(params)
+    devices = len(drains_of)
 
     # MAIN ROW
     # A dummy finger at each end, then the finger pairs in common-centroid order
     order = arrangement(pairs(params))
     main = Row(drawing, 0.0, 0.0, params.w, params.l, 2 * len(order) + 2)
-    main.draw_diffusion(implant)
+    main.draw_diffusion()
+    markers(main, main, implant)
     last = len(main.gates) - 1
     main.draw_contacted_gates(1, last - 1)
     gate_bar(main, 1, main, last - 1)
-    main.draw_lvtn(0, last)
     drains = {device: [] for device in range(devices)}
     for i, x in enumerate(main.columns):
         main.draw_column(x)
@@ -275,13 +279,11 @@ def cascode_mirror(layout, name, params):
         for x in outputs:
             met1_column(drawing, x, group.metal[0], strap[1])
         drawing.box(tech.MET1, outputs[0] - reach, strap[0], outputs[-1] + reach, strap[1])
-        drawing.label(tech.MET1, names[device], (outputs[0] + outputs[-1]) / 2, sum(strap) / 2)
+        drawing.label(tech.MET1, drains_of[device], (outputs[0] + outputs[-1]) / 2, sum(strap) / 2)
 
     first, final = groups[0], groups[-1]
-    drawing.box(implant, *grow((first.x0, y0, final.diffusion[2], y0 + params.cascode_w), rules.implant_enclosure))
+    markers(first, final, implant)
     gate_bar(first, 0, final, len(final.gates) - 1)
-    lvtn = (first.gates[0], y0, final.gates[-1] + final.l, y0 + params.cascode_w)
-    drawing.box(tech.LVTN, *grow(lvtn, rules.lvtn_enclosure))
 
     # VC PAD
     vc = snap(final.columns[-1] + SIDE)

@@ -5,6 +5,7 @@ from .draw import Drawing, cuts, grow, snap
 from .guard_ring import draw_ring
 from .mosfet import RING_MARGIN
 from .netlist import Subckt
+from .tech import BUS, VIA, VIA_PAD
 
 PORTS = ("D1", "D2", "G1", "G2", "S", "B")
 MODEL = "nfet_01v8_lvt"
@@ -15,9 +16,6 @@ SOURCE_STRAP = 0.2  # half height of the shared source strap
 DRAIN_BUSES = (1.0, 0.55)  # near the row, far from it
 DIFFUSION_BOTTOM = 1.35
 GATE_BUSES = (0.75, 1.2)  # above the diffusion
-BUS = 0.3
-VIA = 0.15
-VIA_PAD = (0.26, 0.32)
 TIE_STEP = 0.5  # dummy to first tie, and tie to tie
 
 

@@ -76,6 +76,11 @@ LV = Rules()
 # thick-oxide diffusion under HVI
 MV = Rules(diff_width=0.29, diff_space=0.3, diff_tap_space=0.38)
 
+# MET1 TO MET2
+VIA = 0.15  # via1
+VIA_PAD = (0.26, 0.32)  # met1 landing of a via1
+BUS = 0.3  # met2 bus width
+
 # Longest uncontacted stretch along a ring side, in um. A longer one adds series resistance to the
 # substrate or well tie. The ring primitive's own rows leave at most 0.66 um, at a corner.
 RING_CONTACT_GAP_MAX = 1.0
