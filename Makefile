@@ -4,20 +4,24 @@ CELLS ?=
 PAIRS := diff_pair diff_pair_small
 MIMS := mim_array mim_array_dummies
 
-.PHONY: all cells characterise check-dummies check-layout check-rings hand-sizing opamp overload signoff test unit
+.PHONY: all cells characterise check-dummies check-layout check-rings hand-sizing opamp overload signoff size test unit
 
 all: cells opamp signoff
 
 cells:
 	$(PYTHON) -m brelay.build $(CELLS)
 
-# both compensation variants from sizing/result.toml
+# every variant of sizing/result.toml, and each one's bench parameters
 opamp:
 	$(PYTHON) -m brelay.opamp
 
-# rewrites sizing/result.toml
+# rewrites sizing/hand.toml, the study's start points of A and B
 hand-sizing:
 	$(PYTHON) sizing/hand.py
+
+# the recorded sizing study; rewrites sizing/result.toml
+size:
+	$(PYTHON) -m brelay.sizing.study sizing/study.toml
 
 check-layout: cells
 	$(MAKE) -k --no-print-directory check-rings check-dummies
@@ -44,7 +48,7 @@ unit:
 	$(PYTHON) -m pytest -q
 
 # pending is printed whatever the verdict, and the verdict sets the exit status
-test: unit check-layout opamp
+test: opamp unit check-layout
 	status=0; signoff run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory characterise || status=$$?; \
 	echo "signoff/pending:"; grep -vE '^[[:space:]]*(#|$$)' signoff/pending || true; \

@@ -1,5 +1,4 @@
 loop gain of the unity-gain follower by a Tian probe, vdd {vdd} V, load {cload} F
-.param vcm=0.9
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 VINP inp 0 {vcm}

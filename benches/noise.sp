@@ -1,5 +1,4 @@
 input-referred noise of the unity-gain follower at 1 MHz, vdd {vdd} V, load {cload} F
-.param vcm=0.9
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 VINP inp 0 dc {vcm} ac 1

@@ -1,5 +1,4 @@
 input offset of the unity-gain follower, one mismatch sample, vdd {vdd} V, load {cload} F
-.param vcm=0.9
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 VINP inp 0 {vcm}

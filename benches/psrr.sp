@@ -1,5 +1,4 @@
 supply rejection of the unity-gain follower at 1 MHz, vdd {vdd} V, load {cload} F
-.param vcm=0.9
 VDD vdd 0 dc {vdd} ac 1
 IBIAS vdd ibias 10u
 VINP inp 0 {vcm}

@@ -1,5 +1,5 @@
 step response of the unity-gain follower after supply start-up, vdd {vdd} V, load {cload} F
-.param vcm=0.9 low={vcm-0.05} high={vcm+0.05}
+.param low={vcm-0.05} high={vcm+0.05}
 VDD vdd 0 pwl(0 0 1u {vdd})
 * The reference rises with the supply, as a bias generator's does; a full 10 uA into an unpowered op-amp stalls the solver.
 IBIAS vdd ibias pwl(0 0 1u 10u)

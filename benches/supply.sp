@@ -1,5 +1,4 @@
 supply current of the unity-gain follower, vdd {vdd} V, load {cload} F
-.param vcm=0.9
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 VINP inp 0 {vcm}

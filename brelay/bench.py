@@ -8,8 +8,14 @@ NETLISTS = pathlib.Path("build/netlist")
 CLOAD = 1e-12
 
 
-def deck(bench, netlist, corner, temp=None, cload=CLOAD, seed=None):
-    """A bench deck with models, parameters and cells after its title line, as in signoff's run decks."""
+def deck(bench, netlist, corner, temp=None, cload=CLOAD, seed=None, vcm=None):
+    """A bench deck with models, parameters and cells after its title line, as in signoff's run decks.
+
+    VCM is the chosen variant's from the sizing result unless given; signoff reads it from the parameter file
+    that brelay.opamp writes.
+    """
+    if vcm is None:
+        vcm = opamp.load()[opamp.chosen()]["vcm"]
     bench = pathlib.Path(bench)
     try:
         text = bench.read_text()
@@ -19,13 +25,14 @@ def deck(bench, netlist, corner, temp=None, cload=CLOAD, seed=None):
     netlist = pathlib.Path(netlist).resolve()
     if not netlist.is_file():
         raise spice.SimulationError(f"{netlist}: no such file")
-    return f"{title}\n{models.header(corner, temp, seed)}.param cload={cload:g}\n.include {netlist}\n{body}"
+    return (f"{title}\n{models.header(corner, temp, seed)}.param cload={cload:g}\n.param vcm={vcm:g}\n"
+            f".include {netlist}\n{body}")
 
 
-def run(bench, netlist, corner, folder, temp=None, cload=CLOAD, seed=None):
+def run(bench, netlist, corner, folder, temp=None, cload=CLOAD, seed=None, vcm=None):
     """Figures that one run of a bench prints, {name: value}."""
     name = pathlib.Path(bench).stem
-    return spice.values(spice.run(deck(bench, netlist, corner, temp, cload, seed), folder, name))
+    return spice.values(spice.run(deck(bench, netlist, corner, temp, cload, seed, vcm), folder, name))
 
 
 def main(argv=None):
@@ -42,7 +49,7 @@ def main(argv=None):
         corner = models.corner(args.corner)
         temp = corner.temp if args.temp is None else args.temp
         folder = args.out / f"{args.bench.stem}_{variant}_{corner.name}_{temp:g}"
-        figures = run(args.bench, netlist, corner, folder, temp)
+        figures = run(args.bench, netlist, corner, folder, temp, vcm=opamp.load()[variant]["vcm"])
     except (models.ModelError, spice.SimulationError, opamp.SizingError) as error:
         print(f"brelay.bench: {error}", file=sys.stderr)
         return 1

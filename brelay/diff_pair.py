@@ -9,6 +9,8 @@ from .tech import BUS, VIA, VIA_PAD
 
 PORTS = ("D1", "D2", "G1", "G2", "S", "B")
 MODEL = "nfet_01v8_lvt"
+# the sizing may choose these; only MODEL is drawn yet
+MODELS = ("nfet_01v8_lvt", "nfet_03v3_nvt", "pfet_01v8_lvt")
 FINGERS_MAX = 32
 
 # VERTICAL PLAN OF THE UPPER HALF (um from the centre line)
@@ -24,10 +26,13 @@ class Params:
     w: float  # per finger
     l: float
     fingers: int = 4  # per device
+    model: str = MODEL
 
 
 def check(params):
-    model = tech.model(MODEL)
+    if params.model not in MODELS:
+        raise ValueError(f"model = {params.model!r}: allowed are {', '.join(MODELS)}")
+    model = tech.model(params.model)
     tech.check_range("w", params.w, model.w_min, model.w_max)
     tech.check_range("l", params.l, model.l_min, model.l_max)
     for name in ("w", "l"):
@@ -50,6 +55,7 @@ def rows(fingers):
 
 
 def netlist(name, params):
+    """B is the substrate for an NMOS pair and the pair's own well for a PMOS pair; the dummies are tied to it."""
     model = check(params)
     subckt = Subckt(name, list(PORTS))
     for device, nets in (("M1", ("D1", "G1", "S", "B")), ("M2", ("D2", "G2", "S", "B"))):
@@ -200,6 +206,8 @@ class Half:
 
 def diff_pair(layout, name, params):
     check(params)
+    if params.model != MODEL:
+        raise ValueError(f"model = {params.model!r}: only {MODEL} is drawn yet; the others are in the netlist only")
     rules = tech.LV
     drawing = Drawing(layout, name)
     plan = Plan.of(params)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the Miller op-amp and its primitives was reviewed before design work by reading and by short ngspice runs on the kit's combined models. Eleven findings came out of it (R1 to R11). Hand-sizing runs at all nine corner points after the first primitives added R12 to R14, and the topology search that answers R12 and R13 had a review of its own, by reading and one operating-point run, which added R15 to R19. A second reading of the plan added case S1. Every fix is carried in the plan. No limit of the specification was eased.
+The plan of the Miller op-amp and its primitives was reviewed before design work by reading and by short ngspice runs on the kit's combined models. Eleven findings came out of it (R1 to R11). Hand-sizing runs at all nine corner points after the first primitives added R12 to R14, and the topology search that answers R12 and R13 had a review of its own, by reading and one operating-point run, which added R15 to R19. A second reading of the plan added case S1, and the later reviews added R20 to R40. Every fix is carried in the plan. No limit of the specification was eased.
 
 A finding is covered once the test or run that shows it passes in CI. Until then its row stays on signoff/pending, which is named in the last column.
 
@@ -21,12 +21,12 @@ Findings
      - Input at 0.8 V, ss, -40 C. The pair needs 0.72 V of VGS, the tail is left with 78 mV and gives 116 uA instead of 150 uA, so the UGF at ss, 125 C falls to about 182 MHz.
      - high
      - Input common mode of the benches at 0.9 V. The sizing rejects a device with VDS minus VDSAT under 50 mV at any corner point.
-     - unity_gain_frequency row; a sizing test that rejects a candidate at 40 mV. Open (release:review:R1).
+     - unity_gain_frequency row; tests/test_sizing_findings.py and tests/test_sizing_measure.py reject a candidate at 40 mV and at 49 mV. Covered.
    * - R2
      - ff, -40 C with CC low. The UGF reaches about 460 MHz while p2 levels off near 350 to 380 MHz, so a direct Miller stage has only 46 to 47 degrees.
      - high
      - Variants A (indirect) and B (direct with a tracking nulling device) searched side by side, with the margin read from the loop AC.
-     - phase_margin row at ff, -40 C; doc/sizing.md, which compares the hand sizings of A and B at the nine points. Open until the study searches both (release:sizing:variants).
+     - phase_margin row at ff, -40 C; doc/sizing.md, which gives the study's best A and B, searched with the same budget, at the nine points. Covered; the row itself is open (miller_opamp:spec:phase_margin).
    * - R3
      - ff, 125 C with L = 0.35 um. A plain two-stage amplifier reaches about 45 dB.
      - high
@@ -76,12 +76,12 @@ Findings
      - Variant A, hand-sized. The first-stage output sits at VDD minus VSG6, and VSG6 of a wide pfet_01v8_lvt runs from about 0.26 V (ff, 125 C) to 0.73 V (ss, -40 C), so one cascode stack is always squeezed. Gain is 40 to 56 dB, and some device is within 50 mV of triode at most points.
      - high
      - The sizing study searches the topology as well as the sizes, with a flipped variant C (PMOS pair, native-cascoded NMOS load, NMOS second stage) beside A and B.
-     - doc/sizing.md with the worst figure of every variant at all nine points. Open (release:sizing:variants).
+     - doc/sizing.md with the worst figure of every topology's best at all nine points. Covered.
    * - R13
      - Variant C, hand-sized. The tail sits at VCM plus VSG1, which spreads about 0.43 V over the nine points against a window of about 0.36 V, so the gain falls to 45 dB at ff, 125 C.
      - high
      - The input common mode is a sized variable inside the window that every corner allows, and the datasheet records it.
-     - doc/sizing.md; loop bench VCM from the sizing result. Open (release:sizing:variants, release:review:R16).
+     - doc/sizing.md; the loop bench's VCM comes from the sizing result. Covered.
    * - R14
      - The older libs.tech/ngspice library holds nfet_03v3_nvt in nine discrete bins, so mosfet_nat (W 4 um, L 0.6 um) cannot be simulated with it, and it loads in 8 to 25 s.
      - medium
@@ -91,17 +91,17 @@ Findings
      - Variant C. VCM is capped near 0.43 V minus VSDSAT5 by the tail at ss, -40 C and must be at least 0.54 V at ff, 125 C, so the input window is empty and no choice of VCM fixes it.
      - high
      - The study intersects each candidate's input window over the nine points and rejects one narrower than 100 mV plus three offset sigma.
-     - a sizing test that rejects a candidate with an empty window. Open (release:review:R15).
+     - tests/test_sizing_findings.py rejects a candidate with an empty window, and tests/test_sizing_measure.py one whose window is 1 mV short of its bound. Covered.
    * - R16
      - The benches were fixed at 0.9 V and the step at 0.85 to 0.95 V. For variant C at 0.95 V the tail would need 1.22 V at ff, 125 C, above VDD, so the step runs in overload.
      - high
      - Benches include a parameter file that ``make`` writes from the sizing result, and the step runs VCM plus and minus 50 mV.
-     - step bench at all nine points with the chosen VCM. Open (release:review:R16).
+     - brelay/opamp.py writes build/netlist/params_VARIANT.spice, which signoff includes through ``[spice] include``, and the step bench runs from VCM - 50 mV to VCM + 50 mV at all nine points. Covered.
    * - R17
      - diff_pair is NMOS only. A PMOS pair in the VDD well has its bulk at VDD instead of the tail, and a PMOS dummy with its gate at VSS is on.
      - high if C is chosen
      - diff_pair takes the model and a well net. A PMOS pair sits in its own n-well on the tail net, and its dummy gates are tied to the well.
-     - diff_pair cells of both types through drc, lvs and pex. Applies only if variant C is chosen (release:sizing:variants).
+     - diff_pair's netlist takes the model and puts the dummies on B, the pair's own well on TAIL in topology C (tests/test_opamp.py, tests/test_diff_pair.py). Drawing a PMOS pair raises an error; cells of both types through drc, lvs and pex apply only if C is laid out.
    * - R18
      - The offset estimate used the NMOS coefficient for the pair. For a PMOS pair of W L = 25 um2 it gives 1.54 mV where the kit's coefficient gives 3.08 mV.
      - medium
@@ -111,14 +111,14 @@ Findings
      - In variant C the native cascodes sit on a replica-biased low-voltage mirror, whose headroom is two saturation voltages whatever the threshold, so they save nothing.
      - low
      - lvt cascodes in C unless the study shows a saving.
-     - doc/sizing.md. Open (release:sizing:variants).
+     - sizing/study.toml gives C lvt cascodes only. Covered.
    * - S1
      - Variant A's indirect compensation gives a complex pole pair, so the loop gain can rise above 1 again after the first crossing. The case holds on a linear model of the filed example (tests/cases/loop_recrossing.sp): the first crossing is at 445 MHz with 82.7 degrees, the third at 1.16 GHz with -26.6 degrees, and the closed follower oscillates at 1.08 GHz.
      - high
      - phase_margin_deg is the least margin over every unity crossing, in the loop deck and in the sizing. The linear model above must fail the row.
-     - tests/test_loop_bench.py runs the loop deck on this model and reads three crossings and a least margin of -26.6 degrees. Covered for the loop bench; open for the sizing (release:sizing:optimiser).
+     - tests/test_loop_bench.py runs the loop deck on this model and reads three crossings and a least margin of -26.6 degrees, and tests/test_sizing_measure.py reads the least margin over three crossings in both orders. Covered.
 
-Two findings of the later reviews are covered already. The others from R20 on are listed in the design review of the plan and are added here with the sizing study.
+The later reviews of the plan added R20 to R40: four hand probes of further topologies (R20 to R23), a review of topology D (R24 to R28), a hand probe of D with cascodes (R29), a finding on the loop measurement (R30), a search of D (R31), a review of that search's candidate (R32 to R36), D under the full constraint set (R37) and a review of a level-shifting follower (R38 to R40).
 
 .. list-table::
    :header-rows: 1
@@ -129,6 +129,81 @@ Two findings of the later reviews are covered already. The others from R20 on ar
      - Severity
      - Fix
      - Covered by, state
+   * - R20
+     - A beta-multiplier reference with a poly resistor spreads 1/(R CC) about 1.8 times, because the locked ss corner pairs high resistors with high capacitors; the supply row or the UGF at ss, -40 C then fails.
+     - high
+     - The bias stays an external IBIAS current.
+     - doc/sizing.md names the reference choice. Covered.
+   * - R21
+     - A PMOS pair with 60 percent of its current bled reaches 49.6 dB at ff, 125 C and 41.3 degrees at ff, -40 C, and every gain lever costs UGF or margin.
+     - high
+     - Topology D (native pair) enters the search beside A, B and C, and bleeding is a choice in every topology.
+     - sizing/study.toml holds D and bleed units in every topology; doc/sizing.md gives every topology's best at the nine points. Covered.
+   * - R22
+     - Bias mirrors drawn as single wide devices against a narrow reference sit in different bins; the tail carried 40 percent of its design current at -40 C.
+     - medium
+     - Every mirrored bias device is fingers equal to the reference unit, and the search varies the number of units.
+     - tests/test_sizing_findings.py: the tail current of a candidate at ss, -40 C within 5 percent of its ratio times IBIAS. Covered.
+   * - R23
+     - A native pair with a simple load gives about 23 dB in the first stage, since the native's gm/gds is about 15.
+     - high if D is chosen
+     - Each pair device of D has a cascode.
+     - brelay/opamp.py writes a cascode on each pair device in every topology; dc_gain row. Covered for the writer.
+   * - R24
+     - D with a cascoded tail and sink: at VCM 0.35 V the tail's cascode is 43 to 52 mV short of saturation.
+     - high
+     - cascode_mirror offers plain outputs, D's tail and sink are plain, and the sizing netlist comes from the layout's writer.
+     - tests/test_sizing_findings.py rejects D with a cascoded tail at VCM 0.35 V, ss, -40 C. LVS of the op-amp against this writer waits for the layout (release:review:R24).
+   * - R25
+     - D with a 20/2 load breaks the VSG3 bound at ss, -40 C or puts the mirror pole at the UGF.
+     - high if D is chosen
+     - D's load stays near L 0.5 um (0.35 to 0.7 um in the search).
+     - tests/test_sizing_findings.py rejects D with a 20/2 load. Covered.
+   * - R26
+     - lvt cascodes on a replica to VSS leave the pair at -50 mV at ff, 125 C, because the replica falls while the pair's source rises.
+     - medium
+     - D's cascode gate follows the pair's common source through a diode on the tail node.
+     - tests/test_sizing_findings.py rejects lvt cascodes on a VSS-referred replica. Covered.
+   * - R27
+     - The kit has no coefficient of its own for nfet_03v3_nvt; taking the nat coefficient alone reads 27 percent low.
+     - medium
+     - The estimate takes the nat coefficient times the subcircuit's factor.
+     - tests/test_sizing_findings.py: 8.22 mV um at w = 10 um passes; the Monte Carlo of 100 devices with the drain held reads 20 percent over the estimate and is a listed miss. Open (release:review:R27).
+   * - R28
+     - The extracted op-amp is slow to simulate; the CI estimate of the plan was too low.
+     - medium
+     - KLU, bias units of few wide fingers, wide rails, timed CI steps.
+     - the first extracted op-amp's timed run. Open (release:review:R28).
+   * - R29
+     - D with lvt cascodes on a tail-tied replica: the first-stage output moves 0.44 to 0.86 V, the gain is 50.5 dB at ff, 125 C and the least margin 42.2 degrees.
+     - high
+     - The study searches the cascode type and its bias, M7 with its own length and diode, the bleed and VCM from 0.1 V.
+     - sizing/study.toml and doc/sizing.md. Covered; every candidate runs all nine points, with no screening pass.
+   * - R30
+     - A loop broken by an LC pair drives INN from an ideal source, so the pair's gate does not load OUT; UGF and margin read 20 to 40 MHz and up to 12 degrees high.
+     - high
+     - The sizing uses the loop bench's own Tian probe.
+     - tests/test_sizing_second.py: the study's DC gain, UGF and margin within 0.5 dB, 2 percent and 1 degree of `signoff sim` of the loop bench, and its supply current within 1 percent of the supply bench. Covered.
+   * - R31
+     - The best D of a search ends 0.1 dB and 0.5 MHz short at ff, 125 C, over the area limit, with no room for layout parasitics.
+     - high
+     - M7 with its own length and diode, a native MZ with its gate at VDD, the extracted capacitances in a rerun.
+     - sizing/study.toml (M7 of its own, compensation nulling_vdd without the poly segment, which is not a primitive); the rerun with extracted capacitances waits for the layout. Open for the rerun.
+   * - R32
+     - A candidate bled 91 to 96 percent turns its mirror off 50 mV below VCM, while every device keeps 59 mV.
+     - high
+     - A floor of a quarter of the half-tail current on the mirror, and the window where both the margins and the floor hold.
+     - tests/test_sizing_findings.py rejects a bled candidate under its floor at VCM - 50 mV, ss, -40 C. Covered.
+   * - R33
+     - One bias unit sets both bleeds; mismatch takes the mirror to zero in 6 of 40 samples, and the offset estimate of pair and load alone reads half the Monte Carlo.
+     - high
+     - The estimate counts the bleed devices and the cascodes under their own gains.
+     - tests/test_sizing_findings.py: the estimate of a bled candidate within 25 percent of a 40-sample run of the offset bench. Covered for the estimate; the bias units that set both bleeds move both sides alike and are not counted.
+   * - R34
+     - 20 fF on the first-stage output, 50 fF on OUT or the MiM bottom plate each lose the margin row.
+     - high
+     - An estimated parasitic set in every candidate and a margin of 12 MHz and 1 degree over the rows.
+     - sizing/study.toml [parasitics] and the study's constraints. Open for the extracted figures (release:review:R34).
    * - R35
      - A load mirror whose pole and zero sit at the UGF drifts after a step, so a settling band measured against the input never closes while the output carries a static error.
      - medium
@@ -138,6 +213,26 @@ Two findings of the later reviews are covered already. The others from R20 on ar
      - Units written as m= leave mult at 1, and the kit scales mismatch by 1/sqrt(l w mult), so the offset reads high.
      - medium
      - The netlist writer emits one instance a finger of every unit.
-     - tests/test_opamp.py, which counts the tail's and the sink's instances against units times fingers. Covered.
+     - tests/test_opamp.py, which counts the tail's and the sink's instances against units times fingers, and tests/test_sizing_findings.py, which finds mult equal to m where the sizing merges them. Covered.
+   * - R37
+     - D under the full set of R32 to R36 is 6.8 dB, 14 MHz, 7.2 degrees and 75 mV short at its worst points.
+     - high
+     - The study records D's best under the full set; a row it cannot meet stays pending with three attempts.
+     - doc/sizing.md. Covered by the recorded study.
+   * - R38
+     - A follower between the first-stage output and M6's gate sits inside the inner Miller loop, and the margin falls to 17.6 degrees.
+     - high
+     - Topology E is not searched.
+     - this table. Covered.
+   * - R39
+     - The native follower runs in weak inversion, so the window gains 45 mV, not 140 mV.
+     - high
+     - As R38.
+     - this table. Covered.
+   * - R40
+     - A candidate with little margin lifts its loop gain near the crossover and reads a high UGF.
+     - medium
+     - A candidate that fails the margin row gets no credit for its UGF.
+     - tests/test_sizing_measure.py: a candidate with 17.6 degrees at one point is infeasible whatever its UGF. Covered.
 
 The S1 figures come from ``ngspice -b tests/cases/loop_recrossing.sp`` (ngspice 45), run on 2026-12-19. That deck ends its crossing search with a measure that fails on purpose past the last crossing, so its log holds one ``out of interval`` error line.

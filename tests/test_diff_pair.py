@@ -108,3 +108,14 @@ def test_layout_checks_pass(tmp_path, params):
     assert guard_ring.check(path)[0] == []
     findings, instances, count = dummies.check(path)
     assert (findings, instances, count) == ([], 1, 2)
+
+
+def test_pmos_and_native_pairs_are_netlist_only():
+    text = netlist("pair", Params(4.0, 0.5, 4, "pfet_01v8_lvt")).text()
+    assert "sky130_fd_pr__pfet_01v8_lvt" in text and "nfet" not in text
+    assert all(line.split()[1:5] == ["B"] * 4 for line in text.splitlines() if line.startswith("XMD"))
+    layout = db.Layout()
+    with pytest.raises(ValueError, match="only nfet_01v8_lvt is drawn yet"):
+        diff_pair(layout, "pair", Params(4.0, 0.6, 4, "nfet_03v3_nvt"))
+    with pytest.raises(ValueError, match="model = 'nokit'"):
+        netlist("pair", Params(4.0, 0.5, 4, "nokit"))

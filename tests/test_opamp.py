@@ -11,9 +11,19 @@ KIT_MODELS = {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "sky
               "sky130_fd_pr__cap_mim_m3_1"}
 
 
+START = ROOT / "sizing" / "start.toml"
+HAND = ROOT / "sizing" / "hand.toml"
+
+
 @pytest.fixture(scope="module")
 def sizings():
-    return opamp.load()
+    """A sizing of every topology: the hand sizings of A and B and the start points of C and D."""
+    found = {}
+    for path in (HAND, START):
+        table = tomllib.loads(path.read_text())
+        found.update({variant: opamp.check(variant, table[variant], path) for variant in table})
+    assert set(found) == set(opamp.VARIANTS)
+    return found
 
 
 def flat(text):
@@ -47,25 +57,29 @@ def test_ports_and_only_kit_devices(sizings, variant):
 
 @pytest.mark.parametrize("variant", opamp.VARIANTS)
 def test_every_cascode_gate_comes_from_a_diode(sizings, variant):
-    _, devices = flat(opamp.netlist(variant, sizings[variant]))
-    diodes = {nets[0] for *_, nets, model in devices if model.startswith("sky130_fd_pr__") and "fet" in model
-              and nets[0] == nets[1]}
-    gates = {"VCN", "VCP", "VBN"} | ({"VZ"} if variant == "b" else set())
+    sizing = sizings[variant]
+    _, devices = flat(opamp.netlist(variant, sizing))
+    diodes = {nets[0] for *_, nets, model in devices if "fet" in model and nets[0] == nets[1]}
+    gates = {"VCN", "VBN"} | ({"VCP"} if sizing["load_kind"] == "cascode" else set())
+    gates |= {"VZ"} if sizing["compensation"] == "nulling_replica" else set()
+    gates |= {"VCS"} if opamp.FAMILY[variant] == "p" else set()
     assert gates <= diodes
     assert not gates & set(opamp.PORTS)
 
 
-def test_variant_b_alone_has_the_nulling_device_and_its_replica(sizings):
+def test_nulling_device_and_its_replica_follow_the_compensation(sizings):
     instances = {variant: {instance for instance, *_ in opamp.parts(variant, sizings[variant])}
-                 for variant in opamp.VARIANTS}
+                 for variant in ("a", "b")}
     assert instances["b"] - instances["a"] == {"mz", "mzr", "svz"}
-    assert instances["a"] <= instances["b"]
+    vdd = dict(sizings["d"], compensation="nulling_vdd", nulling={"w": 2.0, "l": 0.5, "fingers": 2})
+    mz = dict((instance, nets) for instance, _, nets in opamp.parts("d", vdd))["mz"]
+    assert mz == ["Y", "VDD", "X", "VSS"]
 
 
-def test_compensation_capacitor_nodes(sizings):
-    nets = {variant: dict((instance, nets) for instance, _, nets in opamp.parts(variant, sizings[variant]))["cc"]
-            for variant in opamp.VARIANTS}
-    assert nets == {"a": ["D1", "OUT"], "b": ["Y", "OUT"]}
+@pytest.mark.parametrize("variant, node", [("a", "D1"), ("b", "Y"), ("c", "D1"), ("d", "D1")])
+def test_compensation_capacitor_nodes(sizings, variant, node):
+    nets = dict((instance, nets) for instance, _, nets in opamp.parts(variant, sizings[variant]))["cc"]
+    assert nets == [node, "OUT"]
 
 
 def test_bias_units_are_separate_instances(sizings):
@@ -77,10 +91,21 @@ def test_bias_units_are_separate_instances(sizings):
     assert len(sink) == sizing["sink"]["ratio"] * sizing["sink"]["fingers"]
 
 
-def test_tail_and_bias_outputs_are_plain(sizings):
-    _, devices = flat(opamp.netlist("a", sizings["a"]))
-    cascodes = {nets[0] for instance, device, nets, _ in devices if instance == "Xbias" and device.startswith("XMC")}
-    assert cascodes == {"IBIAS"}
+def test_tail_and_bias_outputs_are_plain_unless_asked(sizings):
+    def cascoded(sizing):
+        _, devices = flat(opamp.netlist("d", sizing))
+        return {nets[0] for instance, device, nets, _ in devices if instance == "Xbias" and device.startswith("XMC")}
+
+    assert cascoded(sizings["d"]) == {"IBIAS"}
+    assert cascoded(dict(sizings["d"], tail_kind="cascode")) == {"IBIAS", "TAIL"}
+
+
+def test_pmos_pair_sits_in_its_own_well_on_the_tail(sizings):
+    pair = dict((instance, nets) for instance, _, nets in opamp.parts("c", sizings["c"]))["pair"]
+    assert pair[4:] == ["TAIL", "TAIL"]
+    _, devices = flat(opamp.netlist("c", sizings["c"]))
+    dummies = [nets for instance, device, nets, _ in devices if instance == "Xpair" and device.startswith("XMD")]
+    assert dummies and all(nets == ["TAIL"] * 4 for nets in dummies)
 
 
 @pytest.mark.parametrize("variant", opamp.VARIANTS)
@@ -92,10 +117,14 @@ def test_netlist_loads(tmp_path, sizings, variant):
 
 
 # SIZING FILE
-def test_write_gives_both_variants(tmp_path):
+def test_write_gives_every_variant_and_its_parameters(tmp_path):
     written = opamp.write(tmp_path)
-    assert [path.name for path in written] == ["miller_opamp_a.spice", "miller_opamp_b.spice"]
-    assert written[1].read_text().splitlines()[0] == "* miller_opamp, variant B, written by brelay.opamp"
+    names = [path.name for path in written]
+    for variant in opamp.load():
+        assert f"miller_opamp_{variant}.spice" in names and f"params_{variant}.spice" in names
+    chosen = opamp.chosen()
+    params = (tmp_path / "netlist" / f"params_{chosen}.spice").read_text()
+    assert f".param vcm={opamp.load()[chosen]['vcm']:.10g}" in params
 
 
 def edited(tmp_path, old, new):
@@ -106,19 +135,26 @@ def edited(tmp_path, old, new):
     return path
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("[a.pair]", "[a.pairs]", r"no \[a.pair\] table"),
-    ("chosen = ", "picked = ", "chosen = None"),
-])
-def test_missing_table_or_field_fails(tmp_path, old, new, message):
-    with pytest.raises(opamp.SizingError, match=message):
-        opamp.load(edited(tmp_path, old, new))
+def chosen_table(text):
+    variant = opamp.chosen()
+    return variant, re.search(rf"^\[{variant}\.pair\]\n(.*?)\n\n", text, re.M | re.S)[1]
 
 
-def test_missing_variant_fails(tmp_path):
+def test_missing_table_or_choice_fails(tmp_path):
+    variant, _ = chosen_table(opamp.RESULT.read_text())
+    with pytest.raises(opamp.SizingError, match=rf"no \[{variant}.pair\] table"):
+        opamp.load(edited(tmp_path, f"[{variant}.pair]", f"[{variant}.pairs]"))
+    with pytest.raises(opamp.SizingError, match="chosen = None"):
+        opamp.load(edited(tmp_path, "chosen = ", "picked = "))
+
+
+def test_bad_option_fails_with_its_field(tmp_path):
+    variant = opamp.chosen()
+    text = opamp.RESULT.read_text()
+    found = re.search(rf"^\[{variant}\]\n.*?^load_kind = (\S+)$", text, re.M | re.S)
     path = tmp_path / "result.toml"
-    path.write_text(opamp.RESULT.read_text().replace("[b.", "[c."))
-    with pytest.raises(opamp.SizingError, match=r"no \[b\] table"):
+    path.write_text(text[:found.start(1)] + '"folded"' + text[found.end(1):])
+    with pytest.raises(opamp.SizingError, match=f'{variant}.load_kind = .folded.: must be one of cascode, plain'):
         opamp.load(path)
 
 
@@ -132,25 +168,24 @@ def test_garbled_or_missing_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("field, value, message", [
-    ("fingers", "8.5", "a.pair.fingers = 8.5: must be a whole number above zero"),
-    ("fingers", "0", "a.pair.fingers = 0: must be a whole number above zero"),
-    ("w", "-1.0", "a.pair.w = -1.0: must be a number above zero"),
-    ("w", '"5"', "a.pair.w = '5': must be a number above zero"),
+    ("fingers", "8.5", "pair.fingers = 8.5: must be a whole number above zero"),
+    ("fingers", "0", "pair.fingers = 0: must be a whole number above zero"),
+    ("w", "-1.0", "pair.w = -1.0: must be a number above zero"),
+    ("w", '"5"', "pair.w = '5': must be a number above zero"),
+    ("model", '"nfet_05v0_nvt"', "pair.model = 'nfet_05v0_nvt': must be one of"),
 ])
 def test_bad_value_fails_with_its_field(tmp_path, field, value, message):
-    text = opamp.RESULT.read_text()
-    pair = re.search(r"^\[a\.pair\]\n(.*?)\n\n", text, re.M | re.S)[1]
+    variant, pair = chosen_table(opamp.RESULT.read_text())
     line = next(line for line in pair.splitlines() if line.startswith(f"{field} ="))
-    path = edited(tmp_path, f"[a.pair]\n{pair}", f"[a.pair]\n{pair.replace(line, f'{field} = {value}')}")
-    with pytest.raises(opamp.SizingError, match=re.escape(message)):
+    path = edited(tmp_path, f"[{variant}.pair]\n{pair}", f"[{variant}.pair]\n{pair.replace(line, f'{field} = {value}')}")
+    with pytest.raises(opamp.SizingError, match=re.escape(f"{variant}.{message}")):
         opamp.load(path)
 
 
 def test_size_outside_the_bins_writes_nothing(tmp_path):
-    text = opamp.RESULT.read_text()
-    pair = re.search(r"^\[a\.pair\]\n(.*?)\n\n", text, re.M | re.S)[1]
+    variant, pair = chosen_table(opamp.RESULT.read_text())
     line = next(line for line in pair.splitlines() if line.startswith("l ="))
-    sizing = edited(tmp_path, f"[a.pair]\n{pair}", f"[a.pair]\n{pair.replace(line, 'l = 0.3')}")
+    sizing = edited(tmp_path, f"[{variant}.pair]\n{pair}", f"[{variant}.pair]\n{pair.replace(line, 'l = 0.3')}")
     assert opamp.main(["--sizing", str(sizing), "--out", str(tmp_path / "build")]) == 2
     assert not (tmp_path / "build").exists()
 
@@ -160,9 +195,9 @@ def test_sign_off_runs_the_chosen_variant():
     assert config["vars"]["variant"] == opamp.chosen()
 
 
-def test_result_is_what_the_hand_sizing_writes(tmp_path):
+def test_start_points_are_what_the_hand_sizing_writes(tmp_path):
     hand = importlib.util.spec_from_file_location("hand", ROOT / "sizing" / "hand.py")
     module = importlib.util.module_from_spec(hand)
     hand.loader.exec_module(module)
-    assert module.main(tmp_path / "result.toml", tmp_path / "runs") == 0
-    assert (tmp_path / "result.toml").read_text() == opamp.RESULT.read_text()
+    assert module.main(tmp_path / "hand.toml", tmp_path / "runs") == 0
+    assert (tmp_path / "hand.toml").read_text() == HAND.read_text()

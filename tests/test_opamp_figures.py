@@ -8,10 +8,10 @@ from brelay.models import ROOT
 BENCHES = ROOT / "benches"
 BOLTZMANN = 1.380649e-23
 GAMMA = 2 / 3  # channel noise factor in saturation, long-channel value
-FOLLOWER = """VDD vdd 0 {vdd}
+FOLLOWER = """VDD vdd 0 {{vdd}}
 IBIAS vdd ibias 10u
-VINP inp 0 dc 0.9 ac 1
-CLOAD out 0 {cload}
+VINP inp 0 dc {vcm:g} ac 1
+CLOAD out 0 {{cload}}
 """
 
 
@@ -24,10 +24,11 @@ def chosen(tmp_path_factory):
     return variant, sizing, path
 
 
-def own_deck(title, netlist, body, control):
+def own_deck(title, netlist, body, control, vcm=None):
     corner = models.corner("tt")
-    return (f"{title}\n{models.header(corner, 27)}.param cload=1e-12\n.include {netlist}\n{FOLLOWER}{body}\n"
-            f".control\n{control}\n.endc\n.end\n")
+    vcm = opamp.load()[opamp.chosen()]["vcm"] if vcm is None else vcm
+    return (f"{title}\n{models.header(corner, 27)}.param cload=1e-12\n.include {netlist}\n"
+            f"{FOLLOWER.format(vcm=vcm)}{body}\n.control\n{control}\n.endc\n.end\n")
 
 
 # SUPPLY CURRENT
@@ -64,7 +65,8 @@ def test_noise_lies_above_the_thermal_floor_of_pair_and_load(tmp_path, chosen):
     figures = bench.run(BENCHES / "noise.sp", netlist, models.corner("tt"), tmp_path / "bench", 27)
     log = spice.run(own_deck("gm of pair and load", netlist,
                              "XDUT inp out out ibias vdd 0 miller_opamp", "op\nshow m : gm gds"), tmp_path / "own", "gm")
-    gm1, gm3 = gm_sums(log, ("xdut.xpair.xm1_", "xdut.xload.xmin_"))
+    load = "xdut.xload.xmin_" if chosen[1]["load_kind"] == "cascode" else "xdut.xm3."
+    gm1, gm3 = gm_sums(log, ("xdut.xpair.xm1_", load))
     assert gm1 > 0 and gm3 > 0
 
     # both halves of the pair and of the load, each device 4 k T gamma gm, referred to the input by gm1
@@ -79,13 +81,13 @@ def test_rz_gm6_of_the_post_script_against_device_runs(tmp_path):
     netlist = tmp_path / "miller_opamp_b.spice"
     netlist.write_text(opamp.netlist("b", sizing))
     corner = models.corner("tt")
-    log = spice.run(bench.deck(BENCHES / "loop.sp", netlist, corner, 27), tmp_path / "loop", "loop")
+    log = spice.run(bench.deck(BENCHES / "loop.sp", netlist, corner, 27, vcm=sizing["vcm"]), tmp_path / "loop", "loop")
     figure = nulling.rz_gm6(log, netlist.read_text())
 
     # operating point of the follower, then M6 and MZ alone at it, each moved by 1 mV about it
     nodes = ("xdut.x", "xdut.vz", "out")
     found = spice.values(spice.run(own_deck("nodes", netlist, "XDUT inp out out ibias vdd 0 miller_opamp",
-                                            "op\n" + "\n".join(f"print v({node})" for node in nodes)),
+                                            "op\n" + "\n".join(f"print v({node})" for node in nodes), sizing["vcm"]),
                                    tmp_path / "nodes", "nodes"))
     x, vz, out = (found[f"v({node})"] for node in nodes)
     devices = f"""Vsupply vdd 0 1.2

@@ -1,5 +1,4 @@
 overload recovery of the unity-gain follower, vdd {vdd} V, load {cload} F
-.param vcm=0.9
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 * INPUT OUT OF RANGE, BELOW THEN ABOVE, BACK TO VCM EACH TIME

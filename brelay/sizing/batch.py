@@ -1,0 +1,285 @@
+import os
+import pathlib
+import queue
+import shutil
+import subprocess
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .. import models, opamp, spice
+from . import area, measure
+
+TEMPS = (-40, 27, 125)
+CLOAD = 1e-12
+IBIAS = 10e-6
+# The window sweep is a slow ramp of VCM in a transient, which converges where a DC sweep of the follower stalls.
+# For the sweep the feedback runs through a low-pass far below any candidate's poles, so a candidate that would
+# oscillate as a follower still settles; the small-signal runs short it out.
+SWEEP = (0.1, 1.1)  # V
+RAMP = 1.0  # s; the input then leads the filtered feedback by 1.6 mV
+RAMP_STEP = 20e-3
+FILTER = (1e6, 1.6e-9)  # ohm and farad, a pole at 100 Hz
+SHORT = (1e-3, 1e-21)
+AC = "dec 20 1 10g"
+QUANTITIES = ("vds", "vdsat", "id", "gm", "gds")
+GRID = np.linspace(SWEEP[0], SWEEP[1], 201)  # 5 mV
+
+
+class BatchError(Exception):
+    pass
+
+
+@dataclass
+class Candidate:
+    index: int
+    variant: str
+    sizing: dict
+    devices: list = field(default_factory=list)
+
+
+# DECK
+def deck(corner, candidates, folder, parasitics=None):
+    """The batch's netlist: every candidate as its own follower with a Tian probe, all inputs on one ramp."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"batch of {len(candidates)} candidates at {corner.name}", models.header(corner).rstrip(),
+             f"VSW vsw 0 pwl(0 {SWEEP[0]:g} {RAMP:g} {SWEEP[1]:g})"]
+    for candidate in candidates:
+        k = candidate.index
+        name = f"c{k}_{opamp.NAME}"
+        path = folder / f"c{k}.spice"
+        path.write_text(opamp.netlist(candidate.variant, candidate.sizing, name, merge=True, parasitics=parasitics))
+        candidate.devices = opamp.devices(candidate.variant, candidate.sizing)
+        lines += [f".include {path.name}",
+                  f"VDD{k} vdd{k} 0 dc {corner.vdd:g}",
+                  f"IB{k} vdd{k} ib{k} {IBIAS:g}",
+                  f"VOFF{k} inp{k} vsw dc 0",
+                  f"XDUT{k} inp{k} inn{k} out{k} ib{k} vdd{k} 0 {name}",
+                  f"CL{k} out{k} 0 {CLOAD:g}",
+                  f"VPR{k} inn{k} fb{k} dc 0 ac 1",
+                  f"RF{k} fb{k} out{k} {FILTER[0]:g}",
+                  f"CF{k} inn{k} 0 {FILTER[1]:g}",
+                  f"IPR{k} 0 inn{k} dc 0 ac 0"]
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def sweep_vectors(candidates):
+    """Vectors of the window sweep: the ramp, each supply current and each device's quantities."""
+    found = ["v(vsw)"]
+    for candidate in candidates:
+        k = candidate.index
+        found.append(f"i(vdd{k})")
+        for device in candidate.devices:
+            found += [f"@{device.path(f'xdut{k}')}[{quantity}]" for quantity in QUANTITIES]
+    return found
+
+
+def saves(names, size=50):
+    """save commands of a few vectors each: ngspice cuts a long command line, and a device quantity left unsaved
+    then reads as its last value at every point."""
+    return ["save " + " ".join(names[k:k + size]) for k in range(0, len(names), size)]
+
+
+# NGSPICE IN PIPE MODE
+class Process:
+    """One ngspice with one thread, its own folder and one load of the models, fed commands on its input."""
+
+    def __init__(self, folder, text):
+        if shutil.which("ngspice") is None:
+            raise BatchError("ngspice is not on PATH")
+        self.folder = pathlib.Path(folder)
+        (self.folder / ".spiceinit").write_text("\n".join(spice.SPICEINIT) + "\n")
+        (self.folder / "batch.cir").write_text(text)
+        self.log = open(self.folder / "batch.log", "w")
+        env = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
+        self.process = subprocess.Popen(["ngspice", "-p", "batch.cir"], cwd=self.folder, env=env, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.count = 0
+        # ngspice echoes each command, so its output is drained while a long command is still being written
+        self.lines = queue.Queue()
+        self.reader = threading.Thread(target=self._drain, daemon=True)
+        self.reader.start()
+        # KLU, as in sign-off's options
+        self.run(["set wr_singlescale", "set wr_vecnames"])
+
+    def _drain(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def run(self, commands):
+        """Runs commands and returns what ngspice printed; an error line or an early exit raises."""
+        self.count += 1
+        marker = f"@@done{self.count}"
+        started = time.monotonic()
+        try:
+            self.process.stdin.write("\n".join(commands) + f"\necho {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BatchError(f"{self.folder}: ngspice ended before its commands") from None
+        lines = []
+        while True:
+            line = self.lines.get()
+            if line is None:
+                self.log.write("".join(lines))
+                self.log.flush()
+                raise BatchError(f"{self.folder}: ngspice ended with exit code {self.process.wait()}")
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        text = "".join(lines)
+        self.log.write(text + f"@@ {commands[0][:40]}: {time.monotonic() - started:.2f} s\n")
+        self.log.flush()
+        found = spice.errors(text)
+        if found:
+            raise BatchError(f"{self.folder}: {'; '.join(found[:3])}")
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
+
+
+def read_table(path, names):
+    """Columns of a wrdata file written with one scale and vector names, {name: array}; complex as complex."""
+    path = pathlib.Path(path)
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            data = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BatchError(f"{path}: {error}") from None
+    if not header or data.size == 0:
+        raise BatchError(f"{path}: no data")
+    columns = {}
+    index = 1
+    width = data.shape[1]
+    complex_ = width == 1 + 2 * len(names)
+    if not complex_ and width != 1 + len(names):
+        raise BatchError(f"{path}: {width} columns for {len(names)} vectors")
+    for name in names:
+        if complex_:
+            columns[name] = data[:, index] + 1j * data[:, index + 1]
+            index += 2
+        else:
+            columns[name] = data[:, index]
+            index += 1
+    columns["scale"] = data[:, 0]
+    return columns
+
+
+# PHASES
+def phase_sweep(process, candidates, temp):
+    """The window sweep at one temperature, {vector: array}."""
+    names = sweep_vectors(candidates)
+    path = f"sweep_{temp:g}.txt"
+    process.run([f"option temp={temp:g}", "delete all"] + saves(names)
+                + [line for k in (candidate.index for candidate in candidates)
+                   for line in (f"alter rf{k} = {FILTER[0]:g}", f"alter cf{k} = {FILTER[1]:g}")] + [
+                 f"tran {RAMP_STEP:g} {RAMP:g} 0 {RAMP_STEP:g}", f"wrdata {path} " + " ".join(names), "destroy all"])
+    return read_table(process.folder / path, names)
+
+
+def phase_small_signal(process, candidates, temp, vcms):
+    """Loop gain by Tian's double injection at each candidate's VCM at one temperature, {index: {"frequency",
+    "loop"}}. Noise and PSRR are left to the benches, run on the chosen candidates: each analysis costs an
+    operating point of the whole batch, and those rows are recorded only."""
+    ks = [candidate.index for candidate in candidates]
+    probes = [name for k in ks for name in (f"v(inn{k})", f"i(vpr{k})")]
+    commands = [f"option temp={temp:g}", "delete all"] + saves(probes)
+    commands += [line for k in ks for line in (f"alter voff{k} dc = {vcms[k] - SWEEP[0]:.6f}",
+                                                 f"alter rf{k} = {SHORT[0]:g}", f"alter cf{k} = {SHORT[1]:g}")]
+    commands += [f"ac {AC}", f"wrdata loop1_{temp:g}.txt " + " ".join(probes)]
+    commands += [line for k in ks for line in (f"alter @vpr{k}[acmag] = 0", f"alter @ipr{k}[acmag] = 1")]
+    commands += [f"ac {AC}", f"wrdata loop2_{temp:g}.txt " + " ".join(probes)]
+    commands += [line for k in ks for line in (f"alter @ipr{k}[acmag] = 0", f"alter @vpr{k}[acmag] = 1")]
+    commands.append("destroy all")
+    process.run(commands)
+    first = read_table(process.folder / f"loop1_{temp:g}.txt", probes)
+    second = read_table(process.folder / f"loop2_{temp:g}.txt", probes)
+    found = {}
+    for k in ks:
+        v1, i1 = first[f"v(inn{k})"], first[f"i(vpr{k})"]
+        v2, i2 = second[f"v(inn{k})"], second[f"i(vpr{k})"]
+        found[k] = {"frequency": first["scale"].real, "loop": -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))}
+    return found
+
+
+# ONE BATCH AT THE NINE POINTS
+def evaluate(candidates, corners, folder, slots, parasitics=None):
+    """{index: judgement, or the reason it could not be judged} for every candidate of a batch.
+
+    One ngspice a process corner runs the whole batch. If a run fails, each candidate is run again alone, so one
+    candidate that stalls the solver leaves the others judged.
+    """
+    folder = pathlib.Path(folder)
+    try:
+        return _evaluate(candidates, corners, folder, slots, parasitics)
+    except BatchError as error:
+        if len(candidates) == 1:
+            return {candidates[0].index: str(error)}
+    found = {}
+    for candidate in candidates:
+        found.update(evaluate([candidate], corners, folder / f"alone_{candidate.index}", slots, parasitics))
+    return found
+
+
+def _evaluate(candidates, corners, folder, slots, parasitics):
+    found = {}
+    alive = []
+    for candidate in candidates:
+        candidate.devices = opamp.devices(candidate.variant, candidate.sizing)
+    processes, sweeps, small = {}, {}, {}
+
+    def start(corner):
+        with slots:
+            where = folder / corner.name
+            process = Process(where, deck(corner, candidates, where, parasitics))
+            processes[corner.name] = process
+            sweeps[corner.name] = {temp: phase_sweep(process, candidates, temp) for temp in TEMPS}
+
+    def finish(corner, vcms):
+        with slots:
+            process = processes[corner.name]
+            small[corner.name] = {temp: phase_small_signal(process, candidates, temp, vcms) for temp in TEMPS}
+
+    try:
+        with ThreadPoolExecutor(len(corners)) as pool:
+            list(pool.map(start, corners))
+            reduced, placed, vcms = {}, {}, {}
+            for candidate in candidates:
+                k = candidate.index
+                try:
+                    reduced[k] = {(corner.name, temp): measure.reduce(candidate.devices, sweeps[corner.name][temp],
+                                                                       f"xdut{k}", GRID)
+                                  for corner in corners for temp in TEMPS}
+                    placed[k] = measure.place(reduced[k], candidate.devices)
+                    vcms[k] = placed[k]["vcm"]
+                    alive.append(candidate)
+                except measure.Infeasible as error:
+                    found[k] = str(error)
+                    vcms[k] = sum(SWEEP) / 2
+            list(pool.map(lambda corner: finish(corner, vcms), corners))
+    finally:
+        for process in processes.values():
+            process.close()
+    for candidate in alive:
+        k = candidate.index
+        points = {(corner.name, temp): small[corner.name][temp][k] for corner in corners for temp in TEMPS}
+        estimate = sum(area.area(params) for _, _, params, _ in opamp.plan(candidate.variant, candidate.sizing))
+        try:
+            found[k] = measure.judge(placed[k], reduced[k], points, estimate)
+        except measure.Infeasible as error:
+            found[k] = str(error)
+    return found

@@ -1,0 +1,109 @@
+import argparse
+import json
+import pathlib
+import resource
+import sys
+import threading
+import time
+
+import optuna
+
+from .. import models, opamp
+from ..models import ROOT
+from . import batch, study
+
+COUNT = 64
+
+
+def candidates(config, variant, count=COUNT):
+    """The first candidates the study's sampler proposes for one topology, with its seed."""
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    sampler = optuna.samplers.TPESampler(seed=config["seed"], n_startup_trials=config["startup"])
+    trials = optuna.create_study(direction="maximize", sampler=sampler)
+    entries = study.space(config, variant)
+    found = []
+    while len(found) < count:
+        trial = trials.ask()
+        try:
+            size = study.sizing(trial, entries, variant)
+            opamp.netlist(variant, size)
+        except (opamp.SizingError, ValueError):
+            trials.tell(trial, -10.0)
+            continue
+        if study.nominal_ma(variant, size) > study.SCREEN_MA:
+            trials.tell(trial, -10.0)
+            continue
+        found.append(batch.Candidate(len(found), variant, size))
+        trials.tell(trial, -1.0)
+    return found
+
+
+def core_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def batched(found, size, folder, parasitics):
+    corners = [models.corner(name) for name in ("tt", "ss", "ff")]
+    results = {}
+    for start in range(0, len(found), size):
+        group = found[start:start + size]
+        results.update(batch.evaluate(group, corners, folder / f"batch_{start // size}", threading.Semaphore(1),
+                                      parasitics))
+    return results
+
+
+def naive(found, folder, parasitics, vcms):
+    """One ngspice a candidate and point, each loading the models, running the same sweep and loop."""
+    failed = 0
+    for candidate in found:
+        candidate.devices = opamp.devices(candidate.variant, candidate.sizing)
+        for corner in ("tt", "ss", "ff"):
+            for temp in batch.TEMPS:
+                where = folder / f"c{candidate.index}_{corner}_{temp}"
+                where.mkdir(parents=True)
+                process = batch.Process(where, batch.deck(models.corner(corner), [candidate], where, parasitics))
+                try:
+                    batch.phase_sweep(process, [candidate], temp)
+                    batch.phase_small_signal(process, [candidate], temp, vcms)
+                except batch.BatchError:
+                    failed += 1
+                finally:
+                    process.close()
+    return failed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m brelay.sizing.throughput",
+                                     description="the same candidates at the nine points, batched and naive")
+    parser.add_argument("--variant", default="a")
+    parser.add_argument("--count", type=int, default=COUNT)
+    parser.add_argument("--out", default=ROOT / "build" / "throughput", type=pathlib.Path)
+    args = parser.parse_args(argv)
+    config = study.read()
+    found = candidates(config, args.variant, args.count)
+    points = len(found) * 9
+
+    start, clock = core_seconds(), time.monotonic()
+    results = batched(found, config["batch"], args.out / "batched", config["parasitics"])
+    batched_cost, batched_wall = core_seconds() - start, time.monotonic() - clock
+    vcms = {k: (result["vcm"] if not isinstance(result, str) else sum(batch.SWEEP) / 2)
+            for k, result in results.items()}
+
+    start, clock = core_seconds(), time.monotonic()
+    failed = naive(found, args.out / "naive", config["parasitics"], vcms)
+    naive_cost, naive_wall = core_seconds() - start, time.monotonic() - clock
+
+    report = {"variant": args.variant, "candidates": len(found), "points": points, "batch": config["batch"],
+              "batched_core_s": round(batched_cost, 1), "batched_wall_s": round(batched_wall, 1),
+              "naive_core_s": round(naive_cost, 1), "naive_wall_s": round(naive_wall, 1),
+              "batched_per_core_s": round(points / batched_cost, 3), "naive_per_core_s": round(points / naive_cost, 3),
+              "ratio": round(naive_cost / batched_cost, 2), "naive_failed_runs": failed,
+              "unjudged_batched": sum(isinstance(result, str) for result in results.values())}
+    print(json.dumps(report, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

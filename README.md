@@ -9,13 +9,13 @@ Brelay is a Python library of SKY130 layout primitives and the two-stage Miller 
 | `make` | builds every GDS, netlist and view into build/ and runs `signoff run signoff/miller_opamp.toml` |
 | `make test` | runs the unit tests and the layout checks, then `signoff run signoff/miller_opamp.toml` whole, and prints signoff/pending |
 
-`make opamp` writes the op-amp's netlists alone, `make hand-sizing` reruns sizing/hand.py, which rewrites sizing/result.toml, and `make overload` runs the overload-recovery deck on the chosen variant at tt and 27 C.
+`make opamp` writes the op-amp's netlists and bench parameter files alone, `make size` reruns the recorded sizing study from sizing/study.toml and rewrites sizing/result.toml (about two hours on 8 cores), `make hand-sizing` reruns sizing/hand.py, which rewrites the study's start points in sizing/hand.toml, and `make overload` runs the overload-recovery deck on the chosen variant at tt and 27 C.
 
 `.ci/run` installs what these need into a venv inside the clone and calls `make test`.
 
 ## Tools
 
-The project needs ngspice, Magic, Netgen, KLayout and the SKY130A PDK under `$PDK_ROOT`, Python 3.11 with the klayout module, and the sign-off command `signoff`. Every simulation of ours loads the kit's combined models (libs.tech/combined) file by file, as signoff's own run decks do, through brelay/models.py, which takes a corner of the locked limits and swaps in its resistor and capacitor corner. The older libs.tech/ngspice library is not used, because it holds the native device in nine discrete bins only, so mosfet_nat cannot be simulated with it (design review table, finding R14). The specification's limits are a locked copy in signoff/miller_opamp.limits.toml, and signoff/miller_opamp.toml configures the run. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, a row for each figure, cell, bench, view or fault that is not met or not built yet. No release is cut while that list holds a row.
+The project needs ngspice, Magic, Netgen, KLayout and the SKY130A PDK under `$PDK_ROOT`, Python 3.11 with the klayout module, NumPy and Optuna (both from the package registry, through pyproject.toml), and the sign-off command `signoff`. Every simulation of ours loads the kit's combined models (libs.tech/combined) file by file, as signoff's own run decks do, through brelay/models.py, which takes a corner of the locked limits and swaps in its resistor and capacitor corner. The older libs.tech/ngspice library is not used, because it holds the native device in nine discrete bins only, so mosfet_nat cannot be simulated with it (design review table, finding R14). The specification's limits are a locked copy in signoff/miller_opamp.limits.toml, and signoff/miller_opamp.toml configures the run. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, a row for each figure, cell, bench, view or fault that is not met or not built yet. No release is cut while that list holds a row.
 
 ## Primitives
 
@@ -54,7 +54,7 @@ brelay/offset.py estimates the pair's input offset sigma as sqrt(2) Avt / sqrt(W
 
 ## Op-amp
 
-brelay/opamp.py writes the subcircuit miller_opamp from sizing/result.toml, for compensation variant A and variant B, into build/netlist/miller_opamp_a.spice and miller_opamp_b.spice. The op-amp is one subcircuit call a primitive instance, and each called subcircuit is written by that primitive's own netlist function, so only the kit's devices appear. The layout has not been drawn yet, so signoff holds the rows to the schematic of the variant named in signoff/miller_opamp.toml (`signoff run signoff/miller_opamp.toml -D variant=a` runs the other). doc/sizing.md gives the sizes, how they were reached and the figures of both variants at the nine corner points.
+brelay/opamp.py writes the subcircuit miller_opamp from sizing/result.toml for every topology the sizing holds (A, B, C and D), into build/netlist/miller_opamp_VARIANT.spice, with the variant's bench parameters in params_VARIANT.spice. The op-amp is one subcircuit call a primitive instance, and each called subcircuit is written by that primitive's own netlist function, so only the kit's devices appear. The same writer writes every candidate of the sizing study, with parallel fingers merged as mult equal to m and the study's parasitic set added. The layout has not been drawn yet, so signoff holds the rows to the schematic of the variant named in signoff/miller_opamp.toml, the chosen B (`-D variant=d` runs the runner-up). doc/sizing.md gives the study, the topologies and their figures at the nine corner points.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -67,24 +67,25 @@ brelay/opamp.py writes the subcircuit miller_opamp from sizing/result.toml, for 
 
 | Instance | Primitive | Role |
 |---|---|---|
-| pair | diff_pair | M1 (INP) and M2 (INN) |
-| mc1, mc2 | mosfet, nfet_03v3_nvt | native cascodes on the pair's drains |
-| load | cascode_mirror, pfet_01v8_lvt, 1:1 | first-stage load; its output X is the first-stage output |
-| m6 | mosfet, pfet_01v8_lvt | second stage |
-| cc | mim_array | Miller capacitor, from OUT to mc1's source (A) or to MZ (B) |
-| bias | cascode_mirror, nfet_01v8_lvt, plain outputs | reference diode on IBIAS, tail M5, the PMOS reference current and the VCP branch |
-| sink | cascode_mirror, nfet_01v8_lvt | second-stage sink M7, fed from the PMOS sources |
-| pref, svcn, svbn, sns | mosfet, pfet_01v8_lvt | PMOS reference diode (VBP) and its unit sources |
-| vcn | mosfet, nfet_01v8_lvt | diode that sets VCN, the NMOS cascode gates |
-| vbn | mosfet, nfet_03v3_nvt | diode from the tail node that sets VBN, the native cascode gates |
-| m6r, vcp | mosfet, pfet_01v8_lvt | replica of M6 and the diode below it that set VCP, the load's cascode gates |
-| mz, mzr, svz | mosfet | variant B only: MZ in triode, its gate VZ from a native diode on the M6 replica |
+| pair | diff_pair | M1 (INP) and M2 (INN); nfet_01v8_lvt in A and B, pfet_01v8_lvt in its own well on the tail in C, nfet_03v3_nvt in D |
+| mc1, mc2 | mosfet | cascodes on the pair's drains |
+| load, or m3 and m4 | cascode_mirror 1:1, or two mosfets | first-stage load, cascoded or plain; its output X is the first-stage output |
+| bleed1, bleed2 | mosfet | bias units that take part of each half's current from the load |
+| m6 | mosfet | second stage |
+| cc | mim_array | Miller capacitor, from OUT to mc1's source (indirect) or to MZ (nulling) |
+| bias | cascode_mirror, nfet_01v8_lvt, plain outputs | reference diode on IBIAS and its unit outputs: the tail, the PMOS reference and the replica feeds |
+| sink | cascode_mirror | M7 with its own diode, fed from reference units, its output cascoded or plain |
+| pref, svcn, svbn, sns, tail, vcs | mosfet | reference diode VBP and its unit sources (the tail in C) |
+| vcn | mosfet, nfet_01v8_lvt | diode that sets VCN, the NMOS mirrors' cascode gates |
+| vbn | mosfet | diode from the tail node that sets VBN, the pair cascodes' gates |
+| m6r, vcp | mosfet | replica of M6 and the diode below it that set VCP, the load's cascode gates |
+| mz, mzr, svz | mosfet | MZ in triode, its gate VZ from a native diode on the M6 replica (nulling_replica), or at VDD (nulling_vdd) |
 
-Every cascode gate comes from a diode-connected replica fed from IBIAS, never from a fixed voltage. VBN is one native VGS step (at ten times the cascodes' current density) above the tail node, so the pair's drains follow its common source instead of a voltage fixed to VSS. VCP hangs from the replica of M6, so the load's cascode follows the first-stage output over the corners. The tail and the two reference branches are plain mirror outputs, so the bias starts from IBIAS alone before any cascode gate is up. A plain output is written in the netlist only, and cascode_mirror raises an error if one is to be drawn.
+Every cascode gate comes from a diode-connected replica fed from IBIAS, never from a fixed voltage. VBN sits a diode's VGS above the tail node, so the pair's drains follow its common source. VCP hangs from the replica of M6, so the load's cascode follows the first-stage output over the corners. The tail and the reference branches are plain mirror outputs, so the bias starts from IBIAS alone before any cascode gate is up. A plain output is written in the netlist only, and cascode_mirror raises an error if one is to be drawn. The same holds for a PMOS or native pair in diff_pair.
 
 ### Benches
 
-Each bench is a plain ngspice deck with a unity-gain follower, INP held at 0.9 V, IBIAS fed with 10 uA from VDD and the load `{cload}` on OUT. signoff supplies the models, temperature, `{vdd}` and `{cload}`. Its `[spice]` options select KLU, which has no noise analysis, so the noise deck switches back to the sparse solver.
+Each bench is a plain ngspice deck with a unity-gain follower, INP held at `{vcm}`, IBIAS fed with 10 uA from VDD and the load `{cload}` on OUT. signoff supplies the models, temperature, `{vdd}` and `{cload}`, and `{vcm}` comes from build/netlist/params_VARIANT.spice, which `make opamp` writes from the variant's VCM in sizing/result.toml and which signoff includes through `[spice] include` (design review, finding R16). Its `[spice]` options select KLU, which has no noise analysis, so the noise deck switches back to the sparse solver.
 
 | Deck | Setup | Prints |
 |---|---|---|
@@ -93,9 +94,9 @@ Each bench is a plain ngspice deck with a unity-gain follower, INP held at 0.9 V
 | benches/offset.sp | operating point, one mismatch sample a run | offset_mv |
 | benches/psrr.sp | AC of 1 V on VDD at 1 MHz | psrr_db |
 | benches/noise.sp | noise at the output referred to INP, 1 MHz | noise_nv_rthz |
-| benches/step.sp | VDD and IBIAS ramped from zero in 1 us, INP stepped from 0.85 V to 0.95 V at 1.8 us and back at 2.4 us | slew_v_per_us, settling_ns (to 1 mV of the settled output), startup_us, static_error_mv |
+| benches/step.sp | VDD and IBIAS ramped from zero in 1 us, INP stepped from VCM - 50 mV to VCM + 50 mV at 1.8 us and back at 2.4 us | slew_v_per_us, settling_ns (to 1 mV of the settled output), startup_us, static_error_mv |
 
-The loop deck ends with an operating point and the device table of `show m : gm gds`, from which brelay/nulling.py, run by signoff after each loop run, prints rz_gm6 for variant B: the summed gm of M6 over the summed channel conductance of MZ. It prints nothing for variant A, and fails if the netlist holds MZ and the table lacks any of its fingers. Names are read as the schematic gives them, so the figure is not printed on an extracted netlist yet. Five rows of our own in signoff/miller_opamp.toml (slew, settling, startup, static_error, nulling_tracking) carry no limit and gate nothing; they make signoff run the step bench and record these figures at every point. benches/characterisation/overload.sp takes INP to 0.3 V and to VDD and back, and prints the recovery time to 1 mV. It gates nothing.
+The loop deck ends with an operating point and the device table of `show m : gm gds`, from which brelay/nulling.py, run by signoff after each loop run, prints rz_gm6 for a netlist with MZ: the summed gm of M6 over the summed channel conductance of MZ. It prints nothing for a netlist without MZ, and fails if the netlist holds MZ and the table lacks any of its fingers. Names are read as the schematic gives them, so the figure is not printed on an extracted netlist yet. Five rows of our own in signoff/miller_opamp.toml (slew, settling, startup, static_error, nulling_tracking) carry no limit and gate nothing; they make signoff run the step bench and record these figures at every point. benches/characterisation/overload.sp takes INP to 0.3 V and to VDD and back, and prints the recovery time to 1 mV. It gates nothing.
 
 brelay/bench.py builds a run deck from a committed bench the way signoff's run decks are built (title, models, parameters, netlist, then the deck), for the tests and `make overload`. The tests around the benches are these:
 
@@ -105,7 +106,13 @@ brelay/bench.py builds a run deck from a committed bench the way signoff's run d
 | tests/test_opamp_figures.py | idd_ma at tt and 27 C against the sum of IBIAS and every primitive's VDD current, within 0.2 percent; noise_nv_rthz against the thermal floor of pair and load from gm1 and the load's gm, 1.0 to 1.8 times it; rz_gm6 against gm6 and the conductance of MZ from runs of the two devices alone at the op-amp's operating point, within 5 percent |
 | tests/test_nulling.py | the post script's table reading, with unequal values in both orders, and a garbled value, a missing row, table or log and a finger count that differs from the netlist, each of which fails |
 | tests/test_bench.py | the run deck on a resistive stand-in, and a missing deck or netlist, a garbled deck and a deck that prints nothing, each of which fails |
-| tests/test_opamp.py | ports, kit devices only, a diode behind every cascode gate, bias units as separate instances, plain tail, loading in ngspice, and a missing, garbled or out-of-bin sizing file, which writes nothing |
+| tests/test_sizing_measure.py | the study's loop figures against a two-pole loop solved by hand, the least margin over three crossings in both orders, the window's edges and the widest window in both orders, supply current at 1.501 and 1.499 mA, saturation at 49 and 51 mV, a window 1 mV either side of its bound, the worst of nine points in both orders, and a point with no unity crossing or 17.6 degrees, which is infeasible |
+| tests/test_sizing_batch.py | a missing, garbled or truncated output file, an ngspice error and a killed ngspice, each of which fails; a batch of four against each candidate alone, within 5 mV of saturation margin; a candidate that stops its batch, which leaves the other judged at the nine points |
+| tests/test_sizing_study.py | a bad or missing study file, the ranking of candidates in both orders, the supply screen, and the same seed and budget (two batches of two a topology) giving the same result.toml twice |
+| tests/test_sizing_second.py | the study's DC gain, UGF and phase margin within 0.5 dB, 2 percent and 1 degree of `signoff sim` of the loop bench at tt, 27 C, its supply current within 1 percent of the supply bench, and its saturation margin and mirror current against an operating point of the plain netlist |
+| tests/test_sizing_findings.py | the review's failing cases through the study's measurements: R1, R15, R22, R24, R25, R26, R27, R32, R33 and R36 (the native Monte Carlo of R27 is a listed miss) |
+| tests/test_sizing_area.py | the area estimate within 10 percent of eight drawn cells |
+| tests/test_opamp.py | for every topology: ports, kit devices only, a diode behind every cascode gate, the compensation node, bias units as separate instances, plain tail, a PMOS pair in its own well, loading in ngspice, and a missing, garbled or out-of-bin sizing file, which writes nothing |
 
 ## Layout checks
 
@@ -153,8 +160,9 @@ The first three cells are at sizes the op-amp will use (a replica branch of the 
 | Path | Holds |
 |---|---|
 | brelay/ | primitives, tech data, cell list and build script, layout checks, mirror characterisation, the op-amp's netlist writer, bench runner and nulling figure |
+| brelay/sizing/ | the sizing study: batch runner, measurements, optimiser, report and throughput benchmark |
 | benches/ | the op-amp's ngspice decks (primitives/ holds the mirror's characterisation deck, characterisation/ the overload deck) |
-| sizing/ | hand sizing script and its generated result.toml |
+| sizing/ | the study's search space and budget (study.toml), its start points (hand.toml, generated by hand.py, and start.toml), and its generated result.toml |
 | signoff/ | configuration, locked limits copy, pending list |
 | tests/ | unit tests, cases/ (own inputs, drawn or written at test time), fixtures/ (model lines of signoff's run decks, with their generator), faults/ (patches for signoff's fault runs) |
 | doc/ | design review table, note on the cascode mirror and the MiM array, sizing note |

@@ -1,129 +1,264 @@
 # Op-amp sizing
 
-The first sizing of the op-amp is a hand sizing of compensation variants A and B on one netlist writer (brelay/opamp.py), made before the sizing study. Both variants share the signal path and the bias network of the README's op-amp table and differ only in the compensation. In A the Miller capacitor CC runs from OUT to D1, the source of the output-side native cascode. In B it runs from OUT through MZ, a native device in triode, to the first-stage output X, and the gate of MZ comes from a native diode stacked on the replica of M6, so RZ follows 1/gm6.
+The op-amp is sized by a study over four topologies, run with Optuna driving batch ngspice at the nine corner points (sizing/study.toml, `make size`). The recorded run judged 1,200 candidates a topology and found no candidate that holds every constraint. The best candidate of each topology is kept in sizing/result.toml. B has the largest worst-case margin over the binding rows and is the chosen variant, with D as the runner-up. Both miss the gain, UGF and phase margin rows at some corner points, and B also misses the supply row at ff, 125 C. signoff/pending holds each of those rows with its figure.
 
-Variant B is laid out first. The figures below show both variants missing the gain, UGF and phase margin rows at some corner points. The gain at ff, 125 C is finding R12, which neither variant can fix.
+## Study
 
-## Method
+The study sizes four topologies on the one netlist writer (brelay/opamp.py) that the layout's schematic will come from. `make size` runs it from sizing/study.toml and writes sizing/result.toml, which holds the best candidate of every topology, each with its VCM, and names the chosen one. The netlist writer, the benches' parameter files and signoff read that file.
 
-sizing/hand.py sizes every device from its current and a chosen current density. For each density it simulates one diode-connected finger at tt, 27 C (ngspice 45, the kit's combined models) and prints gm/ID, VDSAT, Cgg a um and VGS. The widths follow from the currents. CC follows from gm1 at ss, 125 C and a UGF target, and MZ from an RZ target against gm6. The script writes sizing/result.toml, and a test checks that the committed file is what the script writes. `make hand-sizing` reruns it.
+| Topology | Pair | Pair cascodes | Load | Second stage | Compensation |
+|---|---|---|---|---|---|
+| A | nfet_01v8_lvt | native, gate from a diode on the tail node | PMOS low-voltage cascode mirror | PMOS M6, NMOS sink M7 | CC from OUT to the source of the output-side cascode |
+| B | nfet_01v8_lvt | as A | as A | as A | CC from OUT through MZ, gate from a replica of M6 |
+| C | pfet_01v8_lvt in its own well on the tail | pfet_01v8_lvt (finding R19), gate from a diode on the tail node | NMOS low-voltage cascode mirror or a plain mirror | NMOS M6, PMOS source M7 | as A |
+| D | nfet_03v3_nvt, L 0.5 to 0.905 um | native or lvt, gate from a diode on the tail node (R26) | PMOS, L 0.35 to 0.7 um (R25), cascoded or plain | PMOS M6, plain NMOS sink (R24) | as A, as B, or a native MZ with its gate at VDD (R31) |
 
-The densities were chosen after scratch runs of the loop bench at the nine points, not committed, in which sizes were varied by hand and by a small random search. The script holds only the chosen densities and derives every size from them.
+In every topology the search sets each device's W, L and fingers within its model's bins (lvt L from 0.35 um), the bias as whole units of the 10 uA reference (tail, sink feed and ratio, replica feeds, R22), the bleed units in the first-stage load, CC as rows and columns of MiM units, and whether M7's output is cascoded. The tail is a plain output of the bias mirror. Every bias voltage comes from the candidate's own replica branch fed from IBIAS. The ranges are in sizing/study.toml.
 
-### Currents
+### Sampler
 
-One unit is the 10 uA of IBIAS.
+Optuna's TPE sampler (seed 1, 64 random candidates first) proposes candidates in batches of 8 by ask and tell, and the results are told back in candidate order, so the same seed and budget give the same study. The first candidates of A and B are the hand sizings (sizing/hand.toml, written by sizing/hand.py), and those of C and D are start points written by hand from A's sizing (sizing/start.toml). A candidate that a primitive cannot write, or whose bias units draw more than 1.875 mA by their ratios alone, is rejected without a run. The four topologies run side by side, each in its own process, and share 7 ngspice processes.
 
-| Branch | Units | Current |
-|---|---|---|
-| tail M5 | 17, one of them taken by the VBN diode | 160 uA into the pair, 80 uA a side |
-| M6 and its sink M7 | 4 fed into the sink mirror, times 20 | 800 uA |
-| PMOS reference, VCN diode, VBN diode | 1 each | 10 uA each |
-| M6 replica and VCP diode | 1 (A), 2 in the VCP diode (B, with the MZ replica) | 10 uA, 20 uA |
+The architecture asks for batches of 32. One ngspice circuit of 32 candidates took 3 to 5 minutes a corner, against 10 to 25 s for 8, because the solver converges every candidate of the circuit together and the worst one sets the iterations for all.
 
-The nominal sum from VDD is 1.05 mA in A and 1.06 mA in B, IBIAS included. The supply bench reads 1.10 mA and 1.11 mA at tt, 27 C. The plain output that feeds the PMOS reference sits at about 0.6 V of drain voltage, against about 0.27 V on the input device, so it carries 10.7 uA, and every PMOS branch fed from it, M6 included (850 uA in B), carries about 6 percent more than its ratio.
+### One model load per corner
 
-### Devices
+For each batch, one ngspice process a process corner (tt, ss, ff, with the locked corners' resistor and capacitor files through brelay/models.py) loads the models and every candidate of the batch once, as copies of the follower in one netlist, and then takes its commands on standard input:
 
-| Device | Model | L (um) | Density (uA/um) | Size | gm/ID (1/V) | VDSAT (mV) | VGS (mV) |
+1. At each of -40, 27 and 125 C, a window sweep: VCM ramps from 0.1 V to 1.1 V in a transient of 1 s with steps of at most 20 ms, with the follower's feedback through a 100 Hz low-pass, so a candidate that would oscillate still settles. Every device's VDS, VDSAT, ID, gm and gds and the supply current are saved along the ramp.
+2. Python intersects the windows of the nine points and places VCM for every candidate.
+3. At each temperature, the low-pass is shorted and the loop gain is taken at the candidate's VCM by Tian's double injection, two AC runs from 1 Hz to 10 GHz at 20 points a decade, as in the loop bench (R30).
+
+Each process has one thread and its own run folder. A batch whose run fails is run again one candidate at a time, so a candidate that stops the solver leaves the others judged.
+
+### Judgement
+
+Every candidate carries the estimated parasitic set of finding R34 in its netlist: 20 fF on the first-stage output X and on the mirror node M, and 96 fF on OUT (80 fF of wiring and about 16 fF of MiM bottom plate, which sits on OUT). At each of the nine points the study reads:
+
+- DC gain, UGF (first crossing) and phase margin (least over every unity crossing, phase unwrapped as by cph, case S1), from the loop gain at VCM
+- supply current with IBIAS, at VCM
+- VDS minus VDSAT of every device except MZ and its replica, at VCM and at VCM plus and minus 50 mV (R1, R5, R32)
+- the load mirror's current as a fraction of the pair's half current, at the same three inputs (R32)
+- the input window, where every margin is at least 50 mV and the mirror carries at least a quarter of the half current (R15, R32)
+
+The offset sigma is estimated at every point from each device's own coefficient (brelay/offset.py, with the native's subcircuit factor, R18 and R27) and its gain to the pair's current at VCM: the pair, the load's main devices and the bleed sources by gm over gm1, the cascodes by the gds of the device under them over gm1, each fingered device as w l mult (R36). The bias units that set the tail and both bleeds move both sides alike and are not counted. The area is the sum of the primitives' bounding boxes with their rings, from brelay/sizing/area.py, which is within 10 percent of the drawn cells.
+
+The objective is the least normalised margin over the six binding rows at their worst points (the margin over the limit as a fraction of the limit, floored at -2). The constraints, each feasible at zero or less, are these:
+
+| Constraint | Bound |
+|---|---|
+| supply current | at most 1.5 mA at every point |
+| saturation | 50 mV for every device at every point and input |
+| DC gain at ff, 125 C | at least 63 dB (R3) |
+| area estimate | at most 20,000 um2 |
+| UGF | at least 212 MHz at every point (12 MHz over the row, R34) |
+| phase margin | at least 56 degrees at every point (1 degree over the row, R34, R40) |
+| mirror floor | a quarter of the half current at every point and input (R32) |
+| window | at least 100 mV plus three offset sigma (R15) |
+| judged | a unity crossing at every point |
+
+A point without a unity crossing counts as failing every loop row there, so the sampler still learns from the rest, and the candidate is infeasible. An ngspice error, a missing or garbled output or a crashed process makes it infeasible with no figures. The best candidate of a topology is the feasible one with the largest objective, or, when none is feasible, the judged one with the largest objective, as the architecture chooses between variants by the larger worst-case margin over the binding rows.
+
+Noise and PSRR at 1 MHz are not judged for every candidate. Each costs one more operating point of the whole batch circuit at every temperature, about a third of a batch's time, and both rows are recorded only. They are run on the best candidate of each topology through the noise and PSRR benches (table below).
+
+## Recorded run
+
+The run is `make size` on 2026-12-20 on this machine (8 cores, 7 ngspice processes side by side), from the committed sizing/study.toml: seed 1, batches of 8, 1,200 candidates a topology, 4,800 in all, in 79 min 52 s. The target is at least 4,000 a topology, about 4.5 hours on 8 cores at the measured rate, and the row release:sizing:optimiser stays on signoff/pending. `python -m brelay.sizing.report` prints the tables below from the run's records in build/sizing. Every candidate was judged (no ngspice failure), and none was feasible.
+
+| Topology | Best candidate | Objective | VCM (V) | Window | Offset estimate (mV) | Area estimate (um2) | Bleed units |
 |---|---|---|---|---|---|---|---|
-| M1, M2 | nfet_01v8_lvt | 0.5 | 2.0 | 10 fingers of 4.0 um | 17.2 | 92 | 579 |
-| MC1, MC2 | nfet_03v3_nvt | 0.5 | 1.0 | 16 fingers of 5.0 um | 8.9 | 133 | 12 |
-| load main | pfet_01v8_lvt | 0.45 | 1.33 | 12 fingers of 5.0 um | 10.5 | 144 | 515 |
-| load cascode | pfet_01v8_lvt | 0.45 | 2.13 | 12 fingers of 3.125 um | 8.7 | 186 | 548 |
-| M6 | pfet_01v8_lvt | 0.435 | 2.3 | 43 fingers of 8.0 um | 9.1 | 177 | 563 |
-| bias and sink units | nfet_01v8_lvt | 0.5 | 2.5 | 4 fingers of 1.0 um (sink 4.0 um) | 15.8 | 109 | 605 |
-| PMOS unit | pfet_01v8_lvt | 0.5 | 2.5 | 1 finger of 4.0 um | 8.2 | 203 | 605 |
-| VCN diode | nfet_01v8_lvt | 1.0 | 23.8 | 1 finger of 0.42 um | 4.0 | 356 | 945 |
-| VBN diode | nfet_03v3_nvt | 0.5 | 10 | 1 finger of 1.0 um | 5.4 | 199 | 89 |
-| VCP diode | pfet_01v8_lvt | 0.45 | 0.25 | 8 fingers of 5.0 um (16 in B) | 15.1 | 76 | 391 |
-| M6 replica | pfet_01v8_lvt | 0.435 | 2.3 | 1 finger of 4.35 um | | | |
-| MZ replica (B) | nfet_03v3_nvt | 0.5 | 23.8 | 1 finger of 0.42 um | 3.4 | 282 | 180 |
-| MZ (B) | nfet_03v3_nvt | 0.5 | in triode | 1 finger of 8.0 um | | | |
+| A | 0, the hand sizing | -0.510 | 0.725 | empty | 3.26 | 3,553 | 0 |
+| B | 222 | -0.247 | 0.795 | empty | 2.38 | 7,480 | 1 |
+| C | 65 | -0.584 | 0.26 | empty | 2.81 | 12,718 | 4 |
+| D | 1140 | -0.303 | 0.545 | empty | 2.13 | 17,963 | 9 |
 
-The figures are those that `make hand-sizing` printed on 2026-12-20. The reasons behind the densities are these:
+The window is empty for every best candidate, so VCM sits where the least saturation and mirror slack over the nine points is largest. Saturation (mV) in the tables is the least VDS minus VDSAT over every device but MZ and its replica at VCM and VCM plus and minus 50 mV, and the binding device is the one with the least margin at VCM. Mirror is the load mirror's current over the pair's half current, the least over the three inputs. Each table includes the parasitic set.
 
-- The pair runs in moderate inversion (gm/ID of 17) for gm1, and its area of 20 um2 a device keeps the offset inside its row.
-- The VBN diode runs at ten times the cascodes' density from the tail node, so the pair's drains sit a native VGS step above its common source and follow it. In B the pair keeps 0.12 V of drain-source voltage at ss, -40 C, 0.19 V at tt, 27 C and 0.33 V at ff, 125 C.
-- The VCP diode runs at about a ninth of the load cascode's density below the replica of M6, so the load cascode's source sits about 0.16 V above the first-stage output at tt, 27 C, and follows it over the corners.
-- The VCN diode at L 1 um gives the NMOS mirrors about 0.3 V across their main devices.
-- M6 at 2.3 uA/um keeps VSG6 near 0.56 V at tt, 27 C, so the first-stage output sits near the middle of the window between the native cascode and the load.
+### A: indirect compensation
 
-### Compensation
+The sampler never beat the hand sizing, candidate 0. Its binding device is the VBN diode, a native whose VDSAT exceeds its VGS at every point (finding R27's triode diode), so its margin is negative whatever the sizing, and the gain at ff, 125 C is finding R12.
 
-gm1 at ss, 125 C is 1.137 mS from the pair's gm/ID there. For a UGF target of 230 MHz at that point, CC must be 0.79 pF at the high MiM corner, which gives 7 units of 7 by 7 um (0.819 pF high, 0.716 pF typical and 0.620 pF low, from the kit's formula). The hand figure gm1/(2 pi CC) is then 221 MHz at ss, 125 C. The loop bench reads less at every hot point, because the first-stage gain there is low and the native cascode on the output side runs near triode.
+| Point | DC gain (dB) | UGF (MHz) | PM (deg) | Idd (mA) | Saturation (mV) | Mirror / half tail | Binding device |
+|---|---|---|---|---|---|---|---|
+| tt -40 C | 67.02 | 243.3 | 73.8 | 1.036 | -33 | 1.00 | vbn.XM1 |
+| tt 27 C | 64.40 | 219.2 | 65.3 | 1.086 | -98 | 1.00 | vbn.XM1 |
+| tt 125 C | 52.61 | 151.1 | 50.3 | 1.148 | -185 | 0.99 | vbn.XM1 |
+| ss -40 C | 67.84 | 194.3 | 26.9 | 0.964 | -74 | 1.00 | bias.XMOUT3_1 |
+| ss 27 C | 66.47 | 182.7 | 36.6 | 1.028 | -65 | 1.00 | vbn.XM1 |
+| ss 125 C | 59.52 | 150.9 | 68.8 | 1.092 | -157 | 0.99 | vbn.XM1 |
+| ff -40 C | 65.71 | 287.7 | 56.4 | 1.100 | -64 | 1.00 | vbn.XM1 |
+| ff 27 C | 60.24 | 241.0 | 46.6 | 1.143 | -127 | 0.99 | vbn.XM1 |
+| ff 125 C | 45.32 | 126.4 | 40.1 | 1.216 | -217 | 1.01 | load.XMOUT1_1 |
 
-For B, RZ is set to 5/gm6 at tt, 27 C, where gm6 is 7.26 mS, so RZ is 689 Ohm. The MZ replica sits at 180 mV of VGS, and a native finger at that VGS conducts so that 8.0 um of width gives this RZ. Half that RZ (2.5/gm6) cost 6 to 8 degrees of phase margin in the scratch runs.
+| Candidates | Best | Objective | Largest constraint excess |
+|---|---|---|---|
+| 100 | 0 | -0.510 | +5.698 |
+| 200 | 0 | -0.510 | +5.698 |
+| 400 | 0 | -0.510 | +5.698 |
+| 800 | 0 | -0.510 | +5.698 |
+| 1200 | 0 | -0.510 | +5.698 |
 
-## Choice of variant
+### B: direct compensation with tracking nulling
 
-The variant with the larger worst-case margin over the binding rows is laid out. In both variants the worst margin is the DC gain at ff, 125 C, 38.86 dB in B against 38.80 dB in A, because both share the first stage and M6. B has the larger margin and is laid out first. The difference is small, but B is also ahead on the other two rows it misses, with a worst UGF of 143.9 MHz against 138.6 MHz and a worst phase margin of 46.8 degrees against 43.7 degrees. The sizing study searches both again.
+CC is 1 by 5 units of 8 by 8 um, with one bleed unit a side. The gain at ff, 125 C and the margin at ff, 27 C bind, and the supply current at ff, 125 C is 1.532 mA.
 
-## Figures at the nine corner points
+| Point | DC gain (dB) | UGF (MHz) | PM (deg) | Idd (mA) | Saturation (mV) | Mirror / half tail | Binding device |
+|---|---|---|---|---|---|---|---|
+| tt -40 C | 61.42 | 315.7 | 48.9 | 1.214 | 22 | 0.82 | bias.XMOUT3_1 |
+| tt 27 C | 59.41 | 265.1 | 46.5 | 1.283 | 7 | 0.83 | vbn.XM1 |
+| tt 125 C | 52.01 | 190.8 | 49.9 | 1.388 | -85 | 0.82 | svz.XM1 |
+| ss -40 C | 60.89 | 294.3 | 54.7 | 1.119 | -45 | 0.83 | bias.XMOUT3_1 |
+| ss 27 C | 59.18 | 289.1 | 47.0 | 1.198 | -51 | 0.83 | mc1.XM1 |
+| ss 125 C | 55.09 | 225.6 | 48.1 | 1.289 | -69 | 0.83 | mc1.XM1 |
+| ff -40 C | 60.11 | 301.7 | 43.3 | 1.312 | 36 | 0.82 | load.XMCIN_1 |
+| ff 27 C | 56.95 | 244.9 | 42.2 | 1.383 | -19 | 0.82 | vbn.XM1 |
+| ff 125 C | 45.19 | 156.6 | 49.9 | 1.532 | -149 | 0.79 | svz.XM1 |
 
-The figures come from `signoff run signoff/miller_opamp.toml` (variant B) and `signoff run signoff/miller_opamp.toml -D variant=a`, both run on 2026-12-20 on the schematic of the sizing committed with this note, at 1 pF load. Every bench ran at every point with no ngspice error and no failed measure.
+| Candidates | Best | Objective | Largest constraint excess |
+|---|---|---|---|
+| 100 | 81 | -0.508 | +4.841 |
+| 200 | 178 | -0.272 | +4.357 |
+| 400 | 222 | -0.247 | +4.714 |
+| 800 | 222 | -0.247 | +4.714 |
+| 1200 | 222 | -0.247 | +4.714 |
 
-### Variant B
+### C: flipped
 
-| Point | Gain (dB) | UGF (MHz) | PM (deg) | IDD (mA) | Noise (nV/rtHz) | PSRR (dB) | Slew (V/us) | Settling (ns) | Start-up (us) | Static error (mV) | RZ gm6 |
+The tail is units of the PMOS source from VBP, and at the low VCM that the window search picks the tail is in triode at every point. The pair's VSG spreads too far for a common window (finding R15), and the remedy of R13, a well biased from a replica, is not built (release:sizing:variants).
+
+| Point | DC gain (dB) | UGF (MHz) | PM (deg) | Idd (mA) | Saturation (mV) | Mirror / half tail | Binding device |
+|---|---|---|---|---|---|---|---|
+| tt -40 C | 63.50 | 129.4 | 44.1 | 0.713 | -280 | 0.31 | tail.XM1 |
+| tt 27 C | 56.46 | 114.2 | 39.2 | 0.746 | -280 | 0.47 | tail.XM1 |
+| tt 125 C | 43.34 | 88.2 | 37.6 | 0.781 | -267 | 0.58 | tail.XM1 |
+| ss -40 C | 66.86 | 83.2 | 46.7 | 0.658 | -309 | 0.00 | tail.XM1 |
+| ss 27 C | 60.59 | 97.8 | 48.1 | 0.701 | -317 | 0.32 | tail.XM1 |
+| ss 125 C | 48.02 | 83.5 | 41.8 | 0.747 | -309 | 0.51 | tail.XM1 |
+| ff -40 C | 59.75 | 149.5 | 35.1 | 0.759 | -243 | 0.46 | tail.XM1 |
+| ff 27 C | 51.66 | 121.0 | 31.8 | 0.783 | -240 | 0.55 | tail.XM1 |
+| ff 125 C | 39.47 | 89.7 | 36.0 | 0.811 | -294 | 0.62 | mc1.XM1 |
+
+| Candidates | Best | Objective | Largest constraint excess |
+|---|---|---|---|
+| 100 | 65 | -0.584 | +7.339 |
+| 200 | 65 | -0.584 | +7.339 |
+| 400 | 65 | -0.584 | +7.339 |
+| 800 | 65 | -0.584 | +7.339 |
+| 1200 | 65 | -0.584 | +7.339 |
+
+### D: native pair
+
+Nine bleed units a side take 90 uA of the 145 uA of each half by their ratios, and the load mirror carries 15 to 27 percent of the half current over the nine points, under its floor at ff, 125 C. The gain stays at 42 to 47 dB at every point, so the first stage gets far less from its cascodes than finding R23 asks.
+
+| Point | DC gain (dB) | UGF (MHz) | PM (deg) | Idd (mA) | Saturation (mV) | Mirror / half tail | Binding device |
+|---|---|---|---|---|---|---|---|
+| tt -40 C | 46.34 | 286.4 | 44.8 | 1.074 | -9 | 0.24 | pair.XM1_1 |
+| tt 27 C | 46.69 | 228.7 | 49.9 | 1.123 | -1 | 0.24 | pair.XM1_1 |
+| tt 125 C | 46.08 | 184.5 | 55.4 | 1.214 | -25 | 0.22 | vbn.XM1 |
+| ss -40 C | 41.80 | 277.9 | 46.6 | 1.012 | -40 | 0.27 | pair.XM1_1 |
+| ss 27 C | 44.73 | 235.3 | 46.6 | 1.056 | -36 | 0.26 | mc1.XM1 |
+| ss 125 C | 46.37 | 200.4 | 47.3 | 1.123 | -28 | 0.26 | vbn.XM1 |
+| ff -40 C | 47.09 | 267.0 | 49.5 | 1.152 | 9 | 0.22 | pair.XM1_1 |
+| ff 27 C | 46.53 | 206.5 | 55.4 | 1.210 | 21 | 0.21 | pair.XM1_1 |
+| ff 125 C | 43.58 | 151.6 | 68.1 | 1.374 | -44 | 0.15 | svz.XM1 |
+
+| Candidates | Best | Objective | Largest constraint excess |
+|---|---|---|---|
+| 100 | 84 | -0.433 | +3.736 |
+| 200 | 119 | -0.316 | +3.653 |
+| 400 | 119 | -0.316 | +3.653 |
+| 800 | 119 | -0.316 | +3.653 |
+| 1200 | 1140 | -0.303 | +2.762 |
+
+## Chosen and runner-up on the schematic
+
+These are signoff's own runs of every bench on the schematic with no parasitic set, at the variant's VCM from the parameter file: `signoff run signoff/miller_opamp.toml` for B and `-D variant=d` for D, both on 2026-12-20 from this commit's sources, read from spec/values.csv. The offset column is the sigma of 40 samples at each of the six offset points. RZ gm6 is the nulling post script's figure.
+
+### B, VCM 0.795 V
+
+| Point | Gain (dB) | UGF (MHz) | PM (deg) | Idd (mA) | Offset (mV) | Noise (nV/rtHz) | PSRR (dB) | Slew (V/us) | Settling (ns) | Static error (mV) | RZ gm6 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, -40 C | 59.5 | 266.7 | 55.7 | 1.066 | 6.12 | 48.7 | 79.8 | 5.8 | 0.834 | 0.71 | 3.52 |
-| tt, 27 C | 57.6 | 224.7 | 55.4 | 1.112 | 7.44 | 47.5 | 75.3 | 6.9 | 0.813 | 0.90 | 3.94 |
-| tt, 125 C | 46.4 | 161.1 | 55.6 | 1.171 | 9.40 | 44.4 | 55.9 | 9.0 | 0.797 | 2.58 | 4.09 |
-| ss, -40 C | 58.0 | 231.0 | 60.2 | 1.004 | 6.25 | 45.9 | 70.0 | 6.2 | 0.880 | 0.93 | 2.86 |
-| ss, 27 C | 58.6 | 211.1 | 62.6 | 1.059 | 7.62 | 46.3 | 69.3 | 7.3 | 0.852 | 0.86 | 3.93 |
-| ss, 125 C | 52.2 | 163.8 | 63.3 | 1.119 | 9.64 | 44.1 | 57.9 | 8.8 | 0.818 | 1.63 | 4.35 |
-| ff, -40 C | 59.2 | 286.3 | 47.9 | 1.126 | 5.95 | 49.8 | 86.8 | 5.7 | 0.796 | 0.74 | 3.62 |
-| ff, 27 C | 54.5 | 230.6 | 46.8 | 1.166 | 7.24 | 48.4 | 77.1 | 7.1 | 0.786 | 1.22 | 3.67 |
-| ff, 125 C | 38.9 | 143.9 | 51.3 | 1.236 | 9.56 | 42.0 | 49.8 | 10.3 | 0.813 | 3.41 | 3.73 |
+| tt -40 C | 61.42 | 327.1 | 50.5 | 1.214 | 1.96 | 5.80 | 51.1 | 86.8 | 5.4 | 0.77 | 7.21 |
+| tt 27 C | 59.41 | 275.2 | 47.9 | 1.283 |  | 7.18 | 49.6 | 83.2 | 7.6 | 1.21 | 7.99 |
+| tt 125 C | 52.01 | 196.6 | 51.2 | 1.388 | 1.77 | 9.31 | 47.5 | 67.0 | 6.8 | 3.64 | 9.13 |
+| ss -40 C | 60.89 | 303.7 | 56.6 | 1.119 | 2.01 | 5.88 | 49.1 | 79.5 | 5.4 | 0.80 | 6.50 |
+| ss 27 C | 59.18 | 302.8 | 47.7 | 1.198 |  | 7.29 | 47.0 | 81.7 | 9.2 | 1.19 | 8.75 |
+| ss 125 C | 55.09 | 234.9 | 48.8 | 1.289 | 1.93 | 9.47 | 44.8 | 71.1 | 9.4 | 2.33 | 10.03 |
+| ff -40 C | 60.11 | 311.5 | 45.0 | 1.312 | 1.91 | 5.72 | 52.3 | 89.2 | 5.1 | 0.94 | 6.50 |
+| ff 27 C | 56.95 | 252.6 | 43.7 | 1.383 |  | 7.08 | 50.8 | 81.9 | 6.3 | 1.71 | 7.13 |
+| ff 125 C | 45.19 | 160.1 | 51.1 | 1.532 | 1.59 | 9.57 | 47.4 | 59.3 | 7.3 | 6.78 | 8.25 |
 
-| Point | Offset sigma (mV) |
+The supply row fails at ff, 125 C, the gain row at six points, the UGF row at two and the phase margin row at eight. The offset and both stretch rows hold. Without the parasitic set the worst UGF is 3.5 MHz and the worst phase margin 1.5 degrees higher than the study read, and the worst gain is the same.
+
+The loop of B at VCM minus and plus 50 mV, from `python -m brelay.bench benches/loop.sp` with VCM moved, on the same day:
+
+| Point | Gain (dB), -50 mV | UGF (MHz), -50 mV | PM (deg), -50 mV | Gain (dB), +50 mV | UGF (MHz), +50 mV | PM (deg), +50 mV |
+|---|---|---|---|---|---|---|
+| tt -40 C | 62.11 | 324.5 | 49.8 | 60.09 | 324.1 | 51.1 |
+| tt 27 C | 60.19 | 275.9 | 46.7 | 57.73 | 270.0 | 49.0 |
+| tt 125 C | 53.09 | 199.7 | 49.8 | 49.91 | 189.6 | 52.8 |
+| ss -40 C | 62.98 | 297.2 | 56.2 | 56.49 | 298.2 | 57.2 |
+| ss 27 C | 61.42 | 304.8 | 45.8 | 55.47 | 291.7 | 50.3 |
+| ss 125 C | 57.25 | 240.1 | 46.1 | 52.08 | 223.1 | 52.3 |
+| ff -40 C | 60.73 | 310.3 | 44.3 | 59.16 | 309.8 | 45.4 |
+| ff 27 C | 57.65 | 253.2 | 42.9 | 55.80 | 249.0 | 44.5 |
+| ff 125 C | 46.15 | 162.5 | 50.2 | 43.61 | 154.8 | 52.1 |
+
+### D, VCM 0.545 V
+
+| Point | Gain (dB) | UGF (MHz) | PM (deg) | Idd (mA) | Offset (mV) | Noise (nV/rtHz) | PSRR (dB) | Slew (V/us) | Settling (ns) | Static error (mV) | RZ gm6 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 46.34 | 296.6 | 45.1 | 1.074 | 2.59 | 7.08 | 38.5 | 70.4 | 10.8 | 7.14 | 8.59 |
+| tt 27 C | 46.69 | 236.5 | 50.4 | 1.123 |  | 8.57 | 42.6 | 67.8 | 11.1 | 7.91 | 8.35 |
+| tt 125 C | 46.08 | 190.2 | 56.1 | 1.214 | 2.71 | 11.80 | 43.3 | 62.6 | 9.7 | 11.51 | 8.75 |
+| ss -40 C | 41.80 | 287.6 | 46.8 | 1.011 | 2.86 | 8.36 | 23.9 | 63.4 | 14.1 | 13.04 | 8.94 |
+| ss 27 C | 44.73 | 243.9 | 46.7 | 1.056 |  | 9.02 | 31.1 | 63.5 | 13.2 | 9.73 | 8.70 |
+| ss 125 C | 46.37 | 207.0 | 47.6 | 1.122 | 2.65 | 11.03 | 38.6 | 62.1 | 13.5 | 9.51 | 8.98 |
+| ff -40 C | 47.09 | 276.1 | 50.2 | 1.152 | 2.53 | 7.00 | 46.1 | 74.0 | 7.9 | 6.85 | 8.08 |
+| ff 27 C | 46.53 | 212.4 | 56.4 | 1.210 |  | 8.85 | 46.2 | 68.8 | 8.1 | 9.03 | 7.91 |
+| ff 125 C | 43.58 | 154.7 | 69.4 | 1.374 | 3.30 | 16.84 | 40.4 | 58.3 | 8.4 | 21.05 | 8.49 |
+
+The gain row fails at all nine points, the UGF row at two, the phase margin row at six and the offset row at ff, 125 C, with 3.30 mV. The study's estimate for this candidate was 2.13 mV. Its mirror carries 15 to 27 percent of the half current, so the bleed sources and the mirror's own mismatch move the output more than the gm-weighted sum counts, as finding R33 warned. Noise (16.84 nV/rtHz at ff, 125 C) and PSRR (23.9 dB at ss, -40 C) miss their stretch rows.
+
+### Noise and PSRR of the other two
+
+From the noise and PSRR benches at the nine points through brelay.bench, 2026-12-20. A: worst noise 10.09 nV/rtHz, worst PSRR 58.3 dB. C: worst noise 25.68 nV/rtHz at ff, 125 C, over its stretch limit, and worst PSRR 31.9 dB.
+
+## Rows out of reach
+
+No candidate of 4,800 holds the study's constraints, and the best of every topology misses the gain, UGF and phase margin rows on the schematic. The four topologies are the recorded attempts that change the design, with the first hand sizing before them:
+
+| Attempt | Change | Worst gain (dB) | Worst UGF (MHz) | Worst PM (deg) | Binding |
+|---|---|---|---|---|---|
+| hand B (VCM 0.9 V, no parasitic set) | direct compensation with tracking nulling, hand densities | 38.86 | 143.9 | 46.8 | gain at ff, 125 C |
+| study A | indirect compensation | 45.32 | 126.4 | 26.9 | margin at ss, -40 C |
+| study B | direct compensation, bleeding and bias searched | 45.19 | 156.6 | 42.2 | gain at ff, 125 C |
+| study C | flipped, PMOS pair | 39.47 | 83.2 | 31.8 | UGF at ss, -40 C |
+| study D | native pair, plain load and sink, 9 bleed units | 41.80 | 151.6 | 44.8 | gain at ss, -40 C |
+
+The study's figures include the parasitic set. The gain row fails for the same reason in every topology that has headroom for a cascoded first stage at one end of the corners: the first-stage output sits at VDD minus VSG6, and VSG6 moves by about 0.47 V over the nine points, so at ff, 125 C the load's output side (A, B) or the bleed sources (D) lose their saturation, and at ss, -40 C the pair's cascode does (finding R12). Every best candidate has an empty window, with a least VDS minus VDSAT of -44 mV (D) to -317 mV (C) at its worst point. The UGF and phase margin rows then trade against each other across a spread of about 1.8 in gm1 over CC between ss, 125 C and ff, -40 C (finding R2). B reaches 301.7 MHz at ff, -40 C with 43.3 degrees, and 156.6 MHz at ff, 125 C. Raising the UGF at ff, 125 C costs margin at ff, -40 C.
+
+The study's search is weak for its dimensions. The sampler did not beat the hand sizing of A in 1,200 candidates, and the best of B was found at candidate 222 and not improved on in the next 978. A budget of 4,000 a topology and a parametrisation by current density rather than width would search better. The rows stay on signoff/pending with the figures above, and no limit is eased.
+
+## Throughput
+
+`python -m brelay.sizing.throughput --variant a` runs the same 64 candidates (the first that the study's sampler proposes for A with seed 1) at the nine points both ways, one ngspice process at a time, and counts core-seconds of ngspice and Python together. Batched, each batch of 8 is one process a corner, as in the study. Naive, each candidate and point is a process of its own that loads the models and runs the same sweep and loop.
+
+| Way | Core-seconds | Candidate-points per core-second |
+|---|---|---|
+| batched, 8 a circuit | 536.5 | 1.074 |
+| naive, one process a candidate and point | 500.6 | 1.151 |
+
+Batching is 0.93 times as fast as the naive runs, so it saves nothing at this batch size. The models load in about 0.4 s, while the joint convergence of eight candidates in one circuit costs more than the seven loads it saves. The naive runs also took each candidate's VCM from the batched run, so each point needed one process. A naive flow on its own needs a second process a point for the loop, once all nine windows are known, and would then cost about 230 core-seconds more (576 loads of 0.4 s). The run was made on 2026-12-20 on this machine, with the study running beside it on the other cores.
+
+## Checks
+
+| Test | What it shows |
 |---|---|
-| tt, -40 C | 2.02 |
-| tt, 125 C | 1.68 |
-| ss, -40 C | 2.10 |
-| ss, 125 C | 1.85 |
-| ff, -40 C | 1.93 |
-| ff, 125 C | 1.64 |
+| tests/test_sizing_second.py | the study's loop figures and supply current at tt, 27 C against `signoff sim` of the loop and supply benches on the same sizing, within 0.5 dB, 2 percent, 1 degree and 1 percent, and its saturation margin and mirror current against an operating point of the plain netlist, within 5 mV and 1 percent |
+| tests/test_sizing_findings.py | the review's cases R1, R15, R22, R24 to R27, R32, R33 and R36 through the study's measurements; the native Monte Carlo of R27 reads 3.28 mV against 2.74 mV estimated and is a listed miss |
+| tests/test_sizing_study.py | the same seed and a budget of two batches give the same result.toml twice |
 
-### Variant A
+## Start points
 
-| Point | Gain (dB) | UGF (MHz) | PM (deg) | IDD (mA) | Noise (nV/rtHz) | PSRR (dB) | Slew (V/us) | Settling (ns) | Start-up (us) | Static error (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt, -40 C | 59.5 | 266.6 | 66.1 | 1.057 | 6.12 | 54.8 | 114.0 | 9.9 | 0.839 | 0.72 |
-| tt, 27 C | 57.7 | 219.6 | 60.3 | 1.102 | 7.44 | 54.6 | 108.1 | 9.9 | 0.817 | 0.88 |
-| tt, 125 C | 46.3 | 154.4 | 52.2 | 1.161 | 9.37 | 48.9 | 87.2 | 8.0 | 0.801 | 2.36 |
-| ss, -40 C | 58.0 | 234.6 | 71.8 | 0.997 | 6.26 | 49.3 | 104.3 | 8.0 | 0.886 | 0.95 |
-| ss, 27 C | 58.6 | 198.4 | 69.2 | 1.050 | 7.61 | 53.1 | 101.5 | 9.5 | 0.857 | 0.87 |
-| ss, 125 C | 52.2 | 152.0 | 62.7 | 1.109 | 9.60 | 50.3 | 88.6 | 9.6 | 0.821 | 1.57 |
-| ff, -40 C | 59.2 | 295.3 | 53.6 | 1.116 | 5.95 | 55.3 | 118.8 | 8.7 | 0.800 | 0.74 |
-| ff, 27 C | 54.6 | 235.6 | 47.6 | 1.155 | 7.22 | 54.6 | 109.4 | 8.2 | 0.788 | 1.19 |
-| ff, 125 C | 38.8 | 138.6 | 43.7 | 1.225 | 9.74 | 43.6 | 79.1 | 11.9 | 0.837 | 2.36 |
-
-| Point | Offset sigma (mV) |
-|---|---|
-| tt, -40 C | 2.02 |
-| tt, 125 C | 1.65 |
-| ss, -40 C | 2.10 |
-| ss, 125 C | 1.83 |
-| ff, -40 C | 1.92 |
-| ff, 125 C | 1.66 |
-
-`make overload` on variant B at tt, 27 C, run on 2026-12-20, gave a recovery to 1 mV in 10.5 ns after the input had been held at 0.3 V and in 10.4 ns after 1.2 V. It gates nothing.
-
-The slew, settling, start-up, static error and RZ gm6 columns are rows of our own that carry no limit. Settling is to 1 mV of the settled output for a 100 mV step, and start-up runs from the start of the 1 us VDD ramp. The area row is not measured until the layout exists.
-
-## Why the rows are missed
-
-- **DC gain at ff, 125 C.** The first-stage output X sits at VDD minus VSG6, which is 0.83 V there. The load's main and cascode devices, with BSIM4 saturation voltages of about 0.25 V and 0.28 V at that point, share 0.37 V and both run in triode. At ss, -40 C X falls to 0.42 V and squeezes the native cascode instead. VSG6 moves by about 0.4 V over the corner points, which no single M6 can avoid. This is finding R12.
-- **UGF at 125 C.** gm1 falls from about 1.6 mS at -40 C to about 1.15 mS at 125 C at fixed current, and the low first-stage gain at the hot points lowers the UGF further below the hand figure.
-- **Phase margin at ff.** The margin is least at ff, 27 C in B and at ff, 125 C in A, next to the highest UGFs at ff, -40 C and ff, 27 C. The poles behind it have not been analysed yet.
-
-The estimated offset sigma from the budget formula is 2.50 mV (1.22 mV from the pair and 1.28 mV from the load, referred by gm3/gm1 of 0.61, times sqrt(2)). The 40-sample Monte Carlo reads 1.64 to 2.10 mV.
-
-## Checks of these figures
-
-- The supply figure at tt, 27 C equals the sum of IBIAS and the current into every primitive's VDD pin within 0.2 percent (tests/test_opamp_figures.py).
-- The noise figure at tt, 27 C is 7.44 nV/rtHz, 1.46 times the thermal floor of the pair and load from gm1 (1.37 mS) and the load's gm (0.81 mS) with a channel noise factor of 2/3. By ngspice's noise contributions at that point, flicker noise is a quarter of the noise power, and the channel noise of pair and load, 68 percent of it, is 1.46 times 4 kT (2/3) gm. The test accepts 1.0 to 1.8 times the floor.
-- RZ gm6, printed by brelay/nulling.py from the loop bench's device table, agrees within 5 percent with gm6 and the conductance of MZ measured on the two devices alone at the op-amp's operating point.
-- The loop, supply, noise and nulling figures of our own deck assembly (brelay/bench.py) at tt, 27 C equal those of `signoff sim` to the printed digits.
+sizing/hand.py sizes A and B from a current and a chosen current density for every device, from device figures simulated at tt, 27 C, and writes sizing/hand.toml (`make hand-sizing`). They were the first schematic sizing, and the study starts A and B from them. sizing/start.toml holds start points for C and D, written by hand from A's sizing with the pair, its cascodes and their replica swapped for each topology's own.
