@@ -53,7 +53,6 @@ def deck(corner, candidates, folder, parasitics=None):
         name = f"c{k}_{opamp.NAME}"
         path = folder / f"c{k}.spice"
         path.write_text(opamp.netlist(candidate.variant, candidate.sizing, name, merge=True, parasitics=parasitics))
-        candidate.devices = opamp.devices(candidate.variant, candidate.sizing)
         lines += [f".include {path.name}",
                   f"VDD{k} vdd{k} 0 dc {corner.vdd:g}",
                   f"IB{k} vdd{k} ib{k} {IBIAS:g}",
