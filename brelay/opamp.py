@@ -73,15 +73,21 @@ class SizingError(ValueError):
     pass
 
 
+def read_toml(path, error=SizingError):
+    """A TOML file's table; a missing or garbled file raises error with the path."""
+    path = pathlib.Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except OSError as found:
+        raise error(f"{path}: {found.strerror}") from None
+    except tomllib.TOMLDecodeError as found:
+        raise error(f"{path}: {found}") from None
+
+
 def _read(path):
     """The sizing result's table and its checked sizings, {variant: sizing}."""
     path = pathlib.Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise SizingError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: {error}") from None
+    table = read_toml(path)
     chosen = table.get("chosen")
     if chosen not in VARIANTS:
         raise SizingError(f"{path}: chosen = {chosen!r}: must be one of {', '.join(VARIANTS)}")

@@ -4,7 +4,6 @@ import multiprocessing
 import pathlib
 import shutil
 import sys
-import tomllib
 
 import optuna
 
@@ -27,12 +26,7 @@ class StudyError(ValueError):
 # CONFIGURATION
 def read(path=STUDY):
     path = pathlib.Path(path)
-    try:
-        config = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise StudyError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"{path}: {error}") from None
+    config = opamp.read_toml(path, StudyError)
     unknown = set(config) - KEYS
     if unknown:
         raise StudyError(f"{path}: unknown key {', '.join(sorted(unknown))}")
@@ -186,10 +180,7 @@ def run_variant(variant, config, runs, slots):
 
 
 def _start(path, variant):
-    try:
-        table = tomllib.loads((ROOT / path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StudyError(f"{path}: {error}") from None
+    table = opamp.read_toml(ROOT / path, StudyError)
     if variant not in table:
         raise StudyError(f"{path}: no [{variant}] start point")
     return opamp.check(variant, table[variant], path)
