@@ -115,12 +115,27 @@ def nominal_ma(variant, size):
     return units * UNIT * 1e3
 
 
+def proposal(trial, entries, variant):
+    """A trial's sizing once its primitives can write it and its bias units pass the supply screen; else ValueError."""
+    size = sizing(trial, entries, variant)
+    opamp.netlist(variant, size)  # every primitive checks its own parameters
+    current = nominal_ma(variant, size)
+    if current > SCREEN_MA:
+        raise ValueError(f"the bias units draw {current:.2f} mA by their ratios")
+    return size
+
+
+def sampled(config):
+    """An Optuna study with the configured TPE sampler."""
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    sampler = optuna.samplers.TPESampler(seed=config["seed"], n_startup_trials=config["startup"])
+    return optuna.create_study(direction="maximize", sampler=sampler)
+
+
 # STUDY OF ONE TOPOLOGY
 def run_variant(variant, config, runs, slots):
     """Runs one topology's study and returns every candidate's record, in candidate order."""
-    optuna.logging.set_verbosity(optuna.logging.WARNING)
-    sampler = optuna.samplers.TPESampler(seed=config["seed"], n_startup_trials=config["startup"])
-    study = optuna.create_study(direction="maximize", sampler=sampler)
+    study = sampled(config)
     starts = config.get("start", {}).get(variant)
     if starts:
         for start in starts if isinstance(starts, list) else [starts]:
@@ -141,12 +156,8 @@ def run_variant(variant, config, runs, slots):
         for offset, trial in enumerate(trials):
             k = index + offset
             try:
-                size = sizing(trial, entries, variant)
-                opamp.netlist(variant, size)  # every primitive checks its own parameters
-                if nominal_ma(variant, size) > SCREEN_MA:
-                    raise ValueError(f"the bias units draw {nominal_ma(variant, size):.2f} mA by their ratios")
-                candidates.append(batch.Candidate(k, variant, size))
-            except (opamp.SizingError, ValueError) as error:
+                candidates.append(batch.Candidate(k, variant, proposal(trial, entries, variant)))
+            except ValueError as error:
                 found[k] = f"not drawable: {error}"
                 candidates.append(None)
         alive = [candidate for candidate in candidates if candidate]

@@ -6,8 +6,6 @@ import sys
 import threading
 import time
 
-import optuna
-
 from .. import models, opamp
 from ..models import ROOT
 from . import batch, study
@@ -17,20 +15,14 @@ COUNT = 64
 
 def candidates(config, variant, count=COUNT):
     """The first candidates the study's sampler proposes for one topology, with its seed."""
-    optuna.logging.set_verbosity(optuna.logging.WARNING)
-    sampler = optuna.samplers.TPESampler(seed=config["seed"], n_startup_trials=config["startup"])
-    trials = optuna.create_study(direction="maximize", sampler=sampler)
+    trials = study.sampled(config)
     entries = study.space(config, variant)
     found = []
     while len(found) < count:
         trial = trials.ask()
         try:
-            size = study.sizing(trial, entries, variant)
-            opamp.netlist(variant, size)
-        except (opamp.SizingError, ValueError):
-            trials.tell(trial, -10.0)
-            continue
-        if study.nominal_ma(variant, size) > study.SCREEN_MA:
+            size = study.proposal(trial, entries, variant)
+        except ValueError:
             trials.tell(trial, -10.0)
             continue
         found.append(batch.Candidate(len(found), variant, size))
