@@ -103,7 +103,6 @@ class Process:
         self.lines = queue.Queue()
         self.reader = threading.Thread(target=self._drain, daemon=True)
         self.reader.start()
-        # KLU, as in sign-off's options
         self.run(["set wr_singlescale", "set wr_vecnames"])
 
     def _drain(self):

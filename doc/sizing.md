@@ -29,7 +29,7 @@ For each batch, one ngspice process a process corner (tt, ss, ff, with the locke
 2. Python intersects the windows of the nine points and places VCM for every candidate.
 3. At each temperature, the low-pass is shorted and the loop gain is taken at the candidate's VCM by Tian's double injection, two AC runs from 1 Hz to 10 GHz at 20 points a decade, as in the loop bench (R30).
 
-Each process has one thread and its own run folder. A batch whose run fails is run again one candidate at a time, so a candidate that stops the solver leaves the others judged.
+Each process has one thread and its own run folder, and uses ngspice's default sparse solver, with which the recorded run was made (signoff's benches use KLU). A batch whose run fails is run again one candidate at a time, so a candidate that stops the solver leaves the others judged.
 
 ### Judgement
 
