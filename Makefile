@@ -19,9 +19,10 @@ opamp:
 hand-sizing:
 	$(PYTHON) sizing/hand.py
 
-# the recorded sizing study; rewrites sizing/result.toml
+# the recorded sizing study; rewrites sizing/result.toml (make size WORKERS=7 on 8 cores)
+WORKERS ?= 2
 size:
-	$(PYTHON) -m brelay.sizing.study sizing/study.toml
+	$(PYTHON) -m brelay.sizing.study sizing/study.toml --workers $(WORKERS)
 
 check-layout: cells
 	$(MAKE) -k --no-print-directory check-rings check-dummies

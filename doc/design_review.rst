@@ -168,7 +168,7 @@ The later reviews of the plan added R20 to R40: four hand probes of further topo
      - The kit has no coefficient of its own for nfet_03v3_nvt; taking the nat coefficient alone reads 27 percent low.
      - medium
      - The estimate takes the nat coefficient times the subcircuit's factor.
-     - tests/test_sizing_findings.py: 8.22 mV um at w = 10 um passes; the Monte Carlo of 100 devices with the drain held reads 20 percent over the estimate and is a listed miss. Open (release:review:R27).
+     - tests/test_sizing_findings.py: 8.22 mV um at w = 10 um passes. Of 100 devices with the drain held, the threshold read from each device has a sigma of 2.98 mV, 9 percent over the 2.74 mV estimate, and passes; the current's sigma over gm reads 3.28 mV, 20 percent over, and is a listed miss, because it also holds the current factor's mismatch, which the estimate leaves out. Open (release:review:R27).
    * - R28
      - The extracted op-amp is slow to simulate; the CI estimate of the plan was too low.
      - medium

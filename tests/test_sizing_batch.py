@@ -20,25 +20,43 @@ def start(variant):
 
 
 # OUTPUT FILES
-def test_table_reads_named_columns(tmp_path):
-    path = tmp_path / "t.txt"
-    path.write_text(" time  a  b\n 0 1 2\n 1 3 4\n")
-    table = batch.read_table(path, ["a", "b"])
-    assert list(table["b"]) == [2, 4]
+def raw(names, rows, flags="real", points=None):
+    """A binary rawfile as ngspice writes it, the scale first."""
+    header = [f"Title: t", "Plotname: Transient Analysis", f"Flags: {flags}", f"No. Variables: {len(names)}",
+              f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    return ("\n".join(header) + "\nBinary:\n").encode() + np.array(rows, dtype="<f8").tobytes()
 
 
-@pytest.mark.parametrize("text, message", [
+def test_raw_reads_named_vectors(tmp_path):
+    path = tmp_path / "t.raw"
+    path.write_bytes(raw(["time", "v(a)", "v(@m.x1.m1[vds])", "i(@m.x1.m1[id])"], [[0, 1, 2, 3], [1, 4, 5, 6]]))
+    table = batch.read_raw(path, ["v(a)", "@m.x1.m1[vds]", "@m.x1.m1[id]"])
+    assert list(table["@m.x1.m1[vds]"]) == [2, 5] and list(table["@m.x1.m1[id]"]) == [3, 6]
+    assert list(table["scale"]) == [0, 1]
+
+
+def test_raw_reads_complex_vectors(tmp_path):
+    path = tmp_path / "t.raw"
+    path.write_bytes(raw(["frequency", "v(a)"], [[1, 0, 2, 3], [10, 0, 4, -5]], flags="complex"))
+    assert list(batch.read_raw(path, ["v(a)"])["v(a)"]) == [2 + 3j, 4 - 5j]
+
+
+@pytest.mark.parametrize("content, message", [
     (None, "No such file"),
-    (" time a b\n 0 one 2\n", "could not convert|invalid"),
-    (" time a b\n 0 1\n", "2 columns for 2 vectors"),
-    (" time a b\n", "no data"),
+    (b"Title: t\nNo. Variables: 2\n", "no binary section"),
+    (raw(["time", "v(a)"], [[0, 1]]).replace(b"No. Points: 1", b"No. Points: one"), "garbled header"),
+    (raw(["time", "v(a)"], [[0, 1]], points=2), "2 values for 2 points"),
+    (raw(["time", "v(a)"], [[0, 1], [1, 2]])[:-4], "values for 2 points"),
+    (raw(["time", "v(a)"], [], points=0), "0 values for 0 points"),
+    (raw(["time", "v(b)"], [[0, 1]]), "no vector v\\(a\\)"),
 ])
-def test_missing_garbled_or_truncated_output_fails(tmp_path, text, message):
-    path = tmp_path / "t.txt"
-    if text is not None:
-        path.write_text(text)
+def test_missing_garbled_or_truncated_output_fails(tmp_path, content, message):
+    path = tmp_path / "t.raw"
+    if content is not None:
+        path.write_bytes(content)
     with pytest.raises(batch.BatchError, match=message):
-        batch.read_table(path, ["a", "b"])
+        batch.read_raw(path, ["v(a)"])
 
 
 # NGSPICE
@@ -65,7 +83,7 @@ def test_batch_and_alone_agree(tmp_path):
 
     def margins(group, folder):
         process = batch.Process(folder, small_deck(folder, group))
-        table = batch.phase_sweep(process, group, 27)
+        table = batch.phase_sweeps(process, group, [27])[27]
         process.close()
         return {c.index: measure.reduce(c.devices, table, f"xdut{c.index}", batch.GRID)["saturation"] for c in group}
 

@@ -33,7 +33,7 @@ def one_point(tmp_path, variant, size, corner, temp):
     candidate = batch.Candidate(0, variant, size, opamp.devices(variant, size))
     process = batch.Process(tmp_path, batch.deck(models.corner(corner), [candidate], tmp_path, PARASITICS))
     try:
-        table = batch.phase_sweep(process, [candidate], temp)
+        table = batch.phase_sweeps(process, [candidate], [temp])[temp]
     finally:
         process.close()
     return candidate, table, measure.reduce(candidate.devices, table, "xdut0", batch.GRID)
@@ -134,6 +134,20 @@ def test_r27_native_monte_carlo_with_the_drain_held(tmp_path):
     currents = [found[f"i(vm{k})"] for k in range(count)]
     gm = statistics.mean(found[f"@m.x{k}.msky130_fd_pr__nfet_03v3_nvt[gm]"] for k in range(count))
     sigma = statistics.stdev(currents) / gm * 1e3
+    assert sigma == pytest.approx(offset.vth_sigma(w, l, "nfet_03v3_nvt"), rel=0.15)
+
+
+def test_r27_native_threshold_monte_carlo_with_the_drain_held(tmp_path):
+    # the same 100 devices, with the threshold read from each device; sigma(I)/gm above also holds the current
+    # factor's mismatch, which the estimate leaves out
+    w, l, count = 10.0, 0.9, 100
+    lines = ["native threshold mismatch", models.header(models.corner("tt"), 27, seed=7).rstrip(),
+             "VD d 0 0.6", "VG g 0 0.3"]
+    lines += [f"X{k} d g 0 0 sky130_fd_pr__nfet_03v3_nvt w={w:g} l={l:g}" for k in range(count)]
+    lines += [".control", "op"] + [f"print @m.x{k}.msky130_fd_pr__nfet_03v3_nvt[vth]" for k in range(count)]
+    lines += [".endc", ".end", ""]
+    found = spice.values(spice.run("\n".join(lines), tmp_path, "native"))
+    sigma = statistics.stdev(found[f"@m.x{k}.msky130_fd_pr__nfet_03v3_nvt[vth]"] for k in range(count)) * 1e3
     assert sigma == pytest.approx(offset.vth_sigma(w, l, "nfet_03v3_nvt"), rel=0.15)
 
 

@@ -29,7 +29,7 @@ def study_figures(tmp_path_factory):
     candidate = batch.Candidate(0, variant, size, opamp.devices(variant, size))
     process = batch.Process(folder, batch.deck(models.corner("tt"), [candidate], folder))
     try:
-        table = batch.phase_sweep(process, [candidate], 27)
+        table = batch.phase_sweeps(process, [candidate], [27])[27]
         small = batch.phase_small_signal(process, [candidate], 27, {0: size["vcm"]})[0]
     finally:
         process.close()
@@ -58,7 +58,7 @@ def test_saturation_margin_and_mirror_current_against_an_operating_point(tmp_pat
     candidate = batch.Candidate(0, "a", size, opamp.devices("a", size))
     process = batch.Process(tmp_path / "sweep", batch.deck(models.corner("tt"), [candidate], tmp_path / "sweep"))
     try:
-        table = batch.phase_sweep(process, [candidate], 27)
+        table = batch.phase_sweeps(process, [candidate], [27])[27]
     finally:
         process.close()
     reduced = measure.reduce(candidate.devices, table, "xdut0", batch.GRID)

@@ -103,7 +103,7 @@ class Process:
         self.lines = queue.Queue()
         self.reader = threading.Thread(target=self._drain, daemon=True)
         self.reader.start()
-        self.run(["set wr_singlescale", "set wr_vecnames"])
+        self.run(["set filetype=binary"])
 
     def _drain(self):
         for line in self.process.stdout:
@@ -149,44 +149,74 @@ class Process:
         self.log.close()
 
 
-def read_table(path, names):
-    """Columns of a wrdata file written with one scale and vector names, {name: array}; complex as complex."""
+def read_raw(path, names):
+    """Vectors of a binary rawfile, {name: array} with the scale as "scale"; complex plots as complex. Every name
+    asked for must be in the file, and the file must hold every point its header counts."""
     path = pathlib.Path(path)
     try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            data = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
+        data = path.read_bytes()
+    except OSError as error:
         raise BatchError(f"{path}: {error}") from None
-    if not header or data.size == 0:
-        raise BatchError(f"{path}: no data")
-    columns = {}
-    index = 1
-    width = data.shape[1]
-    complex_ = width == 1 + 2 * len(names)
-    if not complex_ and width != 1 + len(names):
-        raise BatchError(f"{path}: {width} columns for {len(names)} vectors")
-    for name in names:
-        if complex_:
-            columns[name] = data[:, index] + 1j * data[:, index + 1]
-            index += 2
-        else:
-            columns[name] = data[:, index]
-            index += 1
-    columns["scale"] = data[:, 0]
+    mark = data.find(b"Binary:\n")
+    if mark < 0:
+        raise BatchError(f"{path}: no binary section")
+    header = data[:mark].decode(errors="replace").splitlines()
+    fields = {}
+    variables = []
+    for number, line in enumerate(header):
+        if line.startswith("Variables:"):
+            variables = [row.split() for row in header[number + 1:]]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        flags = fields["Flags"]
+        found = [_vector_name(row[1]) for row in variables if len(row) >= 2]
+    except (KeyError, ValueError):
+        raise BatchError(f"{path}: garbled header") from None
+    if len(found) != count or count == 0:
+        raise BatchError(f"{path}: {len(found)} variables listed for {count}")
+    width = 2 if "complex" in flags else 1
+    body = data[mark + len(b"Binary:\n"):]
+    if points == 0 or len(body) != 8 * points * count * width:
+        raise BatchError(f"{path}: {len(body) / 8:g} values for {points} points of {count} variables")
+    values = np.frombuffer(body, dtype="<f8")
+    table = values.reshape(points, count, width)
+    table = table[:, :, 0] + 1j * table[:, :, 1] if width == 2 else table[:, :, 0]
+    column = {name: index for index, name in enumerate(found)}
+    missing = [name for name in names if name.lower() not in column]
+    if missing:
+        raise BatchError(f"{path}: no vector {', '.join(missing[:3])}")
+    columns = {name: table[:, column[name.lower()]] for name in names}
+    columns["scale"] = table[:, 0]
     return columns
 
 
+def _vector_name(name):
+    """A rawfile names a device quantity v(@m...[vds]) or i(@m...[id]); the save command names it @m...[vds]."""
+    name = name.lower()
+    if name[:3] in ("v(@", "i(@") and name.endswith(")"):
+        return name[2:-1]
+    return name
+
+
 # PHASES
-def phase_sweep(process, candidates, temp):
-    """The window sweep at one temperature, {vector: array}."""
+def phase_sweeps(process, candidates, temps):
+    """The window sweep at each temperature, {temp: {vector: array}}."""
     names = sweep_vectors(candidates)
-    path = f"sweep_{temp:g}.txt"
-    process.run([f"option temp={temp:g}", "delete all"] + saves(names)
+    # gear took 30 percent fewer Newton iterations than trapezoidal on the filtered followers of one batch
+    process.run(["option method=gear", "delete all"] + saves(names)
                 + [line for k in (candidate.index for candidate in candidates)
-                   for line in (f"alter rf{k} = {FILTER[0]:g}", f"alter cf{k} = {FILTER[1]:g}")] + [
-                 f"tran {RAMP_STEP:g} {RAMP:g} 0 {RAMP_STEP:g}", f"wrdata {path} " + " ".join(names), "destroy all"])
-    return read_table(process.folder / path, names)
+                   for line in (f"alter rf{k} = {FILTER[0]:g}", f"alter cf{k} = {FILTER[1]:g}")])
+    found = {}
+    for temp in temps:
+        path = f"sweep_{temp:g}.raw"
+        process.run([f"option temp={temp:g}", f"tran {RAMP_STEP:g} {RAMP:g} 0 {RAMP_STEP:g}", f"write {path}",
+                     "destroy all"])
+        found[temp] = read_raw(process.folder / path, names)
+    return found
 
 
 def phase_small_signal(process, candidates, temp, vcms):
@@ -198,19 +228,20 @@ def phase_small_signal(process, candidates, temp, vcms):
     commands = [f"option temp={temp:g}", "delete all"] + saves(probes)
     commands += [line for k in ks for line in (f"alter voff{k} dc = {vcms[k] - SWEEP[0]:.6f}",
                                                  f"alter rf{k} = {SHORT[0]:g}", f"alter cf{k} = {SHORT[1]:g}")]
-    commands += [f"ac {AC}", f"wrdata loop1_{temp:g}.txt " + " ".join(probes)]
+    commands += [f"ac {AC}", f"write loop1_{temp:g}.raw"]
     commands += [line for k in ks for line in (f"alter @vpr{k}[acmag] = 0", f"alter @ipr{k}[acmag] = 1")]
-    commands += [f"ac {AC}", f"wrdata loop2_{temp:g}.txt " + " ".join(probes)]
+    commands += [f"ac {AC}", f"write loop2_{temp:g}.raw"]
     commands += [line for k in ks for line in (f"alter @ipr{k}[acmag] = 0", f"alter @vpr{k}[acmag] = 1")]
     commands.append("destroy all")
     process.run(commands)
-    first = read_table(process.folder / f"loop1_{temp:g}.txt", probes)
-    second = read_table(process.folder / f"loop2_{temp:g}.txt", probes)
+    first = read_raw(process.folder / f"loop1_{temp:g}.raw", probes)
+    second = read_raw(process.folder / f"loop2_{temp:g}.raw", probes)
     found = {}
     for k in ks:
         v1, i1 = first[f"v(inn{k})"], first[f"i(vpr{k})"]
         v2, i2 = second[f"v(inn{k})"], second[f"i(vpr{k})"]
-        found[k] = {"frequency": first["scale"].real, "loop": -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))}
+        with np.errstate(divide="ignore", invalid="ignore"):  # a dead loop reads as zero or nan, judged later
+            found[k] = {"frequency": first["scale"].real, "loop": -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))}
     return found
 
 
@@ -245,7 +276,7 @@ def _evaluate(candidates, corners, folder, slots, parasitics):
             where = folder / corner.name
             process = Process(where, deck(corner, candidates, where, parasitics))
             processes[corner.name] = process
-            sweeps[corner.name] = {temp: phase_sweep(process, candidates, temp) for temp in TEMPS}
+            sweeps[corner.name] = phase_sweeps(process, candidates, TEMPS)
 
     def finish(corner, vcms):
         with slots:

@@ -6,6 +6,8 @@ import shutil
 import sys
 
 import optuna
+import optuna.samplers._tpe._truncnorm
+from scipy.special import log_ndtr
 
 from .. import models, opamp
 from ..models import ROOT
@@ -127,6 +129,9 @@ def proposal(trial, entries, variant):
 
 def sampled(config):
     """An Optuna study with the configured TPE sampler."""
+    # Optuna's TPE takes the log normal CDF one value at a time in Python, 0.7 s an ask at 500 trials here;
+    # scipy's log_ndtr is the function it ports, over a whole array
+    optuna.samplers._tpe._truncnorm._log_ndtr = log_ndtr
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     sampler = optuna.samplers.TPESampler(seed=config["seed"], n_startup_trials=config["startup"])
     return optuna.create_study(direction="maximize", sampler=sampler)

@@ -2,6 +2,7 @@ import argparse
 import json
 import pathlib
 import resource
+import shutil
 import sys
 import threading
 import time
@@ -57,7 +58,7 @@ def naive(found, folder, parasitics, vcms):
                 where.mkdir(parents=True)
                 process = batch.Process(where, batch.deck(models.corner(corner), [candidate], where, parasitics))
                 try:
-                    batch.phase_sweep(process, [candidate], temp)
+                    batch.phase_sweeps(process, [candidate], [temp])
                     batch.phase_small_signal(process, [candidate], temp, vcms)
                 except batch.BatchError:
                     failed += 1
@@ -74,6 +75,7 @@ def main(argv=None):
     parser.add_argument("--out", default=ROOT / "build" / "throughput", type=pathlib.Path)
     args = parser.parse_args(argv)
     config = study.read()
+    shutil.rmtree(args.out, ignore_errors=True)  # a folder of an earlier run would stop the naive runs
     found = candidates(config, args.variant, args.count)
     points = len(found) * 9
 

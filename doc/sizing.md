@@ -1,6 +1,6 @@
 # Op-amp sizing
 
-The op-amp is sized by a study over four topologies, run with Optuna driving batch ngspice at the nine corner points (sizing/study.toml, `make size`). The recorded run judged 1,200 candidates a topology and found no candidate that holds every constraint. The best candidate of each topology is kept in sizing/result.toml. B has the largest worst-case margin over the binding rows and is the chosen variant, with D as the runner-up. Both miss the gain, UGF and phase margin rows at some corner points, and B also misses the supply row at ff, 125 C. signoff/pending holds each of those rows with its figure.
+The op-amp is sized by a study over four topologies, run with Optuna driving batch ngspice at the nine corner points (sizing/study.toml, `make size`). The recorded run judged 4,000 candidates a topology and found no candidate that holds every constraint. The best candidate of each topology is kept in sizing/result.toml. D has the largest worst-case margin over the binding rows and is the chosen variant, with B as the runner-up. Both miss the gain, UGF and phase margin rows at some corner points, and D also draws 1.516 mA at ff, 125 C, over the supply row. signoff/pending holds each of those rows with its figure.
 
 ## Study
 
@@ -17,7 +17,7 @@ In every topology the search sets each device's W, L and fingers within its mode
 
 ### Sampler
 
-Optuna's TPE sampler (seed 1, 64 random candidates first) proposes candidates in batches of 8 by ask and tell, and the results are told back in candidate order, so the same seed and budget give the same study. The first candidates of A and B are the hand sizings (sizing/hand.toml, written by sizing/hand.py), and those of C and D are start points written by hand from A's sizing (sizing/start.toml). A candidate that a primitive cannot write, or whose bias units draw more than 1.875 mA by their ratios alone, is rejected without a run. The four topologies run side by side, each in its own process, and share 7 ngspice processes.
+Optuna's TPE sampler (seed 1, 64 random candidates first) proposes candidates in batches of 8 by ask and tell, and the results are told back in candidate order, so the same seed and budget give the same study. The first candidates of A and B are the hand sizings (sizing/hand.toml, written by sizing/hand.py), and those of C and D are start points written by hand from A's sizing (sizing/start.toml). A candidate that a primitive cannot write, or whose bias units draw more than 1.875 mA by their ratios alone, is rejected without a run. The four topologies run side by side, each in its own process, and share WORKERS ngspice processes. Optuna's TPE evaluates the log of the normal CDF one value at a time in Python, which took 0.7 s an ask at 500 trials here and grows with the trials; brelay.sizing.study puts scipy's log_ndtr, the function that Optuna's code ports, in its place, and a test holds the two within 1e-12 over -40 to 40.
 
 The architecture asks for batches of 32. One ngspice circuit of 32 candidates took 3 to 5 minutes a corner, against 10 to 25 s for 8, because the solver converges every candidate of the circuit together and the worst one sets the iterations for all.
 
@@ -25,11 +25,11 @@ The architecture asks for batches of 32. One ngspice circuit of 32 candidates to
 
 For each batch, one ngspice process a process corner (tt, ss, ff, with the locked corners' resistor and capacitor files through brelay/models.py) loads the models and every candidate of the batch once, as copies of the follower in one netlist, and then takes its commands on standard input:
 
-1. At each of -40, 27 and 125 C, a window sweep: VCM ramps from 0.1 V to 1.1 V in a transient of 1 s with steps of at most 20 ms, with the follower's feedback through a 100 Hz low-pass, so a candidate that would oscillate still settles. Every device's VDS, VDSAT, ID, gm and gds and the supply current are saved along the ramp.
+1. At each of -40, 27 and 125 C, a window sweep: VCM ramps from 0.1 V to 1.1 V in a transient of 1 s with steps of at most 20 ms, with the follower's feedback through a 100 Hz low-pass, so a candidate that would oscillate still settles. Every device's VDS, VDSAT, ID, gm and gds and the supply current are saved along the ramp. The sweep integrates by gear, which took 30 percent fewer Newton iterations than trapezoidal on one batch of B at ss and ff.
 2. Python intersects the windows of the nine points and places VCM for every candidate.
 3. At each temperature, the low-pass is shorted and the loop gain is taken at the candidate's VCM by Tian's double injection, two AC runs from 1 Hz to 10 GHz at 20 points a decade, as in the loop bench (R30).
 
-Each process has one thread and its own run folder, and uses ngspice's default sparse solver, with which the recorded run was made (signoff's benches use KLU). A batch whose run fails is run again one candidate at a time, so a candidate that stops the solver leaves the others judged.
+Each process has one thread and its own run folder, and uses ngspice's default sparse solver, with which the recorded run was made (signoff's benches use KLU). Results come back as binary rawfiles: `wrdata` of the sweep's thousand vectors took 1.6 s a temperature, `write` 0.03 s. A batch whose run fails is run again one candidate at a time, so a candidate that stops the solver leaves the others judged.
 
 ### Judgement
 
@@ -63,68 +63,72 @@ Noise and PSRR at 1 MHz are not judged for every candidate. Each costs one more 
 
 ## Recorded run
 
-The run is `make size` on 2026-12-20 on this machine (8 cores, 7 ngspice processes side by side), from the committed sizing/study.toml: seed 1, batches of 8, 1,200 candidates a topology, 4,800 in all, in 79 min 52 s. The target is at least 4,000 a topology, about 4.5 hours on 8 cores at the measured rate, and the row release:sizing:optimiser stays on signoff/pending. `python -m brelay.sizing.report` prints the tables below from the run's records in build/sizing. Every candidate was judged (no ngspice failure), and none was feasible.
+The run is the study of sizing/study.toml on 2026-12-20 on this machine (8 cores), started at 15:53 as `make size` while study.toml held 7 workers, the run that `make size WORKERS=7` makes now: seed 1, batches of 8, 4,000 candidates a topology, 16,000 in all, in 3 h 45 min 51 s. `python -m brelay.sizing.report` prints the tables below from the run's records in build/sizing. Every candidate was judged (no ngspice failure), and none was feasible. A topology's study is serial in its batches, so the slowest, A, set the run's length: its sweeps took 3 to 10 s a temperature against 0.5 to 1.5 s for D.
 
-| Topology | Best candidate | Objective | VCM (V) | Window | Offset estimate (mV) | Area estimate (um2) | Bleed units |
-|---|---|---|---|---|---|---|---|
-| A | 0, the hand sizing | -0.510 | 0.725 | empty | 3.26 | 3,553 | 0 |
-| B | 222 | -0.247 | 0.795 | empty | 2.38 | 7,480 | 1 |
-| C | 65 | -0.584 | 0.26 | empty | 2.81 | 12,718 | 4 |
-| D | 1140 | -0.303 | 0.545 | empty | 2.13 | 17,963 | 9 |
+| Topology | Best candidate | Objective | VCM (V) | Window | Offset estimate (mV) | Area estimate (um2) | Bleed units | Compensation |
+|---|---|---|---|---|---|---|---|---|
+| A | 1123 | -0.444 | 0.78 | empty | 1.50 | 11,754 | 3 | indirect |
+| B | 3972 | -0.399 | 0.705 | empty | 1.70 | 6,862 | 0 | nulling_replica |
+| C | 65 | -0.584 | 0.26 | empty | 2.81 | 12,718 | 4 | indirect |
+| D | 2242 | -0.257 | 0.41 | empty | 1.81 | 11,353 | 5 | nulling_vdd |
 
-The window is empty for every best candidate, so VCM sits where the least saturation and mirror slack over the nine points is largest. Saturation (mV) in the tables is the least VDS minus VDSAT over every device but MZ and its replica at VCM and VCM plus and minus 50 mV, and the binding device is the one with the least margin at VCM. Mirror is the load mirror's current over the pair's half current, the least over the three inputs. Each table includes the parasitic set.
+The window is empty for every best candidate, so VCM sits where the least saturation and mirror slack over the nine points is largest. Saturation (mV) in the tables is the least VDS minus VDSAT over every device but MZ and its replica at VCM and VCM plus and minus 50 mV, and the binding device is the one with the least margin at VCM. Mirror is the load mirror's current over the pair's half current, the least over the three inputs. Each table includes the parasitic set. The last table of each topology is the best objective against the number of candidates judged.
 
 ### A: indirect compensation
 
-The sampler never beat the hand sizing, candidate 0. Its binding device is the VBN diode, a native whose VDSAT exceeds its VGS at every point (finding R27's triode diode), so its margin is negative whatever the sizing, and the gain at ff, 125 C is finding R12.
+The best is candidate 1123, with 3 bleed units a side and CC of 1 by 11 units. Its worst gain is 52.63 dB at ff, 125 C, its worst UGF 111.2 MHz at ss, 125 C and its least margin 33.8 degrees at ff, 125 C; the hand sizing, candidate 0, scored -0.510 and was first bettered by candidate 133.
 
 | Point | DC gain (dB) | UGF (MHz) | PM (deg) | Idd (mA) | Saturation (mV) | Mirror / half tail | Binding device |
 |---|---|---|---|---|---|---|---|
-| tt -40 C | 67.02 | 243.3 | 73.8 | 1.036 | -33 | 1.00 | vbn.XM1 |
-| tt 27 C | 64.40 | 219.2 | 65.3 | 1.086 | -98 | 1.00 | vbn.XM1 |
-| tt 125 C | 52.61 | 151.1 | 50.3 | 1.148 | -185 | 0.99 | vbn.XM1 |
-| ss -40 C | 67.84 | 194.3 | 26.9 | 0.964 | -74 | 1.00 | bias.XMOUT3_1 |
-| ss 27 C | 66.47 | 182.7 | 36.6 | 1.028 | -65 | 1.00 | vbn.XM1 |
-| ss 125 C | 59.52 | 150.9 | 68.8 | 1.092 | -157 | 0.99 | vbn.XM1 |
-| ff -40 C | 65.71 | 287.7 | 56.4 | 1.100 | -64 | 1.00 | vbn.XM1 |
-| ff 27 C | 60.24 | 241.0 | 46.6 | 1.143 | -127 | 0.99 | vbn.XM1 |
-| ff 125 C | 45.32 | 126.4 | 40.1 | 1.216 | -217 | 1.01 | load.XMOUT1_1 |
+| tt -40 C | 62.65 | 182.9 | 47.0 | 1.264 | 9 | 0.42 | bias.XMOUT3_1 |
+| tt 27 C | 60.74 | 155.8 | 44.1 | 1.291 | -8 | 0.43 | mc1.XM1 |
+| tt 125 C | 55.98 | 124.5 | 41.0 | 1.318 | -34 | 0.43 | vbn.XM1 |
+| ss -40 C | 59.09 | 155.9 | 52.1 | 1.196 | -47 | 0.43 | bias.XMOUT3_1 |
+| ss 27 C | 57.33 | 134.7 | 48.7 | 1.243 | -62 | 0.44 | mc1.XM1 |
+| ss 125 C | 54.52 | 111.2 | 46.1 | 1.279 | -78 | 0.44 | mc1.XM1 |
+| ff -40 C | 62.51 | 203.4 | 37.3 | 1.321 | 67 | 0.41 | sink.XMIN_1 |
+| ff 27 C | 59.99 | 170.1 | 35.5 | 1.336 | 36 | 0.42 | vbn.XM1 |
+| ff 125 C | 52.63 | 130.4 | 33.8 | 1.360 | -57 | 0.42 | vbn.XM1 |
 
 | Candidates | Best | Objective | Largest constraint excess |
 |---|---|---|---|
-| 100 | 0 | -0.510 | +5.698 |
-| 200 | 0 | -0.510 | +5.698 |
-| 400 | 0 | -0.510 | +5.698 |
-| 800 | 0 | -0.510 | +5.698 |
-| 1200 | 0 | -0.510 | +5.698 |
+| 100 | 0 | -0.510 | +5.699 |
+| 200 | 133 | -0.510 | +3.363 |
+| 400 | 345 | -0.460 | +2.810 |
+| 800 | 345 | -0.460 | +2.810 |
+| 1200 | 1123 | -0.444 | +2.586 |
+| 2000 | 1123 | -0.444 | +2.586 |
+| 4000 | 1123 | -0.444 | +2.586 |
 
 ### B: direct compensation with tracking nulling
 
-CC is 1 by 5 units of 8 by 8 um, with one bleed unit a side. The gain at ff, 125 C and the margin at ff, 27 C bind, and the supply current at ff, 125 C is 1.532 mA.
+The best is candidate 3972, found late: candidate 770 stood from 770 to 2,981, and then six candidates from 2,982 to 3,972 each improved on the last, so B was still improving when the budget ran out. It has no bleeding, a pair of 18 fingers of 6.695/0.39 um a side and CC of 4 by 3 units of 6 by 5 um. It holds 67 to 69 dB at eight points and 58.55 dB at ff, 125 C, the nearest any topology came to the gain row, but it buys that with a UGF of 120.2 MHz at ff, 125 C and 138.0 at tt, 125 C, and its least margin is 42.2 degrees at ff, 27 C. Its supply current is 1.332 mA at most, so the search did not spend the supply on gm1.
 
 | Point | DC gain (dB) | UGF (MHz) | PM (deg) | Idd (mA) | Saturation (mV) | Mirror / half tail | Binding device |
 |---|---|---|---|---|---|---|---|
-| tt -40 C | 61.42 | 315.7 | 48.9 | 1.214 | 22 | 0.82 | bias.XMOUT3_1 |
-| tt 27 C | 59.41 | 265.1 | 46.5 | 1.283 | 7 | 0.83 | vbn.XM1 |
-| tt 125 C | 52.01 | 190.8 | 49.9 | 1.388 | -85 | 0.82 | svz.XM1 |
-| ss -40 C | 60.89 | 294.3 | 54.7 | 1.119 | -45 | 0.83 | bias.XMOUT3_1 |
-| ss 27 C | 59.18 | 289.1 | 47.0 | 1.198 | -51 | 0.83 | mc1.XM1 |
-| ss 125 C | 55.09 | 225.6 | 48.1 | 1.289 | -69 | 0.83 | mc1.XM1 |
-| ff -40 C | 60.11 | 301.7 | 43.3 | 1.312 | 36 | 0.82 | load.XMCIN_1 |
-| ff 27 C | 56.95 | 244.9 | 42.2 | 1.383 | -19 | 0.82 | vbn.XM1 |
-| ff 125 C | 45.19 | 156.6 | 49.9 | 1.532 | -149 | 0.79 | svz.XM1 |
+| tt -40 C | 68.36 | 231.2 | 48.3 | 0.849 | 29 | 1.00 | pair.XM1_1 |
+| tt 27 C | 68.65 | 197.0 | 47.5 | 0.947 | 54 | 1.00 | pair.XM1_1 |
+| tt 125 C | 63.68 | 138.0 | 52.4 | 1.097 | -20 | 0.99 | vbn.XM1 |
+| ss -40 C | 67.32 | 191.0 | 57.0 | 0.738 | -32 | 1.00 | bias.XMOUT3_1 |
+| ss 27 C | 68.61 | 227.3 | 44.1 | 0.836 | 30 | 1.00 | pair.XM1_1 |
+| ss 125 C | 67.05 | 164.5 | 53.3 | 0.958 | 1 | 1.00 | vbn.XM1 |
+| ff -40 C | 68.84 | 220.9 | 42.3 | 0.976 | 48 | 1.00 | pair.XM1_1 |
+| ff 27 C | 67.59 | 180.7 | 42.2 | 1.085 | 37 | 1.00 | vbn.XM1 |
+| ff 125 C | 58.55 | 120.2 | 46.5 | 1.332 | -36 | 0.98 | load.XMIN_1 |
 
 | Candidates | Best | Objective | Largest constraint excess |
 |---|---|---|---|
-| 100 | 81 | -0.508 | +4.841 |
-| 200 | 178 | -0.272 | +4.357 |
-| 400 | 222 | -0.247 | +4.714 |
-| 800 | 222 | -0.247 | +4.714 |
-| 1200 | 222 | -0.247 | +4.714 |
+| 100 | 74 | -0.540 | +4.679 |
+| 200 | 74 | -0.540 | +4.679 |
+| 400 | 74 | -0.540 | +4.679 |
+| 800 | 770 | -0.498 | +3.936 |
+| 1200 | 770 | -0.498 | +3.936 |
+| 2000 | 770 | -0.498 | +3.936 |
+| 4000 | 3972 | -0.399 | +2.572 |
 
 ### C: flipped
 
-The tail is units of the PMOS source from VBP, and at the low VCM that the window search picks the tail is in triode at every point. The pair's VSG spreads too far for a common window (finding R15), and the remedy of R13, a well biased from a replica, is not built (release:sizing:variants).
+No candidate after the 65th did better. The tail is units of the PMOS source from VBP, and at the low VCM that the window search picks the tail is in triode at every point. The pair's VSG spreads too far for a common window (finding R15), and the remedy of R13, a well biased from a replica, is not built (release:sizing:variants).
 
 | Point | DC gain (dB) | UGF (MHz) | PM (deg) | Idd (mA) | Saturation (mV) | Mirror / half tail | Binding device |
 |---|---|---|---|---|---|---|---|
@@ -145,100 +149,102 @@ The tail is units of the PMOS source from VBP, and at the low VCM that the windo
 | 400 | 65 | -0.584 | +7.339 |
 | 800 | 65 | -0.584 | +7.339 |
 | 1200 | 65 | -0.584 | +7.339 |
+| 2000 | 65 | -0.584 | +7.339 |
+| 4000 | 65 | -0.584 | +7.339 |
 
 ### D: native pair
 
-Nine bleed units a side take 90 uA of the 145 uA of each half by their ratios, and the load mirror carries 15 to 27 percent of the half current over the nine points, under its floor at ff, 125 C. The gain stays at 42 to 47 dB at every point, so the first stage gets far less from its cascodes than finding R23 asks.
+The best is candidate 2242: a native pair of 22 fingers of 3.705/0.72 um a side, native cascodes, a plain load of 16 fingers of 6.83/0.665 um, five bleed units a side, a plain sink, and a native MZ with its gate at VDD (finding R31). CC is 3 by 4 units of 6 by 5 um. The gain is 46 to 53 dB, with the worst at ff, 125 C, the UGF falls to 148.7 MHz at ss, 125 C, and the margin to 41.3 degrees at ff, -40 C. The supply current is 1.516 mA at ff, 125 C, 16 uA over the row in the study, and the load mirror keeps 47 to 49 percent of the half current at every point.
 
 | Point | DC gain (dB) | UGF (MHz) | PM (deg) | Idd (mA) | Saturation (mV) | Mirror / half tail | Binding device |
 |---|---|---|---|---|---|---|---|
-| tt -40 C | 46.34 | 286.4 | 44.8 | 1.074 | -9 | 0.24 | pair.XM1_1 |
-| tt 27 C | 46.69 | 228.7 | 49.9 | 1.123 | -1 | 0.24 | pair.XM1_1 |
-| tt 125 C | 46.08 | 184.5 | 55.4 | 1.214 | -25 | 0.22 | vbn.XM1 |
-| ss -40 C | 41.80 | 277.9 | 46.6 | 1.012 | -40 | 0.27 | pair.XM1_1 |
-| ss 27 C | 44.73 | 235.3 | 46.6 | 1.056 | -36 | 0.26 | mc1.XM1 |
-| ss 125 C | 46.37 | 200.4 | 47.3 | 1.123 | -28 | 0.26 | vbn.XM1 |
-| ff -40 C | 47.09 | 267.0 | 49.5 | 1.152 | 9 | 0.22 | pair.XM1_1 |
-| ff 27 C | 46.53 | 206.5 | 55.4 | 1.210 | 21 | 0.21 | pair.XM1_1 |
-| ff 125 C | 43.58 | 151.6 | 68.1 | 1.374 | -44 | 0.15 | svz.XM1 |
+| tt -40 C | 52.45 | 230.6 | 45.4 | 1.463 | -11 | 0.48 | sink.XMIN_1 |
+| tt 27 C | 51.71 | 192.4 | 48.2 | 1.464 | -13 | 0.48 | sink.XMIN_1 |
+| tt 125 C | 49.47 | 165.1 | 54.1 | 1.479 | -20 | 0.49 | sink.XMIN_1 |
+| ss -40 C | 47.79 | 205.2 | 49.5 | 1.420 | -58 | 0.49 | mc1.XM1 |
+| ss 27 C | 48.28 | 173.0 | 52.0 | 1.429 | -61 | 0.49 | mc1.XM1 |
+| ss 125 C | 48.18 | 148.7 | 57.2 | 1.447 | -65 | 0.49 | mc1.XM1 |
+| ff -40 C | 52.74 | 250.2 | 41.3 | 1.504 | 10 | 0.47 | sink.XMIN_1 |
+| ff 27 C | 51.43 | 208.4 | 44.5 | 1.500 | 3 | 0.48 | sink.XMIN_1 |
+| ff 125 C | 46.01 | 180.3 | 52.0 | 1.516 | -38 | 0.49 | vbn.XM1 |
 
 | Candidates | Best | Objective | Largest constraint excess |
 |---|---|---|---|
-| 100 | 84 | -0.433 | +3.736 |
-| 200 | 119 | -0.316 | +3.653 |
-| 400 | 119 | -0.316 | +3.653 |
-| 800 | 119 | -0.316 | +3.653 |
-| 1200 | 1140 | -0.303 | +2.762 |
+| 100 | 72 | -0.526 | +3.577 |
+| 200 | 72 | -0.526 | +3.577 |
+| 400 | 72 | -0.526 | +3.577 |
+| 800 | 709 | -0.334 | +3.201 |
+| 1200 | 1057 | -0.292 | +3.059 |
+| 2000 | 1761 | -0.285 | +2.911 |
+| 4000 | 2242 | -0.257 | +2.552 |
 
 ## Chosen and runner-up on the schematic
 
-These are signoff's own runs of every bench on the schematic with no parasitic set, at the variant's VCM from the parameter file: `signoff run signoff/miller_opamp.toml` for B and `-D variant=d` for D, both on 2026-12-20 from this commit's sources, read from spec/values.csv. The offset column is the sigma of 40 samples at each of the six offset points. RZ gm6 is the nulling post script's figure.
+These are signoff's own runs of every bench on the schematic with no parasitic set, at the variant's VCM from the parameter file, read from spec/values.csv: signoff's run inside `.ci/run` on a clean clone of these sources on 2026-12-20 (finished 19:04) for D, and `signoff run signoff/miller_opamp.toml -D variant=b --only spec` on the same sources and day for B. The offset column is the sigma of 40 samples at each of the six offset points. RZ gm6 is the nulling post script's figure where the variant has MZ.
 
-### B, VCM 0.795 V
+### D, VCM 0.41 V
 
 | Point | Gain (dB) | UGF (MHz) | PM (deg) | Idd (mA) | Offset (mV) | Noise (nV/rtHz) | PSRR (dB) | Slew (V/us) | Settling (ns) | Static error (mV) | RZ gm6 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt -40 C | 61.42 | 327.1 | 50.5 | 1.214 | 1.96 | 5.80 | 51.1 | 86.8 | 5.4 | 0.77 | 7.21 |
-| tt 27 C | 59.41 | 275.2 | 47.9 | 1.283 |  | 7.18 | 49.6 | 83.2 | 7.6 | 1.21 | 7.99 |
-| tt 125 C | 52.01 | 196.6 | 51.2 | 1.388 | 1.77 | 9.31 | 47.5 | 67.0 | 6.8 | 3.64 | 9.13 |
-| ss -40 C | 60.89 | 303.7 | 56.6 | 1.119 | 2.01 | 5.88 | 49.1 | 79.5 | 5.4 | 0.80 | 6.50 |
-| ss 27 C | 59.18 | 302.8 | 47.7 | 1.198 |  | 7.29 | 47.0 | 81.7 | 9.2 | 1.19 | 8.75 |
-| ss 125 C | 55.09 | 234.9 | 48.8 | 1.289 | 1.93 | 9.47 | 44.8 | 71.1 | 9.4 | 2.33 | 10.03 |
-| ff -40 C | 60.11 | 311.5 | 45.0 | 1.312 | 1.91 | 5.72 | 52.3 | 89.2 | 5.1 | 0.94 | 6.50 |
-| ff 27 C | 56.95 | 252.6 | 43.7 | 1.383 |  | 7.08 | 50.8 | 81.9 | 6.3 | 1.71 | 7.13 |
-| ff 125 C | 45.19 | 160.1 | 51.1 | 1.532 | 1.59 | 9.57 | 47.4 | 59.3 | 7.3 | 6.78 | 8.25 |
+| tt -40 C | 52.45 | 234.1 | 46.5 | 1.462 | 1.53 | 6.26 | 50.2 | 79.3 | 5.8 | 0.66 | 2.62 |
+| tt 27 C | 51.71 | 195.4 | 49.4 | 1.464 |  | 7.58 | 48.2 | 71.3 | 6.7 | 1.07 | 3.58 |
+| tt 125 C | 49.47 | 167.7 | 55.4 | 1.479 | 1.56 | 9.59 | 46.1 | 65.9 | 5.3 | 1.84 | 5.58 |
+| ss -40 C | 47.79 | 207.9 | 50.6 | 1.420 | 1.57 | 6.60 | 37.7 | 70.3 | 6.4 | 1.78 | 2.40 |
+| ss 27 C | 48.28 | 175.3 | 53.1 | 1.429 |  | 7.96 | 37.0 | 63.2 | 7.2 | 2.22 | 3.23 |
+| ss 125 C | 48.18 | 150.7 | 58.4 | 1.447 | 1.59 | 9.95 | 37.0 | 57.4 | 5.8 | 2.73 | 4.86 |
+| ff -40 C | 52.74 | 254.5 | 42.5 | 1.504 | 1.51 | 6.18 | 52.2 | 86.2 | 6.8 | 0.32 | 2.89 |
+| ff 27 C | 51.43 | 212.1 | 45.8 | 1.499 |  | 7.48 | 50.4 | 79.3 | 6.3 | 0.72 | 4.07 |
+| ff 125 C | 46.01 | 183.5 | 53.4 | 1.516 | 1.55 | 9.86 | 48.0 | 72.7 | 4.8 | 1.93 | 6.72 |
 
-The supply row fails at ff, 125 C, the gain row at six points, the UGF row at two and the phase margin row at eight. The offset and both stretch rows hold. Without the parasitic set the worst UGF is 3.5 MHz and the worst phase margin 1.5 degrees higher than the study read, and the worst gain is the same.
+It fails the gain row at 9 points (worst 46.01 dB at ff, 125 C), the UGF row at 5 points (worst 150.7 MHz at ss, 125 C), the phase margin row at 7 points (worst 42.5 degrees at ff, -40 C), and the supply row at 2 points (worst 1.516 mA at ff, 125 C). The offset row (1.59 mV at ss, 125 C), the noise row (9.95 nV/rtHz at ss, 125 C) and the PSRR row (37.0 dB at ss, 125 C) hold. Without the parasitic set the worst UGF reads 2.0 MHz and the worst margin 1.2 degrees above the study's, and the worst gain is the same. The offset row is 40 Monte Carlo samples a point, 1.59 mV at worst against the study's estimate of 1.81 mV.
 
-The loop of B at VCM minus and plus 50 mV, from `python -m brelay.bench benches/loop.sp` with VCM moved, on the same day:
+The loop of D at VCM minus and plus 50 mV, from brelay.bench's loop bench with VCM moved, 2026-12-20:
 
 | Point | Gain (dB), -50 mV | UGF (MHz), -50 mV | PM (deg), -50 mV | Gain (dB), +50 mV | UGF (MHz), +50 mV | PM (deg), +50 mV |
 |---|---|---|---|---|---|---|
-| tt -40 C | 62.11 | 324.5 | 49.8 | 60.09 | 324.1 | 51.1 |
-| tt 27 C | 60.19 | 275.9 | 46.7 | 57.73 | 270.0 | 49.0 |
-| tt 125 C | 53.09 | 199.7 | 49.8 | 49.91 | 189.6 | 52.8 |
-| ss -40 C | 62.98 | 297.2 | 56.2 | 56.49 | 298.2 | 57.2 |
-| ss 27 C | 61.42 | 304.8 | 45.8 | 55.47 | 291.7 | 50.3 |
-| ss 125 C | 57.25 | 240.1 | 46.1 | 52.08 | 223.1 | 52.3 |
-| ff -40 C | 60.73 | 310.3 | 44.3 | 59.16 | 309.8 | 45.4 |
-| ff 27 C | 57.65 | 253.2 | 42.9 | 55.80 | 249.0 | 44.5 |
-| ff 125 C | 46.15 | 162.5 | 50.2 | 43.61 | 154.8 | 52.1 |
+| tt -40 C | 53.39 | 233.7 | 46.6 | 49.03 | 229.7 | 46.8 |
+| tt 27 C | 52.43 | 194.4 | 49.6 | 48.92 | 192.7 | 49.4 |
+| tt 125 C | 49.81 | 165.7 | 55.9 | 47.50 | 166.2 | 55.3 |
+| ss -40 C | 52.34 | 211.8 | 49.8 | 43.51 | 201.6 | 52.1 |
+| ss 27 C | 51.89 | 177.3 | 52.9 | 44.43 | 170.7 | 54.1 |
+| ss 125 C | 50.72 | 150.8 | 58.5 | 45.21 | 147.8 | 58.8 |
+| ff -40 C | 53.26 | 251.9 | 42.6 | 51.96 | 254.1 | 42.3 |
+| ff 27 C | 51.72 | 209.7 | 46.1 | 50.83 | 212.1 | 45.5 |
+| ff 125 C | 45.76 | 180.3 | 54.1 | 45.88 | 183.8 | 52.9 |
 
-### D, VCM 0.545 V
+### B, VCM 0.705 V
 
 | Point | Gain (dB) | UGF (MHz) | PM (deg) | Idd (mA) | Offset (mV) | Noise (nV/rtHz) | PSRR (dB) | Slew (V/us) | Settling (ns) | Static error (mV) | RZ gm6 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt -40 C | 46.34 | 296.6 | 45.1 | 1.074 | 2.59 | 7.08 | 38.5 | 70.4 | 10.8 | 7.14 | 8.59 |
-| tt 27 C | 46.69 | 236.5 | 50.4 | 1.123 |  | 8.57 | 42.6 | 67.8 | 11.1 | 7.91 | 8.35 |
-| tt 125 C | 46.08 | 190.2 | 56.1 | 1.214 | 2.71 | 11.80 | 43.3 | 62.6 | 9.7 | 11.51 | 8.75 |
-| ss -40 C | 41.80 | 287.6 | 46.8 | 1.011 | 2.86 | 8.36 | 23.9 | 63.4 | 14.1 | 13.04 | 8.94 |
-| ss 27 C | 44.73 | 243.9 | 46.7 | 1.056 |  | 9.02 | 31.1 | 63.5 | 13.2 | 9.73 | 8.70 |
-| ss 125 C | 46.37 | 207.0 | 47.6 | 1.122 | 2.65 | 11.03 | 38.6 | 62.1 | 13.5 | 9.51 | 8.98 |
-| ff -40 C | 47.09 | 276.1 | 50.2 | 1.152 | 2.53 | 7.00 | 46.1 | 74.0 | 7.9 | 6.85 | 8.08 |
-| ff 27 C | 46.53 | 212.4 | 56.4 | 1.210 |  | 8.85 | 46.2 | 68.8 | 8.1 | 9.03 | 7.91 |
-| ff 125 C | 43.58 | 154.7 | 69.4 | 1.374 | 3.30 | 16.84 | 40.4 | 58.3 | 8.4 | 21.05 | 8.49 |
+| tt -40 C | 68.36 | 239.1 | 49.9 | 0.848 | 1.56 | 6.05 | 48.1 | 77.5 | 8.8 | 0.23 | 6.97 |
+| tt 27 C | 68.65 | 203.7 | 48.9 | 0.947 |  | 7.54 | 47.0 | 71.7 | 10.2 | 0.36 | 7.38 |
+| tt 125 C | 63.68 | 141.4 | 53.9 | 1.097 | 1.45 | 9.89 | 45.1 | 55.7 | 9.1 | 1.03 | 7.43 |
+| ss -40 C | 67.32 | 195.4 | 59.0 | 0.738 | 1.65 | 6.16 | 46.5 | 68.3 | 6.4 | 0.19 | 5.49 |
+| ss 27 C | 68.61 | 238.3 | 44.4 | 0.836 |  | 7.63 | 45.6 | 73.0 | 12.9 | 0.31 | 8.33 |
+| ss 125 C | 67.05 | 170.7 | 54.4 | 0.958 | 1.55 | 10.01 | 43.8 | 62.7 | 11.7 | 0.58 | 8.61 |
+| ff -40 C | 68.84 | 227.2 | 43.9 | 0.976 | 1.49 | 5.96 | 49.7 | 78.0 | 6.8 | 0.27 | 6.17 |
+| ff 27 C | 67.59 | 185.6 | 43.7 | 1.085 |  | 7.47 | 48.5 | 67.0 | 8.2 | 0.48 | 6.26 |
+| ff 125 C | 58.55 | 122.7 | 47.7 | 1.332 | 1.34 | 9.89 | 46.0 | 47.3 | 8.8 | 2.38 | 6.42 |
 
-The gain row fails at all nine points, the UGF row at two, the phase margin row at six and the offset row at ff, 125 C, with 3.30 mV. The study's estimate for this candidate was 2.13 mV. Its mirror carries 15 to 27 percent of the half current, so the bleed sources and the mirror's own mismatch move the output more than the gm-weighted sum counts, as finding R33 warned. Noise (16.84 nV/rtHz at ff, 125 C) and PSRR (23.9 dB at ss, -40 C) miss their stretch rows.
+It fails the gain row at 1 point (worst 58.55 dB at ff, 125 C), the UGF row at 5 points (worst 122.7 MHz at ff, 125 C), and the phase margin row at 8 points (worst 43.7 degrees at ff, 27 C). The supply row (1.332 mA at ff, 125 C), the offset row (1.65 mV at ss, -40 C), the noise row (10.01 nV/rtHz at ss, 125 C) and the PSRR row (43.8 dB at ss, 125 C) hold.
 
 ### Noise and PSRR of the other two
 
-From the noise and PSRR benches at the nine points through brelay.bench, 2026-12-20. A: worst noise 10.09 nV/rtHz, worst PSRR 58.3 dB. C: worst noise 25.68 nV/rtHz at ff, 125 C, over its stretch limit, and worst PSRR 31.9 dB.
+From the noise and PSRR benches at the nine points through brelay.bench, 2026-12-20. A: worst noise 11.27 nV/rtHz at ss, 125 C, worst PSRR 45.9 dB at ss, 125 C. C: worst noise 25.68 nV/rtHz at ff, 125 C, worst PSRR 31.9 dB at ff, 125 C.
 
 ## Rows out of reach
 
-No candidate of 4,800 holds the study's constraints, and the best of every topology misses the gain, UGF and phase margin rows on the schematic. The four topologies are the recorded attempts that change the design, with the first hand sizing before them:
+No candidate of 16,000 holds the study's constraints, and the best of every topology misses the gain, UGF and phase margin rows on the schematic. The four topologies are the recorded attempts that change the design, with the first hand sizing before them. Each row's figures are the study's, with the parasitic set.
 
 | Attempt | Change | Worst gain (dB) | Worst UGF (MHz) | Worst PM (deg) | Binding |
 |---|---|---|---|---|---|
 | hand B (VCM 0.9 V, no parasitic set) | direct compensation with tracking nulling, hand densities | 38.86 | 143.9 | 46.8 | gain at ff, 125 C |
-| study A | indirect compensation | 45.32 | 126.4 | 26.9 | margin at ss, -40 C |
-| study B | direct compensation, bleeding and bias searched | 45.19 | 156.6 | 42.2 | gain at ff, 125 C |
-| study C | flipped, PMOS pair | 39.47 | 83.2 | 31.8 | UGF at ss, -40 C |
-| study D | native pair, plain load and sink, 9 bleed units | 41.80 | 151.6 | 44.8 | gain at ss, -40 C |
+| study A, candidate 1123 | indirect compensation | 52.63 | 111.2 | 33.8 | UGF at ss, 125 C |
+| study B, candidate 3972 | direct compensation with tracking nulling | 58.55 | 120.2 | 42.2 | UGF at ff, 125 C |
+| study C, candidate 65 | flipped, PMOS pair | 39.47 | 83.2 | 31.8 | UGF at ss, -40 C |
+| study D, candidate 2242 | native pair, plain load and sink, native MZ with its gate at VDD | 46.01 | 148.7 | 41.3 | UGF at ss, 125 C |
 
-The study's figures include the parasitic set. The gain row fails for the same reason in every topology that has headroom for a cascoded first stage at one end of the corners: the first-stage output sits at VDD minus VSG6, and VSG6 moves by about 0.47 V over the nine points, so at ff, 125 C the load's output side (A, B) or the bleed sources (D) lose their saturation, and at ss, -40 C the pair's cascode does (finding R12). Every best candidate has an empty window, with a least VDS minus VDSAT of -44 mV (D) to -317 mV (C) at its worst point. The UGF and phase margin rows then trade against each other across a spread of about 1.8 in gm1 over CC between ss, 125 C and ff, -40 C (finding R2). B reaches 301.7 MHz at ff, -40 C with 43.3 degrees, and 156.6 MHz at ff, 125 C. Raising the UGF at ff, 125 C costs margin at ff, -40 C.
-
-The study's search is weak for its dimensions. The sampler did not beat the hand sizing of A in 1,200 candidates, and the best of B was found at candidate 222 and not improved on in the next 978. A budget of 4,000 a topology and a parametrisation by current density rather than width would search better. The rows stay on signoff/pending with the figures above, and no limit is eased.
+The two best topologies fail on opposite rows. B keeps its first stage cascoded on both sides and reaches 58.55 dB at ff, 125 C, but only 120.2 MHz there; D, with a native pair and a plain load, holds its UGF to 148.7 MHz at worst but its gain to 46 dB. Both stand at the headroom limit of finding R12: the first-stage output sits at VDD minus VSG6, which moves by about 0.47 V over the nine points, and each best candidate has a device under its 50 mV at its worst point (B's load input at ff, 125 C; D's pair cascode at ss and its VBN diode at ff, 125 C), so every best candidate has an empty window. The UGF and phase margin rows then trade against each other across a spread of about 1.8 in gm1 over CC between ss, 125 C and ff, -40 C (finding R2): raising the UGF at its worst point costs margin at ff, -40 C or ff, 27 C, where B and D end at 42.2 and 41.3 degrees. From 1,200 to 4,000 candidates the best objective moved for B from -0.498 to -0.399, D from -0.292 to -0.257, and not for A and C. The rows stay on signoff/pending with the figures above, and no limit is eased.
 
 ## Throughput
 
@@ -246,18 +252,18 @@ The study's search is weak for its dimensions. The sampler did not beat the hand
 
 | Way | Core-seconds | Candidate-points per core-second |
 |---|---|---|
-| batched, 8 a circuit | 536.5 | 1.074 |
-| naive, one process a candidate and point | 500.6 | 1.151 |
+| batched, 8 a circuit | 349.0 | 1.650 |
+| naive, one process a candidate and point | 366.1 | 1.573 |
 
-Batching is 0.93 times as fast as the naive runs, so it saves nothing at this batch size. The models load in about 0.4 s, while the joint convergence of eight candidates in one circuit costs more than the seven loads it saves. The naive runs also took each candidate's VCM from the batched run, so each point needed one process. A naive flow on its own needs a second process a point for the loop, once all nine windows are known, and would then cost about 230 core-seconds more (576 loads of 0.4 s). The run was made on 2026-12-20 on this machine, with the study running beside it on the other cores.
+Batching is 1.05 times as fast as the naive runs. The models load in about 0.4 s, and the joint convergence of eight candidates in one circuit costs nearly the seven loads it saves. The naive runs also took each candidate's VCM from the batched run, so each point needed one process. A naive flow on its own needs a second process a point for the loop, once all nine windows are known, and would then cost about 230 core-seconds more (576 loads of 0.4 s). The run was made on 2026-12-20 from 16:04 on this machine, with the recorded study running beside it on the other cores. An earlier run of the same script, before the sweep wrote binary rawfiles and integrated by gear, read 1.074 batched and 1.151 naive.
 
 ## Checks
 
 | Test | What it shows |
 |---|---|
 | tests/test_sizing_second.py | the study's loop figures and supply current at tt, 27 C against `signoff sim` of the loop and supply benches on the same sizing, within 0.5 dB, 2 percent, 1 degree and 1 percent, and its saturation margin and mirror current against an operating point of the plain netlist, within 5 mV and 1 percent |
-| tests/test_sizing_findings.py | the review's cases R1, R15, R22, R24 to R27, R32, R33 and R36 through the study's measurements; the native Monte Carlo of R27 reads 3.28 mV against 2.74 mV estimated and is a listed miss |
-| tests/test_sizing_study.py | the same seed and a budget of two batches give the same result.toml twice |
+| tests/test_sizing_findings.py | the review's cases R1, R15, R22, R24 to R27, R32, R33 and R36 through the study's measurements; of 100 native devices in R27's Monte Carlo, the threshold sigma reads 2.98 mV against 2.74 mV estimated, and the current's sigma over gm 3.28 mV, a listed miss |
+| tests/test_sizing_study.py | the same seed and a budget of two batches give the same result.toml twice; the sampler's vectorised normal CDF within 1e-12 of Optuna's own |
 
 ## Start points
 
