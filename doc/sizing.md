@@ -102,7 +102,7 @@ The best is candidate 1123, with 3 bleed units a side and CC of 1 by 11 units. I
 
 ### B: direct compensation with tracking nulling
 
-The best is candidate 3972, found late: candidate 770 stood from 770 to 2,981, and then six candidates from 2,982 to 3,972 each improved on the last, so B was still improving when the budget ran out. It has no bleeding, a pair of 18 fingers of 6.695/0.39 um a side and CC of 4 by 3 units of 6 by 5 um. It holds 67 to 69 dB at eight points and 58.55 dB at ff, 125 C, the nearest any topology came to the gain row, but it buys that with a UGF of 120.2 MHz at ff, 125 C and 138.0 at tt, 125 C, and its least margin is 42.2 degrees at ff, 27 C. Its supply current is 1.332 mA at most, so the search did not spend the supply on gm1.
+The best is candidate 3972, found late: candidate 770 stood from 770 to 2,981, and then six candidates from 2,982 to 3,972 each improved on the last, so B was still improving when the budget ran out. It has no bleeding, a pair of 18 fingers of 6.695/0.39 um a side and CC of 4 by 3 units of 6 by 5 um. It holds 67 to 69 dB at seven points, 63.68 dB at tt, 125 C and 58.55 dB at ff, 125 C, the nearest any topology came to the gain row, but it buys that with a UGF of 120.2 MHz at ff, 125 C and 138.0 at tt, 125 C, and its least margin is 42.2 degrees at ff, 27 C. Its supply current is 1.332 mA at most, so the search did not spend the supply on gm1.
 
 | Point | DC gain (dB) | UGF (MHz) | PM (deg) | Idd (mA) | Saturation (mV) | Mirror / half tail | Binding device |
 |---|---|---|---|---|---|---|---|
