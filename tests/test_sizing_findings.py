@@ -120,34 +120,40 @@ def test_r27_native_coefficient_at_w_10():
     assert offset.avt("nfet_03v3_nvt", 10.0) == pytest.approx(8.22, abs=0.01)
 
 
-@pytest.mark.xfail(reason="listed miss: the Monte Carlo reads 3.28 mV against 2.74 mV estimated (20 percent over); "
-                          "the current mismatch holds more than the threshold, see doc/sizing.md", strict=False)
-def test_r27_native_monte_carlo_with_the_drain_held(tmp_path):
-    # 100 devices, drain at 0.6 V, gate at 0.3 V: sigma of the threshold is sigma(I) / gm
-    w, l, count = 10.0, 0.9, 100
+NATIVE = (10.0, 0.9, 100)  # w, l, count
+
+
+@pytest.fixture(scope="module")
+def native_monte_carlo(tmp_path_factory):
+    """100 native devices, drain at 0.6 V, gate at 0.3 V: each one's current, gm and threshold."""
+    w, l, count = NATIVE
     lines = ["native threshold mismatch", models.header(models.corner("tt"), 27, seed=7).rstrip(),
              "VD d 0 0.6", "VG g 0 0.3"]
     lines += [f"VM{k} d d{k} 0\nX{k} d{k} g 0 0 sky130_fd_pr__nfet_03v3_nvt w={w:g} l={l:g}" for k in range(count)]
-    lines += [".control", "op"] + [f"print i(vm{k}) @m.x{k}.msky130_fd_pr__nfet_03v3_nvt[gm]" for k in range(count)]
+    lines += [".control", "op"] + [f"print i(vm{k}) @m.x{k}.msky130_fd_pr__nfet_03v3_nvt[gm] "
+                                   f"@m.x{k}.msky130_fd_pr__nfet_03v3_nvt[vth]" for k in range(count)]
     lines += [".endc", ".end", ""]
-    found = spice.values(spice.run("\n".join(lines), tmp_path, "native"))
-    currents = [found[f"i(vm{k})"] for k in range(count)]
-    gm = statistics.mean(found[f"@m.x{k}.msky130_fd_pr__nfet_03v3_nvt[gm]"] for k in range(count))
-    sigma = statistics.stdev(currents) / gm * 1e3
+    found = spice.values(spice.run("\n".join(lines), tmp_path_factory.mktemp("native"), "native"))
+    device = "@m.x{}.msky130_fd_pr__nfet_03v3_nvt[{}]"
+    return ([found[f"i(vm{k})"] for k in range(count)], [found[device.format(k, "gm")] for k in range(count)],
+            [found[device.format(k, "vth")] for k in range(count)])
+
+
+@pytest.mark.xfail(reason="listed miss: the Monte Carlo reads 3.28 mV against 2.74 mV estimated (20 percent over); "
+                          "the current mismatch holds more than the threshold, see doc/sizing.md", strict=False)
+def test_r27_native_monte_carlo_with_the_drain_held(native_monte_carlo):
+    # sigma of the threshold taken as sigma(I) / gm
+    w, l, _ = NATIVE
+    currents, gm, _ = native_monte_carlo
+    sigma = statistics.stdev(currents) / statistics.mean(gm) * 1e3
     assert sigma == pytest.approx(offset.vth_sigma(w, l, "nfet_03v3_nvt"), rel=0.15)
 
 
-def test_r27_native_threshold_monte_carlo_with_the_drain_held(tmp_path):
-    # the same 100 devices, with the threshold read from each device; sigma(I)/gm above also holds the current
-    # factor's mismatch, which the estimate leaves out
-    w, l, count = 10.0, 0.9, 100
-    lines = ["native threshold mismatch", models.header(models.corner("tt"), 27, seed=7).rstrip(),
-             "VD d 0 0.6", "VG g 0 0.3"]
-    lines += [f"X{k} d g 0 0 sky130_fd_pr__nfet_03v3_nvt w={w:g} l={l:g}" for k in range(count)]
-    lines += [".control", "op"] + [f"print @m.x{k}.msky130_fd_pr__nfet_03v3_nvt[vth]" for k in range(count)]
-    lines += [".endc", ".end", ""]
-    found = spice.values(spice.run("\n".join(lines), tmp_path, "native"))
-    sigma = statistics.stdev(found[f"@m.x{k}.msky130_fd_pr__nfet_03v3_nvt[vth]"] for k in range(count)) * 1e3
+def test_r27_native_threshold_monte_carlo_with_the_drain_held(native_monte_carlo):
+    # the threshold read from each device; sigma(I)/gm above also holds the current factor's mismatch, which the
+    # estimate leaves out
+    w, l, _ = NATIVE
+    sigma = statistics.stdev(native_monte_carlo[2]) * 1e3
     assert sigma == pytest.approx(offset.vth_sigma(w, l, "nfet_03v3_nvt"), rel=0.15)
 
 
