@@ -60,35 +60,37 @@ def gm_sums(log, prefixes):
     return [sum(values["gm"] for name, values in table.items() if name.startswith(prefix)) for prefix in prefixes]
 
 
+@pytest.fixture(scope="module")
+def noise_and_gm(tmp_path_factory, chosen):
+    """The noise bench's figure and the summed gm of pair, load and one bleed source, at tt and 27 C."""
+    _, sizing, netlist = chosen
+    folder = tmp_path_factory.mktemp("noise")
+    figures = bench.run(BENCHES / "noise.sp", netlist, models.corner("tt"), folder / "bench", 27)
+    log = spice.run(own_deck("gm of pair, load and bleed", netlist,
+                             "XDUT inp out out ibias vdd 0 miller_opamp", "op\nshow m : gm gds"), folder / "own", "gm")
+    load = "xdut.xload.xmin_" if sizing["load_kind"] == "cascode" else "xdut.xm3."
+    return figures["noise_nv_rthz"], gm_sums(log, ("xdut.xpair.xm1_", load, "xdut.xbleed1."))
+
+
 @pytest.mark.xfail(reason="listed miss: the chosen D reads 1.81 times this floor at tt, 27 C; its bleed sources, "
                           "five units a side, are not in it (see the next case)", strict=False)
-def test_noise_lies_above_the_thermal_floor_of_pair_and_load(tmp_path, chosen):
-    _, _, netlist = chosen
-    figures = bench.run(BENCHES / "noise.sp", netlist, models.corner("tt"), tmp_path / "bench", 27)
-    log = spice.run(own_deck("gm of pair and load", netlist,
-                             "XDUT inp out out ibias vdd 0 miller_opamp", "op\nshow m : gm gds"), tmp_path / "own", "gm")
-    load = "xdut.xload.xmin_" if chosen[1]["load_kind"] == "cascode" else "xdut.xm3."
-    gm1, gm3 = gm_sums(log, ("xdut.xpair.xm1_", load))
+def test_noise_lies_above_the_thermal_floor_of_pair_and_load(noise_and_gm):
+    noise, (gm1, gm3, _) = noise_and_gm
     assert gm1 > 0 and gm3 > 0
 
     # both halves of the pair and of the load, each device 4 k T gamma gm, referred to the input by gm1
     floor = math.sqrt(2 * 4 * BOLTZMANN * 300.15 * GAMMA / gm1 * (1 + gm3 / gm1)) * 1e9
     # Flicker noise and the models' excess channel noise lie on top of the floor, 1.46 times it at the first sizing.
-    assert 1.0 <= figures["noise_nv_rthz"] / floor <= 1.8
+    assert 1.0 <= noise / floor <= 1.8
 
 
-def test_noise_lies_above_the_thermal_floor_of_pair_load_and_bleed(tmp_path, chosen):
-    _, sizing, netlist = chosen
-    figures = bench.run(BENCHES / "noise.sp", netlist, models.corner("tt"), tmp_path / "bench", 27)
-    log = spice.run(own_deck("gm of pair, load and bleed", netlist,
-                             "XDUT inp out out ibias vdd 0 miller_opamp", "op\nshow m : gm gds"), tmp_path / "own", "gm")
-    load = "xdut.xload.xmin_" if sizing["load_kind"] == "cascode" else "xdut.xm3."
-    gm1, gm3, bleed = gm_sums(log, ("xdut.xpair.xm1_", load, "xdut.xbleed1."))
-    assert gm1 > 0 and gm3 > 0 and (bleed > 0) == (sizing["bleed"]["units"] > 0)
+def test_noise_lies_above_the_thermal_floor_of_pair_load_and_bleed(noise_and_gm, chosen):
+    noise, (gm1, gm3, bleed) = noise_and_gm
+    assert gm1 > 0 and gm3 > 0 and (bleed > 0) == (chosen[1]["bleed"]["units"] > 0)
 
     # as above, with each bleed source's 4 k T gamma gm on its first-stage node
     floor = math.sqrt(2 * 4 * BOLTZMANN * 300.15 * GAMMA / gm1 * (1 + (gm3 + bleed) / gm1)) * 1e9
-    assert 1.0 <= figures["noise_nv_rthz"] / floor <= 1.8
+    assert 1.0 <= noise / floor <= 1.8
 
 
 # NULLING FIGURE
