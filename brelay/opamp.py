@@ -25,6 +25,7 @@ COMPENSATION = {
     "d": ("indirect", "nulling_replica", "nulling_vdd"),
 }
 STAGES = ("cascode", "plain")  # a load, or the second stage's sink or source
+WELLS = ("tail", "replica")  # a PMOS pair's own well: on its common source, or from a diode off VDD (R13)
 MODELS = {
     ("a", "pair"): ("nfet_01v8_lvt",), ("b", "pair"): ("nfet_01v8_lvt",), ("c", "pair"): ("pfet_01v8_lvt",),
     ("d", "pair"): ("nfet_03v3_nvt",),
@@ -62,6 +63,8 @@ def fields(variant, sizing):
         found["replica"] = ("fingers", "units")
     if FAMILY.get(variant) == "p":
         found["vcs"] = FET
+    if FAMILY.get(variant) == "p" and sizing.get("well_kind") == "replica":
+        found["vw"] = FET + ("feed",)
     if str(sizing.get("compensation", "")).startswith("nulling"):
         found["nulling"] = FET
     if sizing.get("compensation") == "nulling_replica":
@@ -112,6 +115,12 @@ def check(variant, sizing, where="sizing"):
     for key, allowed in (("compensation", COMPENSATION[variant]), ("load_kind", STAGES), ("sink_kind", STAGES)):
         if sizing.get(key) not in allowed:
             raise SizingError(f"{where}: {variant}.{key} = {sizing.get(key)!r}: must be one of {', '.join(allowed)}")
+    if FAMILY[variant] == "p":
+        if sizing.get("well_kind", WELLS[0]) not in WELLS:
+            raise SizingError(f"{where}: {variant}.well_kind = {sizing.get('well_kind')!r}: must be one of "
+                              f"{', '.join(WELLS)}")
+    elif "well_kind" in sizing:
+        raise SizingError(f"{where}: {variant}.well_kind: an NMOS pair has no well of its own")
     # kept for the review's failing cases (R24, R26); the study never sets them
     for key, allowed in (("tail_kind", ("plain", "cascode")), ("vbn_ref", ("tail", "rail"))):
         if sizing.get(key, allowed[0]) not in allowed:
@@ -165,13 +174,14 @@ def plan(variant, sizing):
                                      size["fingers"], plain)
 
     pair = sizing["pair"]
+    well = "VW" if sizing.get("well_kind") == "replica" else "TAIL"
     cc = sizing["cc"]
     replica = sizing.get("replica")
     nulling_replica = compensation == "nulling_replica"
     found = [
         # SIGNAL PATH
         ("pair", diff_pair.netlist, diff_pair.Params(pair["w"], pair["l"], pair["fingers"], pair["model"]),
-         ["D1", "D2", "INP", "INN", "TAIL", bottom if n else "TAIL"]),
+         ["D1", "D2", "INP", "INN", "TAIL", bottom if n else well]),
         ("mc1", mosfet.netlist, fet("cascode"), ["X", "VBN", "D1", bottom]),
         ("mc2", mosfet.netlist, fet("cascode"), ["M", "VBN", "D2", bottom]),
         ("m6", mosfet.netlist, fet("second", near), ["OUT", "X", top, top]),
@@ -224,6 +234,12 @@ def plan(variant, sizing):
              ["NS", "OUT", "VCS", "VDD"]),
             ("vcs", mosfet.netlist, fet("vcs", pmos), ["VCS", "VCS", "VDD", "VDD"]),
         ]
+        if well == "VW":
+            # The pair's well sits a PMOS diode's VSG under VDD, so it rises against the pair's source where
+            # VSG is small (ff, hot) and falls under it where VSG is large (ss, cold): body effect then narrows
+            # the spread of VSG1, finding R13.
+            found += [("vw", mosfet.netlist, fet("vw", pmos), ["VW", "VW", "VDD", "VDD"]),
+                      ("svw", mosfet.netlist, fet("bias", nmos, sizing["vw"]["feed"]), ["VW", "IBIAS", "VSS", "VSS"])]
         if bleed:
             # NMOS units of the bias, gated from its diode
             found += [("bleed1", mosfet.netlist, fet("bias", nmos, bleed), ["X", "IBIAS", "VSS", "VSS"]),

@@ -100,12 +100,32 @@ def test_tail_and_bias_outputs_are_plain_unless_asked(sizings):
     assert cascoded(dict(sizings["d"], tail_kind="cascode")) == {"IBIAS", "TAIL"}
 
 
-def test_pmos_pair_sits_in_its_own_well_on_the_tail(sizings):
-    pair = dict((instance, nets) for instance, _, nets in opamp.parts("c", sizings["c"]))["pair"]
-    assert pair[4:] == ["TAIL", "TAIL"]
-    _, devices = flat(opamp.netlist("c", sizings["c"]))
+@pytest.mark.parametrize("well", ["tail", "replica"])
+def test_pmos_pair_sits_in_its_own_well(sizings, well):
+    sizing = dict(sizings["c"], well_kind=well)
+    net = {"tail": "TAIL", "replica": "VW"}[well]
+    pair = dict((instance, nets) for instance, _, nets in opamp.parts("c", sizing))["pair"]
+    assert pair[4:] == ["TAIL", net]
+    _, devices = flat(opamp.netlist("c", sizing))
     dummies = [nets for instance, device, nets, _ in devices if instance == "Xpair" and device.startswith("XMD")]
-    assert dummies and all(nets == ["TAIL"] * 4 for nets in dummies)
+    assert dummies and all(nets == [net] * 4 for nets in dummies)
+    if well == "replica":
+        # a PMOS diode from VDD, fed by NMOS units of the bias
+        on_well = {(instance, tuple(nets), model) for instance, _, nets, model in devices
+                   if nets[0] == "VW" and instance != "Xpair"}
+        assert on_well == {("Xvw", ("VW", "VW", "VDD", "VDD"), "sky130_fd_pr__pfet_01v8_lvt"),
+                           ("Xsvw", ("VW", "IBIAS", "VSS", "VSS"), "sky130_fd_pr__nfet_01v8_lvt")}
+        feed = sum(1 for instance, *_ in devices if instance == "Xsvw")
+        assert feed == sizing["vw"]["feed"] * sizing["bias"]["fingers"]
+
+
+@pytest.mark.parametrize("variant, well, message", [
+    ("c", "bulk", "c.well_kind = 'bulk': must be one of tail, replica"),
+    ("a", "tail", "a.well_kind: an NMOS pair has no well of its own"),
+])
+def test_bad_well_fails(sizings, variant, well, message):
+    with pytest.raises(opamp.SizingError, match=re.escape(message)):
+        opamp.check(variant, dict(sizings[variant], well_kind=well))
 
 
 @pytest.mark.parametrize("variant", opamp.VARIANTS)

@@ -9,7 +9,7 @@ import pytest
 from brelay import bench, models, offset, opamp, spice
 from brelay.models import ROOT
 from brelay.sizing import batch, measure
-from test_sizing_measure import FREQUENCY, judged as synthetic, reduced, two_pole
+from test_sizing_measure import judged as synthetic, reduced, small_signal, two_pole
 
 START = tomllib.loads((ROOT / "sizing" / "start.toml").read_text())
 HAND = tomllib.loads((ROOT / "sizing" / "hand.toml").read_text())
@@ -60,7 +60,7 @@ def test_r15_empty_window_is_rejected():
     points = [(corner, temp) for corner in ("tt", "ss", "ff") for temp in (-40, 27, 125)]
     placed = {"vcm": 0.6, "low": None, "high": None, "needed": 0.11, "sigma_mv": 1.0, "best_slack": -0.02}
     found = measure.judge(placed, {p: reduced() for p in points},
-                          {p: {"frequency": FREQUENCY, "loop": two_pole(70, 260, 70)} for p in points}, 5000.0)
+                          {p: small_signal(two_pole(70, 260, 70)) for p in points}, 5000.0)
     assert not found["feasible"] and found["constraints"]["window"] > 0
 
 

@@ -93,11 +93,15 @@ def reduced(idd=1.0, saturation=0.1, mirror=1.0):
             "gm": {}, "gds": {}}
 
 
+def small_signal(loop, supply_gain=0.01, output_noise=8e-9):
+    return {"frequency": FREQUENCY, "loop": loop, "supply_gain": supply_gain, "output_noise": output_noise}
+
+
 def judged(idd=1.0, saturation=0.1, width=0.2, needed=0.11, worst=None, loops=None):
     placed = {"vcm": 0.6, "low": 0.6 - width / 2, "high": 0.6 + width / 2, "needed": needed, "sigma_mv": 1.0,
               "best_slack": 0.05}
     sweeps = {point: reduced(idd, saturation) for point in POINTS}
-    small = {point: {"frequency": FREQUENCY, "loop": two_pole(70, 260, 70)} for point in POINTS}
+    small = {point: small_signal(two_pole(70, 260, 70)) for point in POINTS}
     for point, (key, value) in (worst or {}).items():
         sweeps[point][key] = np.full(201, value)
     for point, loop in (loops or {}).items():

@@ -1,3 +1,4 @@
+import math
 import os
 import pathlib
 import queue
@@ -25,6 +26,8 @@ RAMP_STEP = 20e-3
 FILTER = (1e6, 1.6e-9)  # ohm and farad, a pole at 100 Hz
 SHORT = (1e-3, 1e-21)
 AC = "dec 20 1 10g"
+STRETCH = 1e6  # Hz, the noise and PSRR rows
+SUM = "nsum"
 QUANTITIES = ("vds", "vdsat", "id", "gm", "gds")
 GRID = np.linspace(SWEEP[0], SWEEP[1], 201)  # 5 mV
 
@@ -63,6 +66,9 @@ def deck(corner, candidates, folder, parasitics=None):
                   f"RF{k} fb{k} out{k} {FILTER[0]:g}",
                   f"CF{k} inn{k} 0 {FILTER[1]:g}",
                   f"IPR{k} 0 inn{k} dc 0 ac 0"]
+    # noiseless sum of the outputs, the one output of the batch's noise analysis; each candidate's noise reaches
+    # only its own output, so the analysis's device parts split it by candidate
+    lines.append(f"B{SUM} {SUM} 0 v=" + "+".join(f"v(out{candidate.index})" for candidate in candidates))
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -149,9 +155,10 @@ class Process:
         self.log.close()
 
 
-def read_raw(path, names):
+def read_raw(path, names=None):
     """Vectors of a binary rawfile, {name: array} with the scale as "scale"; complex plots as complex. Every name
-    asked for must be in the file, and the file must hold every point its header counts."""
+    asked for must be in the file, and the file must hold every point its header counts. No names gives every
+    vector."""
     path = pathlib.Path(path)
     try:
         data = path.read_bytes()
@@ -186,6 +193,8 @@ def read_raw(path, names):
     table = values.reshape(points, count, width)
     table = table[:, :, 0] + 1j * table[:, :, 1] if width == 2 else table[:, :, 0]
     column = {name: index for index, name in enumerate(found)}
+    if names is None:
+        names = found
     missing = [name for name in names if name.lower() not in column]
     if missing:
         raise BatchError(f"{path}: no vector {', '.join(missing[:3])}")
@@ -220,29 +229,71 @@ def phase_sweeps(process, candidates, temps):
 
 
 def phase_small_signal(process, candidates, temp, vcms):
-    """Loop gain by Tian's double injection at each candidate's VCM at one temperature, {index: {"frequency",
-    "loop"}}. Noise and PSRR are left to the benches, run on the chosen candidates: each analysis costs an
-    operating point of the whole batch, and those rows are recorded only."""
+    """At each candidate's VCM at one temperature: the loop gain by Tian's double injection, the output's response
+    to a volt on VDD and its noise density at 1 MHz, {index: {"frequency", "loop", "supply_gain", "output_noise"}}.
+    """
     ks = [candidate.index for candidate in candidates]
     probes = [name for k in ks for name in (f"v(inn{k})", f"i(vpr{k})")]
-    commands = [f"option temp={temp:g}", "delete all"] + saves(probes)
+    outputs = [f"v(out{k})" for k in ks]
+    commands = [f"option temp={temp:g}", "delete all"] + saves(probes + outputs)
     commands += [line for k in ks for line in (f"alter voff{k} dc = {vcms[k] - SWEEP[0]:.6f}",
                                                  f"alter rf{k} = {SHORT[0]:g}", f"alter cf{k} = {SHORT[1]:g}")]
     commands += [f"ac {AC}", f"write loop1_{temp:g}.raw"]
     commands += [line for k in ks for line in (f"alter @vpr{k}[acmag] = 0", f"alter @ipr{k}[acmag] = 1")]
     commands += [f"ac {AC}", f"write loop2_{temp:g}.raw"]
-    commands += [line for k in ks for line in (f"alter @ipr{k}[acmag] = 0", f"alter @vpr{k}[acmag] = 1")]
+
+    # PSRR and noise
+    commands += [line for k in ks for line in (f"alter @ipr{k}[acmag] = 0", f"alter @vdd{k}[acmag] = 1")]
+    commands += [f"ac lin 1 {STRETCH:g} {STRETCH:g}", f"write supply_{temp:g}.raw"]
+    # the noise analysis keeps its device parts only with no save list
+    commands += [f"alter @vdd{k}[acmag] = 0" for k in ks] + ["alter @vsw[acmag] = 1", "delete all"]
+    commands += [f"noise v({SUM}) vsw lin 1 {STRETCH:g} {STRETCH:g} 1", f"write noise_{temp:g}.raw"]
+    commands += ["alter @vsw[acmag] = 0"] + [f"alter @vpr{k}[acmag] = 1" for k in ks]
     commands.append("destroy all")
     process.run(commands)
+
     first = read_raw(process.folder / f"loop1_{temp:g}.raw", probes)
     second = read_raw(process.folder / f"loop2_{temp:g}.raw", probes)
+    supply = read_raw(process.folder / f"supply_{temp:g}.raw", outputs)
+    noise = output_noise(read_raw(process.folder / f"noise_{temp:g}.raw"), ks, process.folder / f"noise_{temp:g}.raw")
     found = {}
     for k in ks:
         v1, i1 = first[f"v(inn{k})"], first[f"i(vpr{k})"]
         v2, i2 = second[f"v(inn{k})"], second[f"i(vpr{k})"]
         with np.errstate(divide="ignore", invalid="ignore"):  # a dead loop reads as zero or nan, judged later
-            found[k] = {"frequency": first["scale"].real, "loop": -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))}
+            found[k] = {"frequency": first["scale"].real, "loop": -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2)),
+                        "supply_gain": complex(supply[f"v(out{k})"][0]), "output_noise": noise[k]}
     return found
+
+
+def output_noise(table, ks, path="noise"):
+    """Each candidate's output noise density in V/rtHz from the noise analysis of the summed outputs.
+
+    Each device's total is listed beside its generators (its name with a suffix), and the totals of one candidate
+    add in power. The totals of all candidates must give back the analysis's own output noise.
+    """
+    names = [name for name in table if name.startswith("onoise.")]
+    listed = set(names)
+    totals = [name for name in names if name.rsplit(".", 1)[0] not in listed]
+    power = {k: 0.0 for k in ks}
+    rest = 0.0
+    for name in totals:
+        value = float(np.real(table[name][0]))
+        owner = name.split(".")[2] if name.count(".") >= 3 else ""
+        k = int(owner[4:]) if owner.startswith("xdut") and owner[4:].isdigit() else None
+        if k in power:
+            power[k] += value ** 2
+        else:
+            rest += value ** 2
+    if "onoise_spectrum" not in table:
+        raise BatchError(f"{path}: no onoise_spectrum")
+    whole = float(np.real(table["onoise_spectrum"][0]))
+    if not (np.isfinite(whole) and whole > 0) or abs(math.sqrt(sum(power.values()) + rest) / whole - 1) > 1e-6:
+        raise BatchError(f"{path}: the devices' noise does not add up to the output noise {whole:g} V/rtHz")
+    missing = [k for k in ks if power[k] == 0]
+    if missing:
+        raise BatchError(f"{path}: no noise from candidate {missing[0]}")
+    return {k: math.sqrt(value) for k, value in power.items()}
 
 
 # ONE BATCH AT THE NINE POINTS

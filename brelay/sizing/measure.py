@@ -18,6 +18,9 @@ SATURATION_V = 0.05  # findings R1 and R5
 MIRROR_FLOOR = 0.25  # of the half-tail current, finding R32
 STEP_V = 0.1  # the step bench's span; the window holds it plus three offset sigmas (R15)
 EDGE_V = 0.05  # VCM plus and minus this, finding R32
+NOISE_NV = 15.0  # stretch rows at 1 MHz, recorded only
+PSRR_DB = 30.0
+STRETCH_HZ = 1e6
 NULLING = ("mz", "mzr")  # triode by design, so out of the saturation rule
 FLOOR = -2.0  # least objective, so a dead candidate does not swamp the sampler's scale
 
@@ -51,6 +54,29 @@ def loop_figures(frequency, loop):
         raise Infeasible("loop gain: no unity crossing")
     return {"dc_gain_db": float(decibels[0]), "ugf_mhz": crossings[0][0] / 1e6,
             "phase_margin_deg": float(min(margin for _, margin in crossings)), "crossings": len(crossings)}
+
+
+# NOISE AND PSRR
+def stretch(frequency, loop, supply_gain, output_noise):
+    """Input noise in nV/rtHz and PSRR in dB at 1 MHz, or None where a figure is not finite.
+
+    The output noise is referred to the input by the follower's gain T/(1+T), T read off the loop gain. The noise
+    bench refers it to INP, whose gain differs from that by the op-amp's common-mode gain, 1.3 percent on C's
+    recorded best and under 0.1 percent on the others at tt, 27 C.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    found = {"noise_nv_rthz": None, "psrr_db": None}
+    if len(frequency) >= 2 and loop.shape == frequency.shape and frequency[0] <= STRETCH_HZ <= frequency[-1]:
+        where = np.log(STRETCH_HZ)
+        gain = complex(np.interp(where, np.log(frequency), loop.real), np.interp(where, np.log(frequency), loop.imag))
+        with np.errstate(divide="ignore", invalid="ignore"):
+            noise = output_noise / abs(gain / (1 + gain)) * 1e9
+        if np.isfinite(noise):
+            found["noise_nv_rthz"] = float(noise)
+    if np.isfinite(supply_gain) and abs(supply_gain) > 0:
+        found["psrr_db"] = float(-20 * np.log10(abs(supply_gain)))
+    return found
 
 
 # WINDOW
@@ -217,6 +243,14 @@ def judge(placed, reduced, small, area_um2):
             # judged as failing every loop row here, so the sampler still learns from the other figures
             figures = {"dc_gain_db": float(20 * np.log10(max(abs(small[point]["loop"][0]), 1e-6))), "ugf_mhz": 0.0,
                        "phase_margin_deg": -180.0, "crossings": 0, "error": str(error)}
+        if "supply_gain" not in small[point] or "output_noise" not in small[point]:
+            raise Infeasible(f"no noise or PSRR run at {point}")
+        found = stretch(small[point]["frequency"], small[point]["loop"], small[point]["supply_gain"],
+                        small[point]["output_noise"])
+        missing = [key for key, value in found.items() if value is None]
+        if missing and "error" not in figures:
+            figures["error"] = f"{missing[0]}: not a finite figure"
+        figures.update(found)
         grid = sweep["vcm"]
         edges = [vcm - EDGE_V, vcm, vcm + EDGE_V]
         figures.update(
@@ -228,7 +262,10 @@ def judge(placed, reduced, small, area_um2):
 
     def worst(key, least=True):
         pick = min if least else max
-        point = pick(points, key=lambda p: points[p][key])
+        judged = [p for p in points if points[p][key] is not None]
+        if not judged:
+            return None, None
+        point = pick(judged, key=lambda p: points[p][key])
         return points[point][key], point
 
     gain, gain_at = worst("dc_gain_db")
@@ -237,6 +274,8 @@ def judge(placed, reduced, small, area_um2):
     idd, idd_at = worst("idd_ma", least=False)
     saturation, saturation_at = worst("saturation_v")
     mirror, mirror_at = worst("mirror_ratio")
+    noise, noise_at = worst("noise_nv_rthz", least=False)
+    psrr, psrr_at = worst("psrr_db")
     hot = points.get(("ff", 125))
     if hot is None:
         raise Infeasible("no figure at ff, 125 C")
@@ -268,7 +307,7 @@ def judge(placed, reduced, small, area_um2):
         "offset_sigma_mv": sigma, "area_um2": area_um2,
         "worst": {"dc_gain_db": (gain, gain_at), "ugf_mhz": (ugf, ugf_at), "phase_margin_deg": (pm, pm_at),
                   "idd_ma": (idd, idd_at), "saturation_v": (saturation, saturation_at),
-                  "mirror_ratio": (mirror, mirror_at)},
+                  "mirror_ratio": (mirror, mirror_at), "noise_nv_rthz": (noise, noise_at), "psrr_db": (psrr, psrr_at)},
         "rows": rows, "objective": max(min(rows.values()), FLOOR), "constraints": constraints,
         "feasible": all(value <= 0 for value in constraints.values()), "unjudged": unjudged,
     }

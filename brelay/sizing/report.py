@@ -34,14 +34,20 @@ def progress(found, steps=(100, 200, 400, 800, 1200, 2000, 4000)):
 
 
 def table(best):
-    lines = ["| Point | DC gain (dB) | UGF (MHz) | PM (deg) | Idd (mA) | Saturation (mV) | Mirror / half tail | Binding device |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| Point | DC gain (dB) | UGF (MHz) | PM (deg) | Idd (mA) | Saturation (mV) | Mirror / half tail | "
+             "Noise (nV/rtHz) | PSRR (dB) | Binding device |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for point in POINTS:
         figures = best["points"][point]
         lines.append(f"| {point} C | {figures['dc_gain_db']:.2f} | {figures['ugf_mhz']:.1f} | "
                      f"{figures['phase_margin_deg']:.1f} | {figures['idd_ma']:.3f} | {figures['saturation_v'] * 1e3:.0f} | "
-                     f"{figures['mirror_ratio']:.2f} | {figures['binding']} |")
+                     f"{figures['mirror_ratio']:.2f} | {_figure(figures['noise_nv_rthz'], 2)} | "
+                     f"{_figure(figures['psrr_db'], 1)} | {figures['binding']} |")
     return "\n".join(lines)
+
+
+def _figure(value, digits):
+    return "none" if value is None else f"{value:.{digits}f}"
 
 
 def main(argv=None):
@@ -59,7 +65,7 @@ def main(argv=None):
               f"area {best['area_um2']:.0f} um2")
         print("constraints: " + ", ".join(f"{key} {value:+.3f}" for key, value in best["constraints"].items()))
         print("rows: " + ", ".join(f"{key} {value:+.3f}" for key, value in best["rows"].items()))
-        print("options: " + ", ".join(f"{key}={best['sizing'][key]}" for key in study.OPTIONS) +
+        print("options: " + ", ".join(f"{key}={best['sizing'][key]}" for key in study.options(variant)) +
               f", bleed {best['sizing']['bleed']['units']}")
         print()
         print(table(best))

@@ -79,10 +79,15 @@ def suggest(trial, entries, name):
     return value
 
 
+def options(variant):
+    """The structural choices of a topology; a PMOS pair also chooses its well (finding R13)."""
+    return OPTIONS + (("well_kind",) if opamp.FAMILY[variant] == "p" else ())
+
+
 def sizing(trial, entries, variant):
     """A candidate's sizing, asking only for what its choices need (define by run)."""
     found = {"vcm": 0.9}
-    for option in OPTIONS:
+    for option in options(variant):
         found[option] = suggest(trial, entries, option)
     for part in ("pair", "cascode", "vbn"):
         found[part] = {"model": suggest(trial, entries, f"{part}.model")}
@@ -97,9 +102,9 @@ def sizing(trial, entries, variant):
     return found
 
 
-def flat(sizing):
+def flat(sizing, variant):
     """The parameters that give a sizing back, for a start point."""
-    found = {option: sizing[option] for option in OPTIONS}
+    found = {option: sizing[option] for option in options(variant)}
     for part, table in sizing.items():
         if isinstance(table, dict):
             found.update({f"{part}.{name}": value for name, value in table.items()})
@@ -113,7 +118,7 @@ def nominal_ma(variant, size):
     if opamp.FAMILY[variant] == "n":
         units = 1 + 1 + 1 + size["bias"]["tail"] + sink + replica + (1 if "nulling_replica" in size else 0)
     else:
-        units = 1 + 1 + 1 + 1 + size["bias"]["tail"] + sink + replica
+        units = 1 + 1 + 1 + 1 + size["bias"]["tail"] + sink + replica + size.get("vw", {}).get("feed", 0)
     return units * UNIT * 1e3
 
 
@@ -144,7 +149,7 @@ def run_variant(variant, config, runs, slots):
     starts = config.get("start", {}).get(variant)
     if starts:
         for start in starts if isinstance(starts, list) else [starts]:
-            study.enqueue_trial(flat(_start(start, variant)))
+            study.enqueue_trial(flat(_start(start, variant), variant))
     entries = space(config, variant)
     corners = [models.corner(name) for name in ("tt", "ss", "ff")]
     folder = pathlib.Path(runs) / variant
@@ -205,7 +210,7 @@ def _start(path, variant):
 def _summary(result):
     points = {f"{corner} {temp:g}": {key: value for key, value in figures.items()}
               for (corner, temp), figures in result["points"].items()}
-    worst = {key: [value, f"{at[0]} {at[1]:g}"] for key, (value, at) in result["worst"].items()}
+    worst = {key: [value, at and f"{at[0]} {at[1]:g}"] for key, (value, at) in result["worst"].items()}
     return {"feasible": result["feasible"], "objective": result["objective"], "rows": result["rows"],
             "constraints": result["constraints"], "worst": worst, "points": points, "vcm": result["vcm"],
             "window": result["window"], "window_needed": result["window_needed"],
@@ -236,7 +241,7 @@ def result_text(bests):
             continue
         lines.append(f"# candidate {record['index']}, objective {record['objective']}, feasible {record['feasible']}")
         lines.append(f"[{variant}]")
-        lines += [f"{key} = {_value(size[key])}" for key in ("vcm",) + OPTIONS]
+        lines += [f"{key} = {_value(size[key])}" for key in ("vcm",) + options(variant)]
         lines.append("")
         for part, names in opamp.fields(variant, size).items():
             lines.append(f"[{variant}.{part}]")
