@@ -1,4 +1,5 @@
 import copy
+import math
 import signal
 import threading
 import tomllib
@@ -59,6 +60,36 @@ def test_missing_garbled_or_truncated_output_fails(tmp_path, content, message):
         batch.read_raw(path, ["v(a)"])
 
 
+# NOISE SPLIT
+def noise_table(totals, whole=None):
+    """The device parts of a noise analysis: each device's total, and two generators that make it up."""
+    table = {}
+    for name, value in totals.items():
+        table[f"onoise.{name}"] = np.array([value])
+        table[f"onoise.{name}.id"] = np.array([value * 0.8])
+        table[f"onoise.{name}.1overf"] = np.array([value * 0.6])
+    total = math.sqrt(sum(value ** 2 for value in totals.values()))
+    table["onoise_spectrum"] = np.array([total if whole is None else whole])
+    return table
+
+
+def test_noise_splits_by_candidate():
+    table = noise_table({"m.xdut3.xpair.xm1_1.mfet": 3e-9, "m.xdut3.xm6.xm1.mfet": 4e-9,
+                         "m.xdut5.xpair.xm1_1.mfet": 12e-9, "rf3": 1e-12})
+    found = batch.output_noise(table, [3, 5])
+    assert found == {3: pytest.approx(5e-9), 5: pytest.approx(12e-9)}
+
+
+@pytest.mark.parametrize("table, message", [
+    (noise_table({"m.xdut0.x.mfet": 3e-9}, whole=4e-9), "does not add up"),
+    ({"onoise.m.xdut0.x.mfet": np.array([3e-9])}, "no onoise_spectrum"),
+    (noise_table({"m.xdut0.x.mfet": 3e-9, "m.xdut1.x.mfet": 0.0}), "no noise from candidate 1"),
+])
+def test_garbled_or_missing_noise_fails(table, message):
+    with pytest.raises(batch.BatchError, match=message):
+        batch.output_noise(table, [0, 1])
+
+
 # NGSPICE
 def small_deck(tmp_path, candidates):
     return batch.deck(models.corner("tt"), candidates, tmp_path, PARASITICS)
@@ -91,6 +122,25 @@ def test_batch_and_alone_agree(tmp_path):
     for candidate in (candidates[0], candidates[3]):
         alone = margins([candidate], tmp_path / f"alone{candidate.index}")[candidate.index]
         assert np.max(np.abs(together[candidate.index] - alone)) < 0.005
+
+
+def test_noise_and_supply_of_a_batch_and_alone_agree(tmp_path):
+    # the summed output's noise, split by device, against each candidate in a deck of its own
+    candidates = [batch.Candidate(k, variant, start(variant)) for k, variant in enumerate("ad")]
+    vcms = {k: candidate.sizing["vcm"] for k, candidate in enumerate(candidates)}
+
+    def small(group, folder):
+        process = batch.Process(folder, small_deck(folder, group))
+        try:
+            return batch.phase_small_signal(process, group, 27, vcms)
+        finally:
+            process.close()
+
+    together = small(candidates, tmp_path / "together")
+    for candidate in candidates:
+        alone = small([candidate], tmp_path / f"alone{candidate.index}")[candidate.index]
+        assert together[candidate.index]["output_noise"] == pytest.approx(alone["output_noise"], rel=1e-3)
+        assert together[candidate.index]["supply_gain"] == pytest.approx(alone["supply_gain"], rel=1e-3)
 
 
 def test_failing_candidate_leaves_the_others_judged(tmp_path, monkeypatch):

@@ -64,6 +64,34 @@ def test_r15_empty_window_is_rejected():
     assert not found["feasible"] and found["constraints"]["window"] > 0
 
 
+# R13: C'S WELL FROM A REPLICA
+def pair_spread(tmp_path, size, vcm=0.4):
+    """VSG and |VTH| of a pair finger at ss, -40 C less those at ff, 125 C, in the follower at vcm."""
+    tmp_path.mkdir()
+    netlist = tmp_path / "c.spice"
+    netlist.write_text(opamp.netlist("c", size))
+    device = "@m.xdut.xpair.xm1_1.msky130_fd_pr__pfet_01v8_lvt"
+    found = []
+    for corner, temp in (("ss", -40), ("ff", 125)):
+        deck = (f"pair of C\n{models.header(models.corner(corner), temp)}.include {netlist}\nVDD vdd 0 1.2\n"
+                f"IBIAS vdd ibias 10u\nVINP inp 0 {vcm}\nXDUT inp out out ibias vdd 0 miller_opamp\nCLOAD out 0 1p\n"
+                f".control\nop\nprint v(xdut.tail) {device}[vth]\n.endc\n.end\n")
+        values = spice.values(spice.run(deck, tmp_path / f"{corner}{temp}", "op"))
+        found.append((values["v(xdut.tail)"] - vcm, abs(values[f"{device}[vth]"])))
+    return found[0][0] - found[1][0], found[0][1] - found[1][1]
+
+
+def test_r13_well_from_a_replica_narrows_the_pair_spread(tmp_path):
+    replica = sizing("c", well_kind="replica")
+    tail = copy.deepcopy(replica)
+    tail["well_kind"] = "tail"
+    del tail["vw"]
+    vsg_replica, vth_replica = pair_spread(tmp_path / "replica", replica)
+    vsg_tail, vth_tail = pair_spread(tmp_path / "tail", tail)
+    assert vth_replica < vth_tail - 0.1
+    assert vsg_replica < vsg_tail - 0.05
+
+
 # R22: BIAS MIRRORS OF WHOLE UNITS CARRY THEIR RATIO
 def test_r22_tail_current_at_ss_minus_40_follows_its_ratio(tmp_path):
     size = sizing("a")

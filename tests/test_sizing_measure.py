@@ -97,7 +97,7 @@ def small_signal(loop, supply_gain=0.01, output_noise=8e-9):
     return {"frequency": FREQUENCY, "loop": loop, "supply_gain": supply_gain, "output_noise": output_noise}
 
 
-def judged(idd=1.0, saturation=0.1, width=0.2, needed=0.11, worst=None, loops=None):
+def judged(idd=1.0, saturation=0.1, width=0.2, needed=0.11, worst=None, loops=None, stretch=None):
     placed = {"vcm": 0.6, "low": 0.6 - width / 2, "high": 0.6 + width / 2, "needed": needed, "sigma_mv": 1.0,
               "best_slack": 0.05}
     sweeps = {point: reduced(idd, saturation) for point in POINTS}
@@ -106,6 +106,8 @@ def judged(idd=1.0, saturation=0.1, width=0.2, needed=0.11, worst=None, loops=No
         sweeps[point][key] = np.full(201, value)
     for point, loop in (loops or {}).items():
         small[point]["loop"] = loop
+    for point, figures in (stretch or {}).items():
+        small[point].update(figures)
     return measure.judge(placed, sweeps, small, 5000.0)
 
 
@@ -149,3 +151,45 @@ def test_low_phase_margin_is_infeasible_whatever_its_ugf():
     found = judged(loops={("ss", -40): two_pole(70, 300, 17.6)})
     assert not found["feasible"]
     assert found["constraints"]["pm_margin"] > 0
+
+
+# NOISE AND PSRR
+def test_noise_and_psrr_against_hand_figures():
+    loop = two_pole(70, 260, 70)
+    # T at 1 MHz by hand, and the follower's gain T/(1+T) that refers the output noise to the input
+    p2 = 260e6 * math.tan(math.radians(70))
+    p1 = 260e6 / 10 ** (70 / 20)
+    t = 10 ** (70 / 20) / ((1 + 1j * 1e6 / p1) * (1 + 1j * 1e6 / p2))
+    found = measure.stretch(FREQUENCY, loop, 0.0316 + 0.01j, 8e-9)
+    assert found["noise_nv_rthz"] == pytest.approx(8 / abs(t / (1 + t)), rel=1e-3)
+    assert found["psrr_db"] == pytest.approx(-20 * math.log10(abs(0.0316 + 0.01j)), abs=1e-6)
+
+
+@pytest.mark.parametrize("points", [(("ss", 125), ("ff", -40)), (("ff", -40), ("ss", 125))])
+def test_worst_noise_and_psrr_in_both_orders(points):
+    worse, better = points
+    found = judged(stretch={worse: {"supply_gain": 0.05, "output_noise": 12e-9},
+                            better: {"supply_gain": 0.02, "output_noise": 10e-9}})
+    noise, at = found["worst"]["noise_nv_rthz"]
+    assert at == worse and noise == pytest.approx(12, rel=0.01)
+    psrr, at = found["worst"]["psrr_db"]
+    assert at == worse and psrr == pytest.approx(-20 * math.log10(0.05), abs=1e-6)
+
+
+@pytest.mark.parametrize("figures, message", [
+    ({"supply_gain": complex(np.nan, 0)}, "psrr_db: not a finite figure"),
+    ({"supply_gain": 0j}, "psrr_db: not a finite figure"),
+    ({"output_noise": np.inf}, "noise_nv_rthz: not a finite figure"),
+])
+def test_garbled_noise_or_psrr_leaves_the_point_unjudged(figures, message):
+    found = judged(stretch={("tt", 27): figures})
+    assert not found["feasible"]
+    assert found["unjudged"] == [f"tt, 27 C: {message}"]
+
+
+def test_missing_noise_run_is_infeasible():
+    placed = {"vcm": 0.6, "low": 0.5, "high": 0.7, "needed": 0.11, "sigma_mv": 1.0, "best_slack": 0.05}
+    small = {point: small_signal(two_pole(70, 260, 70)) for point in POINTS}
+    del small[("ff", 125)]["output_noise"]
+    with pytest.raises(measure.Infeasible, match="no noise or PSRR run"):
+        measure.judge(placed, {point: reduced() for point in POINTS}, small, 5000.0)

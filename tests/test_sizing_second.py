@@ -36,6 +36,7 @@ def study_figures(tmp_path_factory):
     reduced = measure.reduce(candidate.devices, table, "xdut0", batch.GRID)
     figures = measure.loop_figures(small["frequency"], small["loop"])
     figures["idd_ma"] = measure.at(batch.GRID, reduced["idd_ma"], size["vcm"])
+    figures.update(measure.stretch(small["frequency"], small["loop"], small["supply_gain"], small["output_noise"]))
     return variant, figures
 
 
@@ -50,6 +51,13 @@ def test_loop_figures_against_the_loop_bench(study_figures):
 def test_supply_current_against_the_supply_bench(study_figures):
     variant, figures = study_figures
     assert figures["idd_ma"] == pytest.approx(signoff_sim("supply", variant)["idd_ma"], rel=0.01)
+
+
+def test_noise_and_psrr_against_their_benches(study_figures):
+    # the study refers the output noise by T/(1+T), the bench by the gain from INP
+    variant, figures = study_figures
+    assert figures["noise_nv_rthz"] == pytest.approx(signoff_sim("noise", variant)["noise_nv_rthz"], rel=0.02)
+    assert figures["psrr_db"] == pytest.approx(signoff_sim("psrr", variant)["psrr_db"], abs=0.2)
 
 
 def test_saturation_margin_and_mirror_current_against_an_operating_point(tmp_path):
