@@ -80,10 +80,20 @@ def test_noise_splits_by_candidate():
     assert found == {3: pytest.approx(5e-9), 5: pytest.approx(12e-9)}
 
 
+def test_noise_with_a_part_that_is_not_finite_reads_nan():
+    # ngspice leaves the part out of its own sum; the candidate's figure is then garbled, the other's stands
+    table = noise_table({"m.xdut0.xmz.mfet": 3e-9, "m.xdut1.xpair.mfet": 4e-9})
+    table["onoise.m.xdut0.xmz.mfet.id"] = np.array([np.nan])
+    found = batch.output_noise(table, [0, 1])
+    assert math.isnan(found[0]) and found[1] == pytest.approx(4e-9)
+
+
 @pytest.mark.parametrize("table, message", [
     (noise_table({"m.xdut0.x.mfet": 3e-9}, whole=4e-9), "does not add up"),
     ({"onoise.m.xdut0.x.mfet": np.array([3e-9])}, "no onoise_spectrum"),
     (noise_table({"m.xdut0.x.mfet": 3e-9, "m.xdut1.x.mfet": 0.0}), "no noise from candidate 1"),
+    (dict(noise_table({"m.xdut0.x.mfet": 3e-9, "m.xdut1.x.mfet": 4e-9}), **{"onoise.rf0": np.array([np.inf])}),
+     "onoise.rf0 is not finite"),
 ])
 def test_garbled_or_missing_noise_fails(table, message):
     with pytest.raises(batch.BatchError, match=message):

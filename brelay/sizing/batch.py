@@ -277,18 +277,25 @@ def output_noise(table, ks, path="noise"):
     """Each candidate's output noise density in V/rtHz from a noise analysis across the candidates' outputs.
 
     Each device's total is listed beside its generators (its name with a suffix), and the totals of one candidate
-    add in power. The totals of all candidates must give back the analysis's own output noise.
+    add in power. ngspice leaves a generator that is not finite out of its own sum, so a candidate with such a part
+    reads nan here, to be judged garbled, and the finite totals must give back the analysis's output noise.
     """
     names = [name for name in table if name.startswith("onoise.")]
     listed = set(names)
-    totals = [name for name in names if name.rsplit(".", 1)[0] not in listed]
     power = {k: 0.0 for k in ks}
+    broken = set()
     rest = 0.0
-    for name in totals:
+    for name in names:
         value = float(np.real(table[name][0]))
         owner = name.split(".")[2] if name.count(".") >= 3 else ""
         k = int(owner[4:]) if owner.startswith("xdut") and owner[4:].isdigit() else None
-        if k in power:
+        if not np.isfinite(value):
+            if k not in power:
+                raise BatchError(f"{path}: {name} is not finite")
+            broken.add(k)
+        elif name.rsplit(".", 1)[0] in listed:
+            continue
+        elif k in power:
             power[k] += value ** 2
         else:
             rest += value ** 2
@@ -297,10 +304,10 @@ def output_noise(table, ks, path="noise"):
     whole = float(np.real(table["onoise_spectrum"][0]))
     if not (np.isfinite(whole) and whole > 0) or abs(math.sqrt(sum(power.values()) + rest) / whole - 1) > 1e-6:
         raise BatchError(f"{path}: the devices' noise does not add up to the output noise {whole:g} V/rtHz")
-    missing = [k for k in ks if power[k] == 0]
+    missing = [k for k in ks if power[k] == 0 and k not in broken]
     if missing:
         raise BatchError(f"{path}: no noise from candidate {missing[0]}")
-    return {k: math.sqrt(value) for k, value in power.items()}
+    return {k: math.nan if k in broken else math.sqrt(value) for k, value in power.items()}
 
 
 # ONE BATCH AT THE NINE POINTS
