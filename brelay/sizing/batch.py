@@ -27,6 +27,7 @@ FILTER = (1e6, 1.6e-9)  # ohm and farad, a pole at 100 Hz
 SHORT = (1e-3, 1e-21)
 AC = "dec 20 1 10g"
 STRETCH = 1e6  # Hz, the noise and PSRR rows
+SUM = "nsum"
 QUANTITIES = ("vds", "vdsat", "id", "gm", "gds")
 GRID = np.linspace(SWEEP[0], SWEEP[1], 201)  # 5 mV
 
@@ -65,6 +66,8 @@ def deck(corner, candidates, folder, parasitics=None):
                   f"RF{k} fb{k} out{k} {FILTER[0]:g}",
                   f"CF{k} inn{k} 0 {FILTER[1]:g}",
                   f"IPR{k} 0 inn{k} dc 0 ac 0"]
+    # noiseless sum of the outputs for the batch's one noise analysis
+    lines.append(f"B{SUM} {SUM} 0 v=" + "+".join(f"v(out{candidate.index})" for candidate in candidates))
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -243,15 +246,10 @@ def phase_small_signal(process, candidates, temp, vcms):
     commands += [f"ac lin 1 {STRETCH:g} {STRETCH:g}", f"write supply_{temp:g}.raw"]
 
     # NOISE
-    # One analysis a pair, across the two outputs: each candidate's noise reaches only its own output, so the
-    # analysis's device parts split it. A summing source would serve the whole batch in one analysis, but any
-    # element added to the deck moves the sweeps of ill-conditioned candidates and with them the sampler's path.
-    # The analysis keeps its device parts only with no save list.
-    pairs = [ks[n:n + 2] for n in range(0, len(ks), 2)]
+    # Each candidate's noise reaches only its own output, so the device parts of one analysis of the summed
+    # outputs split it by candidate. The analysis keeps its device parts only with no save list.
     commands += [f"alter @vdd{k}[acmag] = 0" for k in ks] + ["alter @vsw[acmag] = 1", "delete all"]
-    for n, pair in enumerate(pairs):
-        output = ", ".join(f"out{k}" for k in pair)
-        commands += [f"noise v({output}) vsw lin 1 {STRETCH:g} {STRETCH:g} 1", f"write noise{n}_{temp:g}.raw"]
+    commands += [f"noise v({SUM}) vsw lin 1 {STRETCH:g} {STRETCH:g} 1", f"write noise_{temp:g}.raw"]
     commands += ["alter @vsw[acmag] = 0"] + [f"alter @vpr{k}[acmag] = 1" for k in ks]
     commands.append("destroy all")
     process.run(commands)
@@ -259,10 +257,8 @@ def phase_small_signal(process, candidates, temp, vcms):
     first = read_raw(process.folder / f"loop1_{temp:g}.raw", probes)
     second = read_raw(process.folder / f"loop2_{temp:g}.raw", probes)
     supply = read_raw(process.folder / f"supply_{temp:g}.raw", outputs)
-    noise = {}
-    for n, pair in enumerate(pairs):
-        path = process.folder / f"noise{n}_{temp:g}.raw"
-        noise.update(output_noise(read_raw(path), pair, path))
+    path = process.folder / f"noise_{temp:g}.raw"
+    noise = output_noise(read_raw(path), ks, path)
     found = {}
     for k in ks:
         v1, i1 = first[f"v(inn{k})"], first[f"i(vpr{k})"]
@@ -274,7 +270,7 @@ def phase_small_signal(process, candidates, temp, vcms):
 
 
 def output_noise(table, ks, path="noise"):
-    """Each candidate's output noise density in V/rtHz from a noise analysis across the candidates' outputs.
+    """Each candidate's output noise density in V/rtHz from the noise analysis of the summed outputs.
 
     Each device's total is listed beside its generators (its name with a suffix), and the totals of one candidate
     add in power. ngspice leaves a generator that is not finite out of its own sum, so a candidate with such a part
