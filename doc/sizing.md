@@ -10,7 +10,7 @@ The study sizes four topologies on the one netlist writer (brelay/opamp.py) that
 |---|---|---|---|---|---|
 | A | nfet_01v8_lvt | native, gate from a diode on the tail node | PMOS low-voltage cascode mirror | PMOS M6, NMOS sink M7 | CC from OUT to the source of the output-side cascode |
 | B | nfet_01v8_lvt | as A | as A | as A | CC from OUT through MZ, gate from a replica of M6 |
-| C | pfet_01v8_lvt in its own well on the tail | pfet_01v8_lvt (finding R19), gate from a diode on the tail node | NMOS low-voltage cascode mirror or a plain mirror | NMOS M6, PMOS source M7 | as A |
+| C | pfet_01v8_lvt in its own well, on the tail or on a PMOS diode from VDD (R13) | pfet_01v8_lvt (finding R19), gate from a diode on the tail node | NMOS low-voltage cascode mirror or a plain mirror | NMOS M6, PMOS source M7 | as A |
 | D | nfet_03v3_nvt, L 0.5 to 0.905 um | native or lvt, gate from a diode on the tail node (R26) | PMOS, L 0.35 to 0.7 um (R25), cascoded or plain | PMOS M6, plain NMOS sink (R24) | as A, as B, or a native MZ with its gate at VDD (R31) |
 
 In every topology the search sets each device's W, L and fingers within its model's bins (lvt L from 0.35 um), the bias as whole units of the 10 uA reference (tail, sink feed and ratio, replica feeds, R22), the bleed units in the first-stage load, CC as rows and columns of MiM units, and whether M7's output is cascoded. The tail is a plain output of the bias mirror. Every bias voltage comes from the candidate's own replica branch fed from IBIAS. The ranges are in sizing/study.toml.
@@ -28,6 +28,9 @@ For each batch, one ngspice process a process corner (tt, ss, ff, with the locke
 1. At each of -40, 27 and 125 C, a window sweep: VCM ramps from 0.1 V to 1.1 V in a transient of 1 s with steps of at most 20 ms, with the follower's feedback through a 100 Hz low-pass, so a candidate that would oscillate still settles. Every device's VDS, VDSAT, ID, gm and gds and the supply current are saved along the ramp. The sweep integrates by gear, which took 30 percent fewer Newton iterations than trapezoidal on one batch of B at ss and ff.
 2. Python intersects the windows of the nine points and places VCM for every candidate.
 3. At each temperature, the low-pass is shorted and the loop gain is taken at the candidate's VCM by Tian's double injection, two AC runs from 1 Hz to 10 GHz at 20 points a decade, as in the loop bench (R30).
+4. At the same VCM and temperature, an AC run at 1 MHz with 1 V on every candidate's VDD gives each output's supply gain, and one noise analysis at 1 MHz of a noiseless behavioural source that sums all outputs lists every device's part. A candidate's noise reaches only its own output, so its devices' parts add in power to its output noise, and the parts of all candidates must add up to the analysis's own total.
+
+Both added analyses solve the operating point of the whole batch again (about 570 Newton iterations for a batch of four, most of them in gmin stepping). The summing source changes the batch's matrix, and with it the window sweeps of ill-conditioned candidates at the solver's tolerance. Noise analyses across the outputs of two candidates at a time would leave the deck as it was, but they cost three more operating points a temperature: a batch of eight A candidates at the nine points took 19.8 s with them and 14.2 s with the summing source, on three ngspice processes on 2026-12-20 (11.3 s before noise and PSRR were added).
 
 Each process has one thread and its own run folder, and uses ngspice's default sparse solver, with which the recorded run was made (signoff's benches use KLU). Results come back as binary rawfiles: `wrdata` of the sweep's thousand vectors took 1.6 s a temperature, `write` 0.03 s. A batch whose run fails is run again one candidate at a time, so a candidate that stops the solver leaves the others judged.
 
@@ -40,6 +43,7 @@ Every candidate carries the estimated parasitic set of finding R34 in its netlis
 - VDS minus VDSAT of every device except MZ and its replica, at VCM and at VCM plus and minus 50 mV (R1, R5, R32)
 - the load mirror's current as a fraction of the pair's half current, at the same three inputs (R32)
 - the input window, where every margin is at least 50 mV and the mirror carries at least a quarter of the half current (R15, R32)
+- the input noise density and the PSRR at 1 MHz, at VCM, recorded only
 
 The offset sigma is estimated at every point from each device's own coefficient (brelay/offset.py, with the native's subcircuit factor, R18 and R27) and its gain to the pair's current at VCM: the pair, the load's main devices and the bleed sources by gm over gm1, the cascodes by the gds of the device under them over gm1, each fingered device as w l mult (R36). The bias units that set the tail and both bleeds move both sides alike and are not counted. The area is the sum of the primitives' bounding boxes with their rings, from brelay/sizing/area.py, which is within 10 percent of the drawn cells.
 
@@ -59,7 +63,7 @@ The objective is the least normalised margin over the six binding rows at their 
 
 A point without a unity crossing counts as failing every loop row there, so the sampler still learns from the rest, and the candidate is infeasible. An ngspice error, a missing or garbled output or a crashed process makes it infeasible with no figures. The best candidate of a topology is the feasible one with the largest objective, or, when none is feasible, the judged one with the largest objective, as the architecture chooses between variants by the larger worst-case margin over the binding rows.
 
-Noise and PSRR at 1 MHz are not judged for every candidate. Each costs one more operating point of the whole batch circuit at every temperature, about a third of a batch's time, and both rows are recorded only. They are run on the best candidate of each topology through the noise and PSRR benches (table below).
+The PSRR is the output's supply gain in dB, as the PSRR bench reads it. The output noise is referred to the input by the follower's gain T/(1+T), with T the loop gain at 1 MHz, where the noise bench refers it by the gain from INP. The two differ by the op-amp's common-mode gain. On the recorded bests of sizing/result.toml at tt, 27 C, with no parasitic set, the study's figures read within 0.04 percent of the noise bench for A, B and D and 1.3 percent low for C, and within 0.001 dB of the PSRR bench (`signoff sim` of both benches, 2026-12-20). Neither figure enters the objective, and neither has a bound among the constraints. A noise or PSRR figure that is not finite leaves its point unjudged, as a missing loop figure does, and so makes the candidate infeasible. ngspice leaves a device's noise part that is not finite out of its own total. That happens on candidates whose devices sit at odd bias (a native cascode or MZ with no drain voltage), and the study then reads the candidate's noise as garbled, never as the smaller total.
 
 ## Recorded run
 
