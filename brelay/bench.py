@@ -41,6 +41,7 @@ def main(argv=None):
     parser.add_argument("--variant", help="default: the chosen variant of sizing/result.toml")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
+    parser.add_argument("--vcm-shift", type=float, default=0.0, help="V added to the variant's VCM")
     parser.add_argument("--out", default="build/bench", type=pathlib.Path)
     args = parser.parse_args(argv)
     try:
@@ -48,8 +49,9 @@ def main(argv=None):
         netlist = NETLISTS / f"miller_opamp_{variant}.spice"
         corner = models.corner(args.corner)
         temp = corner.temp if args.temp is None else args.temp
-        folder = args.out / f"{args.bench.stem}_{variant}_{corner.name}_{temp:g}"
-        figures = run(args.bench, netlist, corner, folder, temp, vcm=opamp.load()[variant]["vcm"])
+        vcm = opamp.load()[variant]["vcm"] + args.vcm_shift
+        folder = args.out / f"{args.bench.stem}_{variant}_{corner.name}_{temp:g}_{vcm:g}"
+        figures = run(args.bench, netlist, corner, folder, temp, vcm=vcm)
     except (models.ModelError, spice.SimulationError, opamp.SizingError) as error:
         print(f"brelay.bench: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,6 @@
 import pytest
 
-from brelay import bench, models, spice
+from brelay import bench, models, opamp, spice
 from brelay.models import ROOT
 
 SUPPLY = ROOT / "benches" / "supply.sp"
@@ -41,3 +41,17 @@ def test_garbled_deck_fails(tmp_path, netlist):
     deck.write_text("garbled\nXDUT a b miller_opamp\n.control\nop\n.endc\n.end\n")
     with pytest.raises(spice.SimulationError):
         bench.run(deck, netlist, models.corner("tt"), tmp_path / "run", 27)
+
+
+def test_vcm_shift_reaches_the_deck(tmp_path, netlist, monkeypatch, capsys):
+    # the stand-in follows its input, so the output reads VCM
+    deck = tmp_path / "vcm.sp"
+    deck.write_text("vcm\nVINP inp 0 {vcm}\nVDD vdd 0 {vdd}\nXDUT inp out out 0 vdd 0 miller_opamp\n"
+                    ".control\nop\nlet v = v(out)\necho out_v = $&v\n.endc\n.end\n")
+    (tmp_path / "build" / "netlist").mkdir(parents=True)
+    (tmp_path / "build" / "netlist" / "miller_opamp_a.spice").write_text(netlist.read_text())
+    monkeypatch.chdir(tmp_path)
+    vcm = opamp.load()["a"]["vcm"]
+    for shift in (-0.05, 0.05):
+        assert bench.main([str(deck), "--variant", "a", "--vcm-shift", str(shift)]) == 0
+        assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(vcm + shift, abs=1e-6)

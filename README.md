@@ -67,7 +67,7 @@ brelay/opamp.py writes the subcircuit miller_opamp from sizing/result.toml for e
 
 | Instance | Primitive | Role |
 |---|---|---|
-| pair | diff_pair | M1 (INP) and M2 (INN); nfet_01v8_lvt in A and B, pfet_01v8_lvt in its own well on the tail in C, nfet_03v3_nvt in D |
+| pair | diff_pair | M1 (INP) and M2 (INN); nfet_01v8_lvt in A and B, pfet_01v8_lvt in its own well in C, nfet_03v3_nvt in D |
 | mc1, mc2 | mosfet | cascodes on the pair's drains |
 | load, or m3 and m4 | cascode_mirror 1:1, or two mosfets | first-stage load, cascoded or plain; its output X is the first-stage output |
 | bleed1, bleed2 | mosfet | bias units that take part of each half's current from the load |
@@ -80,6 +80,7 @@ brelay/opamp.py writes the subcircuit miller_opamp from sizing/result.toml for e
 | vbn | mosfet | diode from the tail node that sets VBN, the pair cascodes' gates |
 | m6r, vcp | mosfet | replica of M6 and the diode below it that set VCP, the load's cascode gates |
 | mz, mzr, svz | mosfet | MZ in triode, its gate VZ from a native diode on the M6 replica (nulling_replica), or at VDD (nulling_vdd) |
+| vw, svw | mosfet | in C with `well_kind = "replica"`, a PMOS diode from VDD that sets VW, the pair's well, and the NMOS bias units that feed it (design review, finding R13); otherwise the well is on TAIL |
 
 Every cascode gate comes from a diode-connected replica fed from IBIAS, never from a fixed voltage. VBN sits a diode's VGS above the tail node, so the pair's drains follow its common source. VCP hangs from the replica of M6, so the load's cascode follows the first-stage output over the corners. The tail and the reference branches are plain mirror outputs, so the bias starts from IBIAS alone before any cascode gate is up. A plain output is written in the netlist only, and cascode_mirror raises an error if one is to be drawn. The same holds for a PMOS or native pair in diff_pair.
 
@@ -106,13 +107,13 @@ brelay/bench.py builds a run deck from a committed bench the way signoff's run d
 | tests/test_opamp_figures.py | idd_ma at tt and 27 C against the sum of IBIAS and every primitive's VDD current, within 0.2 percent; noise_nv_rthz against the thermal floor of pair and load from gm1 and the load's gm, 1.0 to 1.8 times it (a listed miss on the chosen D, 1.81 times), and against the floor with the bleed sources' gm added, 1.0 to 1.8 times it; rz_gm6 against gm6 and the conductance of MZ from runs of the two devices alone at the op-amp's operating point, within 5 percent |
 | tests/test_nulling.py | the post script's table reading, with unequal values in both orders, and a garbled value, a missing row, table or log and a finger count that differs from the netlist, each of which fails |
 | tests/test_bench.py | the run deck on a resistive stand-in, and a missing deck or netlist, a garbled deck and a deck that prints nothing, each of which fails |
-| tests/test_sizing_measure.py | the study's loop figures against a two-pole loop solved by hand, the least margin over three crossings in both orders, the window's edges and the widest window in both orders, supply current at 1.501 and 1.499 mA, saturation at 49 and 51 mV, a window 1 mV either side of its bound, the worst of nine points in both orders, and a point with no unity crossing or 17.6 degrees, which is infeasible |
-| tests/test_sizing_batch.py | a missing, garbled or truncated rawfile, an ngspice error and a killed ngspice, each of which fails; a batch of four against each candidate alone, within 5 mV of saturation margin; a candidate that stops its batch, which leaves the other judged at the nine points |
+| tests/test_sizing_measure.py | the study's loop figures against a two-pole loop solved by hand, the least margin over three crossings in both orders, the window's edges and the widest window in both orders, supply current at 1.501 and 1.499 mA, saturation at 49 and 51 mV, a window 1 mV either side of its bound, the worst of nine points in both orders, and a point with no unity crossing or 17.6 degrees, which is infeasible; the input noise and PSRR at 1 MHz against a two-pole loop solved by hand, their worst points in both orders, a noise or PSRR figure that is not finite, which leaves its point unjudged, and a missing noise run, which is infeasible |
+| tests/test_sizing_batch.py | a missing, garbled or truncated rawfile, an ngspice error and a killed ngspice, each of which fails; a batch of four against each candidate alone, within 5 mV of saturation margin; a candidate that stops its batch, which leaves the other judged at the nine points; the noise analysis split by candidate on a made-up table and, in ngspice, for a pair of candidates against each alone within 0.1 percent, and a noise table with a part that is not finite, no output noise, a sum that does not add up or a candidate with no noise, each of which fails or reads garbled |
 | tests/test_sizing_study.py | a bad or missing study file, the ranking of candidates in both orders, the supply screen, the vectorised normal CDF in the sampler against Optuna's own, and the same seed and budget (two batches of two a topology) giving the same result.toml twice |
-| tests/test_sizing_second.py | the study's DC gain, UGF and phase margin within 0.5 dB, 2 percent and 1 degree of `signoff sim` of the loop bench at tt, 27 C, its supply current within 1 percent of the supply bench, and its saturation margin and mirror current against an operating point of the plain netlist |
-| tests/test_sizing_findings.py | the review's failing cases through the study's measurements: R1, R15, R22, R24, R25, R26, R27, R32, R33 and R36 (of R27's two native Monte Carlo cases, the current's sigma over gm is a listed miss) |
+| tests/test_sizing_second.py | the study's DC gain, UGF and phase margin within 0.5 dB, 2 percent and 1 degree of `signoff sim` of the loop bench at tt, 27 C, its supply current within 1 percent of the supply bench, its input noise and PSRR within 2 percent and 0.2 dB of the noise and PSRR benches, and its saturation margin and mirror current against an operating point of the plain netlist |
+| tests/test_sizing_findings.py | the review's failing cases through the study's measurements: R1, R13 (C's well from its replica narrows the spread of the pair's threshold and VSG between ss, -40 C and ff, 125 C), R15, R22, R24, R25, R26, R27, R32, R33 and R36 (of R27's two native Monte Carlo cases, the current's sigma over gm is a listed miss) |
 | tests/test_sizing_area.py | the area estimate within 10 percent of eight drawn cells |
-| tests/test_opamp.py | for every topology: ports, kit devices only, a diode behind every cascode gate, the compensation node, bias units as separate instances, plain tail, a PMOS pair in its own well, loading in ngspice, and a missing, garbled or out-of-bin sizing file, which writes nothing |
+| tests/test_opamp.py | for every topology: ports, kit devices only, a diode behind every cascode gate, the compensation node, bias units as separate instances, plain tail, a PMOS pair in its own well on TAIL or on VW from its diode, a well choice on an NMOS pair or an unknown one, which fails, loading in ngspice, and a missing, garbled or out-of-bin sizing file, which writes nothing |
 
 ## Layout checks
 
