@@ -18,9 +18,7 @@ SATURATION_V = 0.05  # findings R1 and R5
 MIRROR_FLOOR = 0.25  # of the half-tail current, finding R32
 STEP_V = 0.1  # the step bench's span; the window holds it plus three offset sigmas (R15)
 EDGE_V = 0.05  # VCM plus and minus this, finding R32
-NOISE_NV = 15.0  # stretch rows at 1 MHz, recorded only
-PSRR_DB = 30.0
-STRETCH_HZ = 1e6
+STRETCH_HZ = 1e6  # noise and PSRR, recorded only
 NULLING = ("mz", "mzr")  # triode by design, so out of the saturation rule
 FLOOR = -2.0  # least objective, so a dead candidate does not swamp the sampler's scale
 
