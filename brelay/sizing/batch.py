@@ -26,7 +26,6 @@ RAMP_STEP = 20e-3
 FILTER = (1e6, 1.6e-9)  # ohm and farad, a pole at 100 Hz
 SHORT = (1e-3, 1e-21)
 AC = "dec 20 1 10g"
-STRETCH = 1e6  # Hz, the noise and PSRR rows
 SUM = "nsum"
 QUANTITIES = ("vds", "vdsat", "id", "gm", "gds")
 GRID = np.linspace(SWEEP[0], SWEEP[1], 201)  # 5 mV
@@ -243,13 +242,14 @@ def phase_small_signal(process, candidates, temp, vcms):
 
     # PSRR
     commands += [line for k in ks for line in (f"alter @ipr{k}[acmag] = 0", f"alter @vdd{k}[acmag] = 1")]
-    commands += [f"ac lin 1 {STRETCH:g} {STRETCH:g}", f"write supply_{temp:g}.raw"]
+    at = f"{measure.STRETCH_HZ:g}"
+    commands += [f"ac lin 1 {at} {at}", f"write supply_{temp:g}.raw"]
 
     # NOISE
     # Each candidate's noise reaches only its own output, so the device parts of one analysis of the summed
     # outputs split it by candidate. The analysis keeps its device parts only with no save list.
     commands += [f"alter @vdd{k}[acmag] = 0" for k in ks] + ["alter @vsw[acmag] = 1", "delete all"]
-    commands += [f"noise v({SUM}) vsw lin 1 {STRETCH:g} {STRETCH:g} 1", f"write noise_{temp:g}.raw"]
+    commands += [f"noise v({SUM}) vsw lin 1 {at} {at} 1", f"write noise_{temp:g}.raw"]
     commands += ["alter @vsw[acmag] = 0"] + [f"alter @vpr{k}[acmag] = 1" for k in ks]
     commands.append("destroy all")
     process.run(commands)
