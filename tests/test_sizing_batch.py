@@ -81,17 +81,30 @@ def test_noise_splits_by_candidate():
 
 
 def test_noise_with_a_part_that_is_not_finite_reads_nan():
-    # ngspice leaves the part out of its own sum; the candidate's figure is then garbled, the other's stands
-    table = noise_table({"m.xdut0.xmz.mfet": 3e-9, "m.xdut1.xpair.mfet": 4e-9})
+    # ngspice's own total then no longer adds up, and the other candidate's figure stands
+    table = noise_table({"m.xdut0.xmz.mfet": 3e-9, "m.xdut1.xpair.mfet": 4e-9}, whole=4.9e-9)
     table["onoise.m.xdut0.xmz.mfet.id"] = np.array([np.nan])
     found = batch.output_noise(table, [0, 1])
     assert math.isnan(found[0]) and found[1] == pytest.approx(4e-9)
 
 
+def test_candidate_with_no_output_noise_reads_nan():
+    found = batch.output_noise(noise_table({"m.xdut0.x.mfet": 3e-9, "m.xdut1.x.mfet": 0.0}), [0, 1])
+    assert found[0] == pytest.approx(3e-9) and math.isnan(found[1])
+
+
+def test_device_whose_parts_miss_its_total_fails():
+    table = noise_table({"m.xdut0.xmz.mfet": 3e-9, "m.xdut1.xpair.mfet": 4e-9})
+    table["onoise.m.xdut1.xpair.mfet.id"] = np.array([4e-9 * 0.9])
+    with pytest.raises(batch.BatchError, match="parts of onoise.m.xdut1.xpair.mfet do not add up"):
+        batch.output_noise(table, [0, 1])
+
+
 @pytest.mark.parametrize("table, message", [
-    (noise_table({"m.xdut0.x.mfet": 3e-9}, whole=4e-9), "does not add up"),
+    (noise_table({"m.xdut0.x.mfet": 3e-9, "m.xdut1.x.mfet": 4e-9}, whole=4e-9), "does not add up"),
     ({"onoise.m.xdut0.x.mfet": np.array([3e-9])}, "no onoise_spectrum"),
-    (noise_table({"m.xdut0.x.mfet": 3e-9, "m.xdut1.x.mfet": 0.0}), "no noise from candidate 1"),
+    (noise_table({"m.xdut0.x.mfet": 3e-9}), "no noise part of candidate 1"),
+    (noise_table({"m.xdut0.x.mfet": 3e-9, "m.xdut1.x.mfet": 4e-9}, whole=np.nan), "does not add up"),
     (dict(noise_table({"m.xdut0.x.mfet": 3e-9, "m.xdut1.x.mfet": 4e-9}), **{"onoise.rf0": np.array([np.inf])}),
      "onoise.rf0 is not finite"),
 ])

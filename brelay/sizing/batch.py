@@ -273,37 +273,53 @@ def output_noise(table, ks, path="noise"):
     """Each candidate's output noise density in V/rtHz from the noise analysis of the summed outputs.
 
     Each device's total is listed beside its generators (its name with a suffix), and the totals of one candidate
-    add in power. ngspice leaves a generator that is not finite out of its own sum, so a candidate with such a part
-    reads nan here, to be judged garbled, and the finite totals must give back the analysis's output noise.
+    add in power. A candidate with a part that is not finite reads nan, to be judged garbled. ngspice's own output
+    noise then is no longer the sum of the finite parts, so the parts are checked against it only in an analysis
+    without such a part; every device's generators must always make up its total.
     """
     names = [name for name in table if name.startswith("onoise.")]
     listed = set(names)
     power = {k: 0.0 for k in ks}
-    broken = set()
-    rest = 0.0
+    totals, parts = {}, {}
+    broken, seen = set(), set()
     for name in names:
         value = float(np.real(table[name][0]))
         owner = name.split(".")[2] if name.count(".") >= 3 else ""
         k = int(owner[4:]) if owner.startswith("xdut") and owner[4:].isdigit() else None
+        seen.add(k)
         if not np.isfinite(value):
             if k not in power:
                 raise BatchError(f"{path}: {name} is not finite")
             broken.add(k)
-        elif name.rsplit(".", 1)[0] in listed:
             continue
-        elif k in power:
+        parent = name.rsplit(".", 1)[0]
+        if parent in listed:
+            parts.setdefault(parent, []).append(value)
+        else:
+            totals[name] = (k, value)
+    for name, values in parts.items():
+        if name not in totals or totals[name][0] in broken:
+            continue
+        total = totals[name][1]
+        made = math.sqrt(sum(value ** 2 for value in values))
+        if abs(made - total) > 1e-6 * max(total, made):
+            raise BatchError(f"{path}: the parts of {name} do not add up to its total")
+    rest = 0.0
+    for k, value in totals.values():
+        if k in power:
             power[k] += value ** 2
         else:
             rest += value ** 2
     if "onoise_spectrum" not in table:
         raise BatchError(f"{path}: no onoise_spectrum")
-    whole = float(np.real(table["onoise_spectrum"][0]))
-    if not (np.isfinite(whole) and whole > 0) or abs(math.sqrt(sum(power.values()) + rest) / whole - 1) > 1e-6:
-        raise BatchError(f"{path}: the devices' noise does not add up to the output noise {whole:g} V/rtHz")
-    missing = [k for k in ks if power[k] == 0 and k not in broken]
+    missing = [k for k in ks if k not in seen]
     if missing:
-        raise BatchError(f"{path}: no noise from candidate {missing[0]}")
-    return {k: math.nan if k in broken else math.sqrt(value) for k, value in power.items()}
+        raise BatchError(f"{path}: no noise part of candidate {missing[0]}")
+    whole = float(np.real(table["onoise_spectrum"][0]))
+    if not broken and not (whole > 0 and abs(math.sqrt(sum(power.values()) + rest) / whole - 1) <= 1e-6):
+        raise BatchError(f"{path}: the devices' noise does not add up to the output noise {whole:g} V/rtHz")
+    # a candidate whose output carries no noise at all is dead, and its figure garbled, never a zero
+    return {k: math.nan if k in broken or value == 0 else math.sqrt(value) for k, value in power.items()}
 
 
 # ONE BATCH AT THE NINE POINTS
