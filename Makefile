@@ -19,7 +19,7 @@ opamp:
 hand-sizing:
 	$(PYTHON) sizing/hand.py
 
-# the recorded sizing study; rewrites sizing/result.toml (make size WORKERS=7 on 8 cores)
+# the recorded sizing study; rewrites sizing/result.toml (make size WORKERS=8 on 8 cores)
 WORKERS ?= 2
 size:
 	$(PYTHON) -m brelay.sizing.study sizing/study.toml --workers $(WORKERS)

@@ -80,8 +80,8 @@ Findings
    * - R13
      - Variant C, hand-sized. The tail sits at VCM plus VSG1, which spreads about 0.43 V over the nine points against a window of about 0.36 V, so the gain falls to 45 dB at ff, 125 C.
      - high
-     - The input common mode is a sized variable inside the window that every corner allows, and the datasheet records it.
-     - doc/sizing.md; the loop bench's VCM comes from the sizing result. Covered.
+     - The input common mode is a sized variable inside the window that every corner allows, and the datasheet records it. The remedy that R15 asks for, the pair's well from a PMOS diode under VDD, is built and had C's whole budget.
+     - doc/sizing.md; the loop bench's VCM comes from the sizing result. tests/test_sizing_findings.py shows the replica well narrowing the spread of the pair's threshold from ss, -40 C to ff, 125 C by more than 0.1 V. Covered; C's best still has an empty window.
    * - R14
      - The older libs.tech/ngspice library holds nfet_03v3_nvt in nine discrete bins, so mosfet_nat (W 4 um, L 0.6 um) cannot be simulated with it, and it loads in 8 to 25 s.
      - medium
@@ -101,7 +101,7 @@ Findings
      - diff_pair is NMOS only. A PMOS pair in the VDD well has its bulk at VDD instead of the tail, and a PMOS dummy with its gate at VSS is on.
      - high if C is chosen
      - diff_pair takes the model and a well net. A PMOS pair sits in its own n-well on the tail net, and its dummy gates are tied to the well.
-     - diff_pair's netlist takes the model and puts the dummies on B, the pair's own well on TAIL in topology C (tests/test_opamp.py, tests/test_diff_pair.py). Drawing a PMOS pair raises an error; cells of both types through drc, lvs and pex apply only if C is laid out.
+     - diff_pair's netlist takes the model and puts the dummies on B, the pair's own well on TAIL or on VW from its diode in topology C (tests/test_opamp.py, tests/test_diff_pair.py). Drawing a PMOS pair raises an error; cells of both types through drc, lvs and pex apply only if C is laid out.
    * - R18
      - The offset estimate used the NMOS coefficient for the pair. For a PMOS pair of W L = 25 um2 it gives 1.54 mV where the kit's coefficient gives 3.08 mV.
      - medium

@@ -72,8 +72,7 @@ def noise_and_gm(tmp_path_factory, chosen):
     return figures["noise_nv_rthz"], gm_sums(log, ("xdut.xpair.xm1_", load, "xdut.xbleed1."))
 
 
-@pytest.mark.xfail(reason="listed miss: the chosen D reads 1.81 times this floor at tt, 27 C; its bleed sources, "
-                          "five units a side, are not in it (see the next case)", strict=False)
+# D, with five bleed units a side, read 1.81 times this floor while it was the chosen variant (see the next case)
 def test_noise_lies_above_the_thermal_floor_of_pair_and_load(noise_and_gm):
     noise, (gm1, gm3, _) = noise_and_gm
     assert gm1 > 0 and gm3 > 0

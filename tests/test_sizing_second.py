@@ -20,12 +20,9 @@ def signoff_sim(bench, variant):
     return {key: float(value) for key, value in (pair.split("=") for pair in found[2].split(", "))}
 
 
-@pytest.fixture(scope="module")
-def study_figures(tmp_path_factory):
-    """The chosen sizing through the study's own sweep and loop at tt, 27 C, at its VCM, with no parasitic set."""
-    variant = opamp.chosen()
+def figures_of(variant, folder):
+    """A variant's sizing through the study's own sweep and loop at tt, 27 C, at its VCM, with no parasitic set."""
     size = opamp.load()[variant]
-    folder = tmp_path_factory.mktemp("study")
     candidate = batch.Candidate(0, variant, size, opamp.devices(variant, size))
     process = batch.Process(folder, batch.deck(models.corner("tt"), [candidate], folder))
     try:
@@ -37,7 +34,13 @@ def study_figures(tmp_path_factory):
     figures = measure.loop_figures(small["frequency"], small["loop"])
     figures["idd_ma"] = measure.at(batch.GRID, reduced["idd_ma"], size["vcm"])
     figures.update(measure.stretch(small["frequency"], small["loop"], small["supply_gain"], small["output_noise"]))
-    return variant, figures
+    return figures
+
+
+@pytest.fixture(scope="module")
+def study_figures(tmp_path_factory):
+    variant = opamp.chosen()
+    return variant, figures_of(variant, tmp_path_factory.mktemp("study"))
 
 
 def test_loop_figures_against_the_loop_bench(study_figures):
@@ -58,6 +61,13 @@ def test_noise_and_psrr_against_their_benches(study_figures):
     variant, figures = study_figures
     assert figures["noise_nv_rthz"] == pytest.approx(signoff_sim("noise", variant)["noise_nv_rthz"], rel=0.02)
     assert figures["psrr_db"] == pytest.approx(signoff_sim("psrr", variant)["psrr_db"], abs=0.2)
+
+
+@pytest.mark.xfail(reason="listed miss: D's best reads 9.9 percent under the noise bench at tt, 27 C; its pair is in "
+                          "triode and its common-mode gain, which T/(1+T) leaves out, is not small", strict=False)
+def test_noise_of_d_against_its_bench(tmp_path):
+    figures = figures_of("d", tmp_path)
+    assert figures["noise_nv_rthz"] == pytest.approx(signoff_sim("noise", "d")["noise_nv_rthz"], rel=0.02)
 
 
 def test_saturation_margin_and_mirror_current_against_an_operating_point(tmp_path):

@@ -9,7 +9,7 @@ Brelay is a Python library of SKY130 layout primitives and the two-stage Miller 
 | `make` | builds every GDS, netlist and view into build/ and runs `signoff run signoff/miller_opamp.toml` |
 | `make test` | runs the unit tests and the layout checks, then `signoff run signoff/miller_opamp.toml` whole, and prints signoff/pending |
 
-`make opamp` writes the op-amp's netlists and bench parameter files alone, `make size WORKERS=7` reruns the recorded sizing study from sizing/study.toml on 8 cores and rewrites sizing/result.toml (WORKERS is the number of ngspice processes side by side, 2 by default; the recorded run's time is in doc/sizing.md), `make hand-sizing` reruns sizing/hand.py, which rewrites the study's start points in sizing/hand.toml, and `make overload` runs the overload-recovery deck on the chosen variant at tt and 27 C.
+`make opamp` writes the op-amp's netlists and bench parameter files alone, `make size WORKERS=8` reruns the recorded sizing study from sizing/study.toml on 8 cores and rewrites sizing/result.toml (WORKERS is the number of ngspice processes side by side, 2 by default; the recorded run's time is in doc/sizing.md), `make hand-sizing` reruns sizing/hand.py, which rewrites the study's start points in sizing/hand.toml, and `make overload` runs the overload-recovery deck on the chosen variant at tt and 27 C.
 
 `.ci/run` installs what these need into a venv inside the clone and calls `make test`.
 
@@ -54,7 +54,7 @@ brelay/offset.py estimates the pair's input offset sigma as sqrt(2) Avt / sqrt(W
 
 ## Op-amp
 
-brelay/opamp.py writes the subcircuit miller_opamp from sizing/result.toml for every topology the sizing holds (A, B, C and D), into build/netlist/miller_opamp_VARIANT.spice, with the variant's bench parameters in params_VARIANT.spice. The op-amp is one subcircuit call a primitive instance, and each called subcircuit is written by that primitive's own netlist function, so only the kit's devices appear. The same writer writes every candidate of the sizing study, with parallel fingers merged as mult equal to m and the study's parasitic set added. The layout has not been drawn yet, so signoff holds the rows to the schematic of the variant named in signoff/miller_opamp.toml, the chosen D (`-D variant=b` runs another). doc/sizing.md gives the study, the topologies and their figures at the nine corner points.
+brelay/opamp.py writes the subcircuit miller_opamp from sizing/result.toml for every topology the sizing holds (A, B, C and D), into build/netlist/miller_opamp_VARIANT.spice, with the variant's bench parameters in params_VARIANT.spice. The op-amp is one subcircuit call a primitive instance, and each called subcircuit is written by that primitive's own netlist function, so only the kit's devices appear. The same writer writes every candidate of the sizing study, with parallel fingers merged as mult equal to m and the study's parasitic set added. The layout has not been drawn yet, so signoff holds the rows to the schematic of the variant named in signoff/miller_opamp.toml, the chosen B (`-D variant=a` runs another). doc/sizing.md gives the study, the topologies and their figures at the nine corner points.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -104,13 +104,13 @@ brelay/bench.py builds a run deck from a committed bench the way signoff's run d
 | Test | What it shows |
 |---|---|
 | tests/test_loop_bench.py | the committed loop deck on linear stand-ins: two-pole models within 2 percent and 1 degree of the hand figures, a three-pole model at -30.9 degrees, margins of 54.5 and 55.5 degrees on either side of the row, the filed example of case S1 (three crossings, least margin -26.6 degrees), and no figure when the loop never reaches unity |
-| tests/test_opamp_figures.py | idd_ma at tt and 27 C against the sum of IBIAS and every primitive's VDD current, within 0.2 percent; noise_nv_rthz against the thermal floor of pair and load from gm1 and the load's gm, 1.0 to 1.8 times it (a listed miss on the chosen D, 1.81 times), and against the floor with the bleed sources' gm added, 1.0 to 1.8 times it; rz_gm6 against gm6 and the conductance of MZ from runs of the two devices alone at the op-amp's operating point, within 5 percent |
+| tests/test_opamp_figures.py | idd_ma at tt and 27 C against the sum of IBIAS and every primitive's VDD current, within 0.2 percent; noise_nv_rthz against the thermal floor of pair and load from gm1 and the load's gm, 1.0 to 1.8 times it (D, with its bleed sources, read 1.81 times while it was the chosen variant), and against the floor with the bleed sources' gm added, 1.0 to 1.8 times it; rz_gm6 against gm6 and the conductance of MZ from runs of the two devices alone at the op-amp's operating point, within 5 percent |
 | tests/test_nulling.py | the post script's table reading, with unequal values in both orders, and a garbled value, a missing row, table or log and a finger count that differs from the netlist, each of which fails |
 | tests/test_bench.py | the run deck on a resistive stand-in, and a missing deck or netlist, a garbled deck and a deck that prints nothing, each of which fails |
 | tests/test_sizing_measure.py | the study's loop figures against a two-pole loop solved by hand, the least margin over three crossings in both orders, the window's edges and the widest window in both orders, supply current at 1.501 and 1.499 mA, saturation at 49 and 51 mV, a window 1 mV either side of its bound, the worst of nine points in both orders, and a point with no unity crossing or 17.6 degrees, which is infeasible; the input noise and PSRR at 1 MHz against a two-pole loop solved by hand, their worst points in both orders, a noise or PSRR figure that is not finite, which leaves its point unjudged, and a missing noise run, which is infeasible |
-| tests/test_sizing_batch.py | a missing, garbled or truncated rawfile, an ngspice error and a killed ngspice, each of which fails; a batch of four against each candidate alone, within 5 mV of saturation margin; a candidate that stops its batch, which leaves the other judged at the nine points; the noise analysis split by candidate on a made-up table and, in ngspice, for a pair of candidates against each alone within 0.1 percent, and a noise table with a part that is not finite, no output noise, a sum that does not add up or a candidate with no noise, each of which fails or reads garbled |
+| tests/test_sizing_batch.py | a missing, garbled or truncated rawfile, an ngspice error and a killed ngspice, each of which fails; a batch of four against each candidate alone, within 5 mV of saturation margin; a candidate that stops its batch, which leaves the other judged at the nine points; the noise analysis split by candidate on a made-up table and, in ngspice, for a pair of candidates against each alone within 0.1 percent, a noise part that is not finite, which reads garbled for its candidate only, a candidate whose output carries no noise, which reads garbled, and a missing total, a device whose parts miss its total, a sum that misses ngspice's own and a candidate with no noise part, each of which fails |
 | tests/test_sizing_study.py | a bad or missing study file, the ranking of candidates in both orders, the supply screen, the vectorised normal CDF in the sampler against Optuna's own, and the same seed and budget (two batches of two a topology) giving the same result.toml twice |
-| tests/test_sizing_second.py | the study's DC gain, UGF and phase margin within 0.5 dB, 2 percent and 1 degree of `signoff sim` of the loop bench at tt, 27 C, its supply current within 1 percent of the supply bench, its input noise and PSRR within 2 percent and 0.2 dB of the noise and PSRR benches, and its saturation margin and mirror current against an operating point of the plain netlist |
+| tests/test_sizing_second.py | the study's DC gain, UGF and phase margin within 0.5 dB, 2 percent and 1 degree of `signoff sim` of the loop bench at tt, 27 C, its supply current within 1 percent of the supply bench, its input noise and PSRR within 2 percent and 0.2 dB of the noise and PSRR benches, D's input noise within 2 percent of the noise bench (a listed miss), and its saturation margin and mirror current against an operating point of the plain netlist |
 | tests/test_sizing_findings.py | the review's failing cases through the study's measurements: R1, R13 (C's well from its replica narrows the spread of the pair's threshold and VSG between ss, -40 C and ff, 125 C), R15, R22, R24, R25, R26, R27, R32, R33 and R36 (of R27's two native Monte Carlo cases, the current's sigma over gm is a listed miss) |
 | tests/test_sizing_area.py | the area estimate within 10 percent of eight drawn cells |
 | tests/test_opamp.py | for every topology: ports, kit devices only, a diode behind every cascode gate, the compensation node, bias units as separate instances, plain tail, a PMOS pair in its own well on TAIL or on VW from its diode, a well choice on an NMOS pair or an unknown one, which fails, loading in ngspice, and a missing, garbled or out-of-bin sizing file, which writes nothing |

@@ -1,6 +1,6 @@
 # Op-amp sizing
 
-The op-amp is sized by a study over four topologies, run with Optuna driving batch ngspice at the nine corner points (sizing/study.toml, `make size`). The recorded run judged 4,000 candidates a topology and found no candidate that holds every constraint. The best candidate of each topology is kept in sizing/result.toml. D has the largest worst-case margin over the binding rows and is the chosen variant, with B as the runner-up. Both miss the gain, UGF and phase margin rows at some corner points, and D also draws 1.516 mA at ff, 125 C, over the supply row. signoff/pending holds each of those rows with its figure.
+The op-amp is sized by a study over four topologies, run with Optuna driving batch ngspice at the nine corner points (sizing/study.toml, `make size`). The recorded run judged 4,000 candidates a topology, with noise and PSRR at 1 MHz recorded for every one, and found no candidate that holds every constraint. The best candidate of each topology is kept in sizing/result.toml. B has the largest worst-case margin over the binding rows and is the chosen variant, with A as the runner-up. Both miss the gain, UGF and phase margin rows at some corner points. signoff/pending holds each of those rows with its figure.
 
 ## Study
 
@@ -28,7 +28,7 @@ For each batch, one ngspice process a process corner (tt, ss, ff, with the locke
 1. At each of -40, 27 and 125 C, a window sweep: VCM ramps from 0.1 V to 1.1 V in a transient of 1 s with steps of at most 20 ms, with the follower's feedback through a 100 Hz low-pass, so a candidate that would oscillate still settles. Every device's VDS, VDSAT, ID, gm and gds and the supply current are saved along the ramp. The sweep integrates by gear, which took 30 percent fewer Newton iterations than trapezoidal on one batch of B at ss and ff.
 2. Python intersects the windows of the nine points and places VCM for every candidate.
 3. At each temperature, the low-pass is shorted and the loop gain is taken at the candidate's VCM by Tian's double injection, two AC runs from 1 Hz to 10 GHz at 20 points a decade, as in the loop bench (R30).
-4. At the same VCM and temperature, an AC run at 1 MHz with 1 V on every candidate's VDD gives each output's supply gain, and one noise analysis at 1 MHz of a noiseless behavioural source that sums all outputs lists every device's part. A candidate's noise reaches only its own output, so its devices' parts add in power to its output noise, and the parts of all candidates must add up to the analysis's own total.
+4. At the same VCM and temperature, an AC run at 1 MHz with 1 V on every candidate's VDD gives each output's supply gain, and one noise analysis at 1 MHz of a noiseless behavioural source that sums all outputs lists every device's part. A candidate's noise reaches only its own output, so its devices' parts add in power to its output noise. Each device's generators must make up its total, and the parts of all candidates must make up the analysis's own total.
 
 Both added analyses solve the operating point of the whole batch again (about 570 Newton iterations for a batch of four, most of them in gmin stepping). The summing source changes the batch's matrix, and with it the window sweeps of ill-conditioned candidates at the solver's tolerance. Noise analyses across the outputs of two candidates at a time would leave the deck as it was, but they cost three more operating points a temperature: a batch of eight A candidates at the nine points took 19.8 s with them and 14.2 s with the summing source, on three ngspice processes on 2026-12-20 (11.3 s before noise and PSRR were added).
 
@@ -63,212 +63,229 @@ The objective is the least normalised margin over the six binding rows at their 
 
 A point without a unity crossing counts as failing every loop row there, so the sampler still learns from the rest, and the candidate is infeasible. An ngspice error, a missing or garbled output or a crashed process makes it infeasible with no figures. The best candidate of a topology is the feasible one with the largest objective, or, when none is feasible, the judged one with the largest objective, as the architecture chooses between variants by the larger worst-case margin over the binding rows.
 
-The PSRR is the output's supply gain in dB, as the PSRR bench reads it. The output noise is referred to the input by the follower's gain T/(1+T), with T the loop gain at 1 MHz, where the noise bench refers it by the gain from INP. The two differ by the op-amp's common-mode gain. On the recorded bests of sizing/result.toml at tt, 27 C, with no parasitic set, the study's figures read within 0.04 percent of the noise bench for A, B and D and 1.3 percent low for C, and within 0.001 dB of the PSRR bench (`signoff sim` of both benches, 2026-12-20). Neither figure enters the objective, and neither has a bound among the constraints. A noise or PSRR figure that is not finite leaves its point unjudged, as a missing loop figure does, and so makes the candidate infeasible. ngspice leaves a device's noise part that is not finite out of its own total. That happens on candidates whose devices sit at odd bias (a native cascode or MZ with no drain voltage), and the study then reads the candidate's noise as garbled, never as the smaller total.
+The PSRR is the output's supply gain in dB, as the PSRR bench reads it. The output noise is referred to the input by the follower's gain T/(1+T), with T the loop gain at 1 MHz, where the noise bench refers it by the gain from INP. The two differ by the op-amp's common-mode gain. On the recorded bests of sizing/result.toml at tt, 27 C, with no parasitic set, the study's noise reads 0.06 percent over the noise bench for A, 0.6 percent over for B, 0.2 percent over for C and 9.9 percent under for D, and its PSRR within 0.001 dB of the PSRR bench for all four (`signoff sim` of both benches, 2026-12-21). D's best has its pair in triode, so its common-mode gain is not small against its loop gain at 1 MHz, and the study's noise figure for D is low by that much (a listed miss in tests/test_sizing_second.py). Neither figure enters the objective, and neither has a bound among the constraints. A noise or PSRR figure that is not finite leaves its point unjudged, as a missing loop figure does, and so makes the candidate infeasible. Some devices at odd bias give a noise part that is not finite (a native pair or cascode, or MZ, at -40 C in candidates seen here). The study then reads that candidate's noise as garbled, never as the rest of its parts, and ngspice's own total, which then no longer adds up from the finite parts, is not checked in that analysis. A candidate whose output carries no noise at all reads garbled too.
 
 ## Recorded run
 
-The run is the study of sizing/study.toml on 2026-12-20 on this machine (8 cores), started at 15:53 as `make size` while study.toml held 7 workers, the run that `make size WORKERS=7` makes now: seed 1, batches of 8, 4,000 candidates a topology, 16,000 in all, in 3 h 45 min 51 s. `python -m brelay.sizing.report` prints the tables below from the run's records in build/sizing. Every candidate was judged (no ngspice failure), and none was feasible. A topology's study is serial in its batches, so the slowest, A, set the run's length: its sweeps took 3 to 10 s a temperature against 0.5 to 1.5 s for D.
+The run is the study of sizing/study.toml on this machine (8 cores), started on 2026-12-21 at 03:08 as `make size WORKERS=8`: seed 1, batches of 8, 4,000 candidates a topology, 16,000 in all, in 2 h 48 min 24 s. `python -m brelay.sizing.report` prints the tables below from the run's records in build/sizing. Every candidate was judged (no ngspice failure), and none was feasible. At some points of 35 candidates of A, 31 of B, 62 of C and 86 of D a noise part was not finite, and those points are unjudged. A topology's study is serial in its batches, so the slowest, A, set the run's length.
 
 | Topology | Best candidate | Objective | VCM (V) | Window | Offset estimate (mV) | Area estimate (um2) | Bleed units | Compensation |
 |---|---|---|---|---|---|---|---|---|
-| A | 1123 | -0.444 | 0.78 | empty | 1.50 | 11,754 | 3 | indirect |
-| B | 3972 | -0.399 | 0.705 | empty | 1.70 | 6,862 | 0 | nulling_replica |
-| C | 65 | -0.584 | 0.26 | empty | 2.81 | 12,718 | 4 | indirect |
-| D | 2242 | -0.257 | 0.41 | empty | 1.81 | 11,353 | 5 | nulling_vdd |
+| A | 1713 | -0.404 | 0.755 | empty | 1.97 | 10,124 | 1 | indirect |
+| B | 223 | -0.293 | 0.665 | empty | 2.90 | 4,251 | 0 | nulling_replica |
+| C | 35 | -0.625 | 0.345 | empty | 2.64 | 11,622 | 4 | indirect |
+| D | 1982 | -0.485 | 0.255 | empty | 4.04 | 9,093 | 8 | nulling_replica |
 
 The window is empty for every best candidate, so VCM sits where the least saturation and mirror slack over the nine points is largest. Saturation (mV) in the tables is the least VDS minus VDSAT over every device but MZ and its replica at VCM and VCM plus and minus 50 mV, and the binding device is the one with the least margin at VCM. Mirror is the load mirror's current over the pair's half current, the least over the three inputs. Each table includes the parasitic set. The last table of each topology is the best objective against the number of candidates judged.
 
+### Against the earlier run
+
+The study's earlier recorded run (2026-12-20 from 15:53) had C's well on the tail and recorded no noise or PSRR. Its bests were A 1123 (-0.444), B 3972 (-0.399), C 65 (-0.584) and D 2242 (-0.257), and it chose D. In A, B and D this run proposes the same 64 random candidates that start each topology, and it departs from the earlier path at the first candidate that TPE proposes, for two reasons. A point whose noise figure is garbled is now unjudged, which changes the constraints told back to the sampler, and the summing source of the noise analysis moves the sweeps of ill-conditioned candidates. The code before these changes retraced the earlier run: D's first 80 candidates gave the same records, with the best at 72 (-0.5261433593377131, run on 2026-12-20 from 22:01).
+
+On the new path B found a better candidate than on the old (-0.293 against -0.399) and D a far worse one (-0.485 against -0.257). The same seed, budget and constraints thus land 0.23 apart in D's objective on two paths of the sampler. That spread is the weakness of the search that finding R41 names, and the next search in electrical variables takes it up. The earlier run's bests keep their place among the attempts below.
+
+### Reproduction
+
+The same study file ran twice before this run. The run from 2026-12-21 01:57, on the same sources, stopped at 03:01 after 1,536 to 2,296 candidates a topology, and this run repeats its records, figures included, candidate by candidate as far as it went. The run from 2026-12-20 22:48 differed only in the noise check, which then took a candidate with a noise part that is not finite for a failed run. Its records are the same as this run's through all 4,000 candidates of A, B and C. Its D departs in the batch of candidates 152 to 159, which the old check failed on candidate 158's noise, and that check left 1,359 of D's candidates unjudged. A, B and C of sizing/result.toml thus come out the same from two full runs. D's best, candidate 1982, lies past the 1,776 candidates that the stopped run reached, so no second run has reproduced it.
+
 ### A: indirect compensation
 
-The best is candidate 1123, with 3 bleed units a side and CC of 1 by 11 units. Its worst gain is 52.63 dB at ff, 125 C, its worst UGF 111.2 MHz at ss, 125 C and its least margin 33.8 degrees at ff, 125 C; the hand sizing, candidate 0, scored -0.510 and was first bettered by candidate 133.
+The best is candidate 1713, with one bleed unit a side, a pair of 18 fingers of 2.57/0.95 um a side and CC of 1 by 16 units of 5 by 5.5 um. Its worst gain is 48.85 dB at ff, 125 C, its worst UGF 119.2 MHz at ss, 125 C and its least margin 33.9 degrees at ff, -40 C. The hand sizing, candidate 0, scored -0.510.
 
-| Point | DC gain (dB) | UGF (MHz) | PM (deg) | Idd (mA) | Saturation (mV) | Mirror / half tail | Binding device |
-|---|---|---|---|---|---|---|---|
-| tt -40 C | 62.65 | 182.9 | 47.0 | 1.264 | 9 | 0.42 | bias.XMOUT3_1 |
-| tt 27 C | 60.74 | 155.8 | 44.1 | 1.291 | -8 | 0.43 | mc1.XM1 |
-| tt 125 C | 55.98 | 124.5 | 41.0 | 1.318 | -34 | 0.43 | vbn.XM1 |
-| ss -40 C | 59.09 | 155.9 | 52.1 | 1.196 | -47 | 0.43 | bias.XMOUT3_1 |
-| ss 27 C | 57.33 | 134.7 | 48.7 | 1.243 | -62 | 0.44 | mc1.XM1 |
-| ss 125 C | 54.52 | 111.2 | 46.1 | 1.279 | -78 | 0.44 | mc1.XM1 |
-| ff -40 C | 62.51 | 203.4 | 37.3 | 1.321 | 67 | 0.41 | sink.XMIN_1 |
-| ff 27 C | 59.99 | 170.1 | 35.5 | 1.336 | 36 | 0.42 | vbn.XM1 |
-| ff 125 C | 52.63 | 130.4 | 33.8 | 1.360 | -57 | 0.42 | vbn.XM1 |
+| Point | DC gain (dB) | UGF (MHz) | PM (deg) | Idd (mA) | Saturation (mV) | Mirror / half tail | Noise (nV/rtHz) | PSRR (dB) | Binding device |
+|---|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 60.59 | 217.7 | 51.6 | 1.128 | -8 | 0.81 | 7.06 | 58.5 | bias.XMOUT3_1 |
+| tt 27 C | 58.62 | 186.6 | 50.5 | 1.157 | -2 | 0.82 | 8.70 | 56.2 | mc1.XM1 |
+| tt 125 C | 52.95 | 146.3 | 49.6 | 1.182 | -43 | 0.82 | 11.05 | 51.3 | vbn.XM1 |
+| ss -40 C | 54.94 | 165.3 | 63.0 | 1.063 | -43 | 0.81 | 7.33 | 52.8 | bias.XMOUT3_1 |
+| ss 27 C | 53.71 | 143.9 | 62.3 | 1.106 | -58 | 0.82 | 8.97 | 48.2 | mc1.XM1 |
+| ss 125 C | 51.40 | 119.2 | 61.1 | 1.142 | -77 | 0.83 | 11.35 | 44.0 | mc1.XM1 |
+| ff -40 C | 61.99 | 271.4 | 33.9 | 1.190 | 42 | 0.81 | 6.86 | 61.0 | pair.XM2_1 |
+| ff 27 C | 58.78 | 222.3 | 35.1 | 1.204 | 31 | 0.82 | 8.47 | 58.7 | sink.XMIN_1 |
+| ff 125 C | 48.85 | 160.6 | 37.2 | 1.224 | -67 | 0.82 | 10.85 | 52.5 | vbn.XM1 |
 
 | Candidates | Best | Objective | Largest constraint excess |
 |---|---|---|---|
-| 100 | 0 | -0.510 | +5.699 |
+| 100 | 0 | -0.510 | +5.700 |
 | 200 | 133 | -0.510 | +3.363 |
-| 400 | 345 | -0.460 | +2.810 |
-| 800 | 345 | -0.460 | +2.810 |
-| 1200 | 1123 | -0.444 | +2.586 |
-| 2000 | 1123 | -0.444 | +2.586 |
-| 4000 | 1123 | -0.444 | +2.586 |
+| 400 | 312 | -0.446 | +2.961 |
+| 800 | 605 | -0.427 | +3.052 |
+| 1200 | 605 | -0.427 | +3.052 |
+| 2000 | 1713 | -0.404 | +2.559 |
+| 4000 | 1713 | -0.404 | +2.559 |
 
 ### B: direct compensation with tracking nulling
 
-The best is candidate 3972, found late: candidate 770 stood from 770 to 2,981, and then six candidates from 2,982 to 3,972 each improved on the last, so B was still improving when the budget ran out. It has no bleeding, a pair of 18 fingers of 6.695/0.39 um a side and CC of 4 by 3 units of 6 by 5 um. It holds 67 to 69 dB at seven points, 63.68 dB at tt, 125 C and 58.55 dB at ff, 125 C, the nearest any topology came to the gain row, but it buys that with a UGF of 120.2 MHz at ff, 125 C and 138.0 at tt, 125 C, and its least margin is 42.2 degrees at ff, 27 C. Its supply current is 1.332 mA at most, so the search did not spend the supply on gm1.
+The best is candidate 223, never bettered after it: no bleeding, a pair of 4 fingers of 6.095/0.695 um a side, M6 of 48 fingers of 9.63/0.395 um and CC of 2 by 2 units of 9.5 by 7 um. It holds 61 to 65 dB at five points but only 44.38 dB at ff, 125 C, where the load's input cascode has -99 mV of margin. Its UGF is 141.5 MHz there, and its least margin 43.6 degrees at ff, 27 C. The pair is small (24 um a side), so its offset estimate of 2.90 mV sits just under the row.
 
-| Point | DC gain (dB) | UGF (MHz) | PM (deg) | Idd (mA) | Saturation (mV) | Mirror / half tail | Binding device |
-|---|---|---|---|---|---|---|---|
-| tt -40 C | 68.36 | 231.2 | 48.3 | 0.849 | 29 | 1.00 | pair.XM1_1 |
-| tt 27 C | 68.65 | 197.0 | 47.5 | 0.947 | 54 | 1.00 | pair.XM1_1 |
-| tt 125 C | 63.68 | 138.0 | 52.4 | 1.097 | -20 | 0.99 | vbn.XM1 |
-| ss -40 C | 67.32 | 191.0 | 57.0 | 0.738 | -32 | 1.00 | bias.XMOUT3_1 |
-| ss 27 C | 68.61 | 227.3 | 44.1 | 0.836 | 30 | 1.00 | pair.XM1_1 |
-| ss 125 C | 67.05 | 164.5 | 53.3 | 0.958 | 1 | 1.00 | vbn.XM1 |
-| ff -40 C | 68.84 | 220.9 | 42.3 | 0.976 | 48 | 1.00 | pair.XM1_1 |
-| ff 27 C | 67.59 | 180.7 | 42.2 | 1.085 | 37 | 1.00 | vbn.XM1 |
-| ff 125 C | 58.55 | 120.2 | 46.5 | 1.332 | -36 | 0.98 | load.XMIN_1 |
-
-| Candidates | Best | Objective | Largest constraint excess |
-|---|---|---|---|
-| 100 | 74 | -0.540 | +4.679 |
-| 200 | 74 | -0.540 | +4.679 |
-| 400 | 74 | -0.540 | +4.679 |
-| 800 | 770 | -0.498 | +3.936 |
-| 1200 | 770 | -0.498 | +3.936 |
-| 2000 | 770 | -0.498 | +3.936 |
-| 4000 | 3972 | -0.399 | +2.572 |
-
-### C: flipped
-
-No candidate after the 65th did better. The tail is units of the PMOS source from VBP, and at the low VCM that the window search picks the tail is in triode at every point. The pair's VSG spreads too far for a common window (finding R15), and the remedy of R13, a well biased from a replica, is not built (release:sizing:variants).
-
-| Point | DC gain (dB) | UGF (MHz) | PM (deg) | Idd (mA) | Saturation (mV) | Mirror / half tail | Binding device |
-|---|---|---|---|---|---|---|---|
-| tt -40 C | 63.50 | 129.4 | 44.1 | 0.713 | -280 | 0.31 | tail.XM1 |
-| tt 27 C | 56.46 | 114.2 | 39.2 | 0.746 | -280 | 0.47 | tail.XM1 |
-| tt 125 C | 43.34 | 88.2 | 37.6 | 0.781 | -267 | 0.58 | tail.XM1 |
-| ss -40 C | 66.86 | 83.2 | 46.7 | 0.658 | -309 | 0.00 | tail.XM1 |
-| ss 27 C | 60.59 | 97.8 | 48.1 | 0.701 | -317 | 0.32 | tail.XM1 |
-| ss 125 C | 48.02 | 83.5 | 41.8 | 0.747 | -309 | 0.51 | tail.XM1 |
-| ff -40 C | 59.75 | 149.5 | 35.1 | 0.759 | -243 | 0.46 | tail.XM1 |
-| ff 27 C | 51.66 | 121.0 | 31.8 | 0.783 | -240 | 0.55 | tail.XM1 |
-| ff 125 C | 39.47 | 89.7 | 36.0 | 0.811 | -294 | 0.62 | mc1.XM1 |
+| Point | DC gain (dB) | UGF (MHz) | PM (deg) | Idd (mA) | Saturation (mV) | Mirror / half tail | Noise (nV/rtHz) | PSRR (dB) | Binding device |
+|---|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 64.67 | 200.5 | 54.7 | 1.040 | -53 | 0.99 | 8.30 | 47.6 | bias.XMOUT1_1 |
+| tt 27 C | 62.61 | 187.8 | 52.1 | 1.145 | -54 | 0.99 | 9.95 | 47.5 | bias.XMOUT1_1 |
+| tt 125 C | 52.86 | 150.1 | 49.3 | 1.281 | -85 | 0.98 | 12.39 | 46.3 | load.XMCIN_1 |
+| ss -40 C | 61.23 | 144.5 | 56.0 | 0.915 | -83 | 1.00 | 8.83 | 43.5 | mc1.XM1 |
+| ss 27 C | 61.99 | 158.9 | 59.7 | 1.028 | -67 | 0.99 | 10.43 | 44.3 | bias.XMOUT1_1 |
+| ss 125 C | 58.77 | 142.1 | 57.3 | 1.155 | -70 | 0.99 | 12.96 | 44.5 | bias.XMOUT1_1 |
+| ff -40 C | 64.09 | 240.0 | 46.8 | 1.175 | -42 | 0.99 | 7.90 | 50.3 | bias.XMOUT1_1 |
+| ff 27 C | 59.05 | 204.3 | 43.6 | 1.279 | -42 | 0.99 | 9.53 | 49.4 | load.XMCIN_1 |
+| ff 125 C | 44.38 | 141.5 | 45.1 | 1.455 | -99 | 0.96 | 12.28 | 45.2 | load.XMCIN_1 |
 
 | Candidates | Best | Objective | Largest constraint excess |
 |---|---|---|---|
-| 100 | 65 | -0.584 | +7.339 |
-| 200 | 65 | -0.584 | +7.339 |
-| 400 | 65 | -0.584 | +7.339 |
-| 800 | 65 | -0.584 | +7.339 |
-| 1200 | 65 | -0.584 | +7.339 |
-| 2000 | 65 | -0.584 | +7.339 |
-| 4000 | 65 | -0.584 | +7.339 |
+| 100 | 72 | -0.329 | +3.462 |
+| 200 | 102 | -0.326 | +3.316 |
+| 400 | 223 | -0.293 | +3.317 |
+| 800 | 223 | -0.293 | +3.317 |
+| 1200 | 223 | -0.293 | +3.317 |
+| 2000 | 223 | -0.293 | +3.317 |
+| 4000 | 223 | -0.293 | +3.317 |
+
+### C: flipped, with the well from its replica
+
+C's whole budget went to the remedy of finding R13. Its pair's n-well sits a PMOS diode's VSG under VDD, fed by whole NMOS units of the bias (`well_kind = "replica"`), so the well rises against the pair's source where VSG is small (ff, 125 C) and falls under it where VSG is large (ss, -40 C). On C's start point at VCM 0.4 V this narrows the spread of the pair's |VTH| between those two points from 0.55 to 0.37 V (tests/test_sizing_findings.py).
+
+The best is candidate 35, from the random start, and no later candidate did better. It has a pair of 8 fingers of 9.225/1.065 um a side and a well diode of 4 fingers of 3.965/1.12 um on three bias units. Against the same sizing with its well on the tail, at its VCM, the replica narrows the spread of the pair's VSG over the nine points from 0.29 to 0.21 V and that of its |VTH| from 0.49 to 0.35 V (operating points, 2026-12-21). Its gain at ff, 125 C is 52.84 dB, where the earlier run's best C with its well on the tail had 39.47 dB, but its UGF falls to 74.9 MHz at ss, 125 C. The tail is still in triode at every point, so the window stays empty.
+
+The well then sits 0.16 to 0.57 V under the pair's source at every point, 0.39 V at ss, 125 C. Our netlists carry no diffusion yet (finding R46), so that forward-biased junction draws no current in any figure here. Its current, and that of the well's vertical PNP, will count against the remedy once the diffusion is written.
+
+| Point | DC gain (dB) | UGF (MHz) | PM (deg) | Idd (mA) | Saturation (mV) | Mirror / half tail | Noise (nV/rtHz) | PSRR (dB) | Binding device |
+|---|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 64.95 | 102.1 | 50.7 | 0.518 | -176 | 0.44 | 13.15 | 43.4 | tail.XM1 |
+| tt 27 C | 61.41 | 96.6 | 47.6 | 0.553 | -183 | 0.57 | 16.12 | 43.0 | tail.XM1 |
+| tt 125 C | 55.63 | 79.7 | 40.1 | 0.571 | -201 | 0.62 | 19.74 | 38.2 | tail.XM1 |
+| ss -40 C | 67.23 | 81.0 | 55.8 | 0.472 | -204 | 0.24 | 13.13 | 42.4 | tail.XM1 |
+| ss 27 C | 63.18 | 84.7 | 56.6 | 0.530 | -199 | 0.53 | 16.50 | 42.7 | tail.XM1 |
+| ss 125 C | 58.24 | 74.9 | 48.7 | 0.550 | -220 | 0.59 | 19.58 | 39.3 | tail.XM1 |
+| ff -40 C | 62.48 | 119.3 | 42.3 | 0.559 | -153 | 0.55 | 13.22 | 43.8 | tail.XM1 |
+| ff 27 C | 59.10 | 104.5 | 37.8 | 0.574 | -168 | 0.61 | 15.99 | 42.2 | tail.XM1 |
+| ff 125 C | 52.84 | 82.8 | 33.9 | 0.594 | -200 | 0.64 | 20.28 | 36.9 | mc1.XM1 |
+
+| Candidates | Best | Objective | Largest constraint excess |
+|---|---|---|---|
+| 100 | 35 | -0.625 | +5.487 |
+| 200 | 35 | -0.625 | +5.487 |
+| 400 | 35 | -0.625 | +5.487 |
+| 800 | 35 | -0.625 | +5.487 |
+| 1200 | 35 | -0.625 | +5.487 |
+| 2000 | 35 | -0.625 | +5.487 |
+| 4000 | 35 | -0.625 | +5.487 |
 
 ### D: native pair
 
-The best is candidate 2242: a native pair of 22 fingers of 3.705/0.72 um a side, native cascodes, a plain load of 16 fingers of 6.83/0.665 um, five bleed units a side, a plain sink, and a native MZ with its gate at VDD (finding R31). CC is 3 by 4 units of 6 by 5 um. The gain is 46 to 53 dB, with the worst at ff, 125 C, the UGF falls to 148.7 MHz at ss, 125 C, and the margin to 41.3 degrees at ff, -40 C. The supply current is 1.516 mA at ff, 125 C, 16 uA over the row in the study, and the load mirror keeps 47 to 49 percent of the half current at every point.
+The best is candidate 1982: a native pair of 30 fingers of 8.6/0.505 um a side, native cascodes, a plain load of 16 fingers of 9.665/0.65 um, eight bleed units a side, a plain sink and a replica-biased MZ, with CC of 3 by 3 units of 5 by 8 um. VCM sits at 0.255 V, where the pair's VDS lies 43 to 62 mV under its VDSAT at eight points, so the gain stays between 34.54 and 38.01 dB. Its UGF falls to 102.9 MHz at ff, 125 C, its least margin is 29.5 degrees at ff, -40 C, and its offset estimate of 4.04 mV is over the row. The earlier run's D, candidate 2242, stands above it among the attempts below.
 
-| Point | DC gain (dB) | UGF (MHz) | PM (deg) | Idd (mA) | Saturation (mV) | Mirror / half tail | Binding device |
-|---|---|---|---|---|---|---|---|
-| tt -40 C | 52.45 | 230.6 | 45.4 | 1.463 | -11 | 0.48 | sink.XMIN_1 |
-| tt 27 C | 51.71 | 192.4 | 48.2 | 1.464 | -13 | 0.48 | sink.XMIN_1 |
-| tt 125 C | 49.47 | 165.1 | 54.1 | 1.479 | -20 | 0.49 | sink.XMIN_1 |
-| ss -40 C | 47.79 | 205.2 | 49.5 | 1.420 | -58 | 0.49 | mc1.XM1 |
-| ss 27 C | 48.28 | 173.0 | 52.0 | 1.429 | -61 | 0.49 | mc1.XM1 |
-| ss 125 C | 48.18 | 148.7 | 57.2 | 1.447 | -65 | 0.49 | mc1.XM1 |
-| ff -40 C | 52.74 | 250.2 | 41.3 | 1.504 | 10 | 0.47 | sink.XMIN_1 |
-| ff 27 C | 51.43 | 208.4 | 44.5 | 1.500 | 3 | 0.48 | sink.XMIN_1 |
-| ff 125 C | 46.01 | 180.3 | 52.0 | 1.516 | -38 | 0.49 | vbn.XM1 |
+| Point | DC gain (dB) | UGF (MHz) | PM (deg) | Idd (mA) | Saturation (mV) | Mirror / half tail | Noise (nV/rtHz) | PSRR (dB) | Binding device |
+|---|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 36.90 | 192.8 | 30.0 | 0.435 | -48 | 0.42 | 13.44 | 18.9 | pair.XM1_1 |
+| tt 27 C | 37.48 | 159.4 | 29.9 | 0.438 | -51 | 0.42 | 13.96 | 20.1 | pair.XM1_1 |
+| tt 125 C | 37.64 | 122.2 | 37.3 | 0.442 | -52 | 0.44 | 14.62 | 21.0 | pair.XM1_1 |
+| ss -40 C | 34.54 | 176.4 | 42.6 | 0.427 | -58 | 0.42 | 14.79 | 15.1 | pair.XM1_1 |
+| ss 27 C | 35.51 | 155.4 | 36.2 | 0.431 | -60 | 0.43 | 15.04 | 16.6 | pair.XM1_1 |
+| ss 125 C | 35.83 | 126.5 | 37.9 | 0.436 | -62 | 0.43 | 16.06 | 17.3 | pair.XM1_1 |
+| ff -40 C | 37.68 | 188.9 | 29.5 | 0.443 | -43 | 0.41 | 12.53 | 20.7 | pair.XM1_1 |
+| ff 27 C | 38.01 | 147.2 | 35.4 | 0.445 | -46 | 0.42 | 13.17 | 21.7 | pair.XM1_1 |
+| ff 125 C | 37.72 | 102.9 | 47.5 | 0.448 | -54 | 0.45 | 14.20 | 22.8 | vbn.XM1 |
 
 | Candidates | Best | Objective | Largest constraint excess |
 |---|---|---|---|
-| 100 | 72 | -0.526 | +3.577 |
-| 200 | 72 | -0.526 | +3.577 |
-| 400 | 72 | -0.526 | +3.577 |
-| 800 | 709 | -0.334 | +3.201 |
-| 1200 | 1057 | -0.292 | +3.059 |
-| 2000 | 1761 | -0.285 | +2.911 |
-| 4000 | 2242 | -0.257 | +2.552 |
+| 100 | 84 | -0.584 | +5.568 |
+| 200 | 84 | -0.584 | +5.568 |
+| 400 | 84 | -0.584 | +5.568 |
+| 800 | 84 | -0.584 | +5.568 |
+| 1200 | 84 | -0.584 | +5.568 |
+| 2000 | 1982 | -0.485 | +2.751 |
+| 4000 | 1982 | -0.485 | +2.751 |
 
 ## Chosen and runner-up on the schematic
 
-These are signoff's own runs of every bench on the schematic with no parasitic set, at the variant's VCM from the parameter file, read from spec/values.csv: signoff's run inside `.ci/run` on a clean clone of these sources on 2026-12-20 (finished 19:04) for D, and `signoff run signoff/miller_opamp.toml -D variant=b --only spec` on the same sources and day for B. The offset column is the sigma of 40 samples at each of the six offset points. RZ gm6 is the nulling post script's figure where the variant has MZ.
+These are signoff's own runs of every bench on the schematic with no parasitic set, at the variant's VCM from the parameter file, read from spec/values.csv: `signoff run signoff/miller_opamp.toml -D variant=b --only spec` and `-D variant=a --only spec` on these sources and sizing/result.toml, on 2026-12-21. The offset column is the sigma of 40 samples at each of the six offset points. RZ gm6 is the nulling post script's figure where the variant has MZ.
 
-### D, VCM 0.41 V
+### B, VCM 0.665 V
 
 | Point | Gain (dB) | UGF (MHz) | PM (deg) | Idd (mA) | Offset (mV) | Noise (nV/rtHz) | PSRR (dB) | Slew (V/us) | Settling (ns) | Static error (mV) | RZ gm6 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt -40 C | 52.45 | 234.1 | 46.5 | 1.462 | 1.53 | 6.26 | 50.2 | 79.3 | 5.8 | 0.66 | 2.62 |
-| tt 27 C | 51.71 | 195.4 | 49.4 | 1.464 |  | 7.58 | 48.2 | 71.3 | 6.7 | 1.07 | 3.58 |
-| tt 125 C | 49.47 | 167.7 | 55.4 | 1.479 | 1.56 | 9.59 | 46.1 | 65.9 | 5.3 | 1.84 | 5.58 |
-| ss -40 C | 47.79 | 207.9 | 50.6 | 1.420 | 1.57 | 6.60 | 37.7 | 70.3 | 6.4 | 1.78 | 2.40 |
-| ss 27 C | 48.28 | 175.3 | 53.1 | 1.429 |  | 7.96 | 37.0 | 63.2 | 7.2 | 2.22 | 3.23 |
-| ss 125 C | 48.18 | 150.7 | 58.4 | 1.447 | 1.59 | 9.95 | 37.0 | 57.4 | 5.8 | 2.73 | 4.86 |
-| ff -40 C | 52.74 | 254.5 | 42.5 | 1.504 | 1.51 | 6.18 | 52.2 | 86.2 | 6.8 | 0.32 | 2.89 |
-| ff 27 C | 51.43 | 212.1 | 45.8 | 1.499 |  | 7.48 | 50.4 | 79.3 | 6.3 | 0.72 | 4.07 |
-| ff 125 C | 46.01 | 183.5 | 53.4 | 1.516 | 1.55 | 9.86 | 48.0 | 72.7 | 4.8 | 1.93 | 6.72 |
+| tt -40 C | 64.67 | 204.7 | 56.8 | 1.040 | 2.84 | 8.27 | 47.6 | 66.7 | 10.3 | 0.74 | 6.34 |
+| tt 27 C | 62.61 | 192.2 | 54.2 | 1.145 |  | 9.89 | 47.5 | 66.8 | 11.1 | 1.16 | 6.91 |
+| tt 125 C | 52.86 | 153.4 | 51.0 | 1.281 | 2.59 | 12.22 | 46.3 | 57.8 | 12.2 | 3.61 | 6.90 |
+| ss -40 C | 61.23 | 146.8 | 57.7 | 0.915 | 2.89 | 8.78 | 43.5 | 51.6 | 11.2 | 0.86 | 3.86 |
+| ss 27 C | 61.99 | 162.0 | 61.7 | 1.028 |  | 10.38 | 44.3 | 57.3 | 12.1 | 1.05 | 6.95 |
+| ss 125 C | 58.77 | 144.9 | 59.1 | 1.155 | 2.82 | 12.84 | 44.5 | 54.3 | 13.4 | 2.15 | 7.38 |
+| ff -40 C | 64.09 | 246.1 | 48.9 | 1.175 | 2.77 | 7.86 | 50.3 | 78.0 | 9.5 | 0.86 | 6.58 |
+| ff 27 C | 59.05 | 209.4 | 45.5 | 1.279 |  | 9.47 | 49.4 | 72.0 | 10.3 | 1.54 | 6.36 |
+| ff 125 C | 44.38 | 144.5 | 46.4 | 1.456 | 2.29 | 11.89 | 45.2 | 55.1 | 11.7 | 6.87 | 6.37 |
 
-It fails the gain row at 9 points (worst 46.01 dB at ff, 125 C), the UGF row at 5 points (worst 150.7 MHz at ss, 125 C), the phase margin row at 7 points (worst 42.5 degrees at ff, -40 C), and the supply row at 2 points (worst 1.516 mA at ff, 125 C). The offset row (1.59 mV at ss, 125 C), the noise row (9.95 nV/rtHz at ss, 125 C) and the PSRR row (37.0 dB at ss, 125 C) hold. Without the parasitic set the worst UGF reads 2.0 MHz and the worst margin 1.2 degrees above the study's, and the worst gain is the same. The offset row is 40 Monte Carlo samples a point, 1.59 mV at worst against the study's estimate of 1.81 mV.
+It fails the gain row at 4 points (worst 44.38 dB at ff, 125 C), the UGF row at 6 points (worst 144.5 MHz at ff, 125 C) and the phase margin row at 5 points (worst 45.5 degrees at ff, 27 C). The supply row (1.456 mA at ff, 125 C), the offset row (2.89 mV at ss, -40 C), the noise row (12.84 nV/rtHz at ss, 125 C) and the PSRR row (43.5 dB at ss, -40 C) hold. Without the parasitic set the worst UGF reads 3.0 MHz and the worst margin 1.9 degrees above the study's, and the worst gain is the same. The offset row's 2.89 mV from 40 samples stands against the study's estimate of 2.90 mV.
 
-The loop of D at VCM minus and plus 50 mV, from brelay.bench's loop bench with VCM moved, 2026-12-20:
+The loop of B at VCM minus and plus 50 mV, from `python -m brelay.bench benches/loop.sp --variant b --corner C --temp T --vcm-shift -0.05` (and 0.05), 2026-12-21:
 
-| Point | Gain (dB), -50 mV | UGF (MHz), -50 mV | PM (deg), -50 mV | Gain (dB), +50 mV | UGF (MHz), +50 mV | PM (deg), +50 mV |
+| Point | Gain at -50 mV (dB) | UGF (MHz) | PM (deg) | Gain at +50 mV (dB) | UGF (MHz) | PM (deg) |
 |---|---|---|---|---|---|---|
-| tt -40 C | 53.39 | 233.7 | 46.6 | 49.03 | 229.7 | 46.8 |
-| tt 27 C | 52.43 | 194.4 | 49.6 | 48.92 | 192.7 | 49.4 |
-| tt 125 C | 49.81 | 165.7 | 55.9 | 47.50 | 166.2 | 55.3 |
-| ss -40 C | 52.34 | 211.8 | 49.8 | 43.51 | 201.6 | 52.1 |
-| ss 27 C | 51.89 | 177.3 | 52.9 | 44.43 | 170.7 | 54.1 |
-| ss 125 C | 50.72 | 150.8 | 58.5 | 45.21 | 147.8 | 58.8 |
-| ff -40 C | 53.26 | 251.9 | 42.6 | 51.96 | 254.1 | 42.3 |
-| ff 27 C | 51.72 | 209.7 | 46.1 | 50.83 | 212.1 | 45.5 |
-| ff 125 C | 45.76 | 180.3 | 54.1 | 45.88 | 183.8 | 52.9 |
+| tt -40 C | 65.38 | 133.9 | 59.7 | 62.40 | 249.2 | 54.2 |
+| tt 27 C | 63.02 | 145.9 | 56.9 | 61.25 | 217.2 | 52.8 |
+| tt 125 C | 54.08 | 130.3 | 52.5 | 51.78 | 164.1 | 51.0 |
+| ss -40 C | 61.30 | 89.9 | 58.9 | 60.15 | 192.7 | 55.8 |
+| ss 27 C | 62.79 | 113.4 | 63.9 | 60.32 | 194.4 | 59.5 |
+| ss 125 C | 59.70 | 114.4 | 60.8 | 57.26 | 163.3 | 58.0 |
+| ff -40 C | 64.19 | 180.0 | 52.5 | 63.39 | 277.5 | 47.5 |
+| ff 27 C | 59.59 | 173.5 | 47.6 | 58.41 | 224.0 | 45.4 |
+| ff 125 C | 45.42 | 131.6 | 46.7 | 43.68 | 148.4 | 47.1 |
 
-### B, VCM 0.705 V
+The UGF follows VCM, 90 to 193 MHz at ss, -40 C across the 100 mV, because the tail's bias unit (bias.XMOUT1_1) is under its 50 mV at most points and its current moves with the pair's common source.
+
+### A, VCM 0.755 V
 
 | Point | Gain (dB) | UGF (MHz) | PM (deg) | Idd (mA) | Offset (mV) | Noise (nV/rtHz) | PSRR (dB) | Slew (V/us) | Settling (ns) | Static error (mV) | RZ gm6 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt -40 C | 68.36 | 239.1 | 49.9 | 0.848 | 1.56 | 6.05 | 48.1 | 77.5 | 8.8 | 0.23 | 6.97 |
-| tt 27 C | 68.65 | 203.7 | 48.9 | 0.947 |  | 7.54 | 47.0 | 71.7 | 10.2 | 0.36 | 7.38 |
-| tt 125 C | 63.68 | 141.4 | 53.9 | 1.097 | 1.45 | 9.89 | 45.1 | 55.7 | 9.1 | 1.03 | 7.43 |
-| ss -40 C | 67.32 | 195.4 | 59.0 | 0.738 | 1.65 | 6.16 | 46.5 | 68.3 | 6.4 | 0.19 | 5.49 |
-| ss 27 C | 68.61 | 238.3 | 44.4 | 0.836 |  | 7.63 | 45.6 | 73.0 | 12.9 | 0.31 | 8.33 |
-| ss 125 C | 67.05 | 170.7 | 54.4 | 0.958 | 1.55 | 10.01 | 43.8 | 62.7 | 11.7 | 0.58 | 8.61 |
-| ff -40 C | 68.84 | 227.2 | 43.9 | 0.976 | 1.49 | 5.96 | 49.7 | 78.0 | 6.8 | 0.27 | 6.17 |
-| ff 27 C | 67.59 | 185.6 | 43.7 | 1.085 |  | 7.47 | 48.5 | 67.0 | 8.2 | 0.48 | 6.26 |
-| ff 125 C | 58.55 | 122.7 | 47.7 | 1.332 | 1.34 | 9.89 | 46.0 | 47.3 | 8.8 | 2.38 | 6.42 |
+| tt -40 C | 60.59 | 216.3 | 56.2 | 1.128 | 1.87 | 7.05 | 58.5 | 104.8 | 30.1 | 0.05 |  |
+| tt 27 C | 58.62 | 185.8 | 55.1 | 1.157 |  | 8.69 | 56.2 | 99.1 | 30.7 | 0.17 |  |
+| tt 125 C | 52.95 | 146.6 | 53.6 | 1.182 | 1.68 | 11.05 | 51.4 | 86.5 | 22.2 | 0.51 |  |
+| ss -40 C | 54.94 | 164.8 | 66.3 | 1.063 | 2.02 | 7.30 | 52.8 | 93.8 | 24.9 | 0.16 |  |
+| ss 27 C | 53.71 | 143.4 | 65.6 | 1.106 |  | 8.98 | 48.2 | 90.1 | 24.7 | 0.56 |  |
+| ss 125 C | 51.40 | 119.0 | 64.4 | 1.142 | 1.83 | 11.38 | 44.0 | 81.2 | 23.0 | 0.98 |  |
+| ff -40 C | 61.99 | 273.6 | 39.1 | 1.190 | 1.75 | 6.85 | 61.0 | 108.9 | 32.6 | 0.04 |  |
+| ff 27 C | 58.78 | 225.1 | 39.7 | 1.204 |  | 8.46 | 58.7 | 101.3 | 30.9 | 0.09 |  |
+| ff 125 C | 48.85 | 163.2 | 40.7 | 1.224 | 1.52 | 10.83 | 52.5 | 85.4 | 18.9 | 0.48 |  |
 
-It fails the gain row at 1 point (worst 58.55 dB at ff, 125 C), the UGF row at 5 points (worst 122.7 MHz at ff, 125 C), and the phase margin row at 8 points (worst 43.7 degrees at ff, 27 C). The supply row (1.332 mA at ff, 125 C), the offset row (1.65 mV at ss, -40 C), the noise row (10.01 nV/rtHz at ss, 125 C) and the PSRR row (43.8 dB at ss, 125 C) hold.
-
-### Noise and PSRR of the other two
-
-From the noise and PSRR benches at the nine points through brelay.bench, 2026-12-20. A: worst noise 11.27 nV/rtHz at ss, 125 C, worst PSRR 45.9 dB at ss, 125 C. C: worst noise 25.68 nV/rtHz at ff, 125 C, worst PSRR 31.9 dB at ff, 125 C.
+It fails the gain row at 7 points (worst 48.85 dB at ff, 125 C), the UGF row at 6 points (worst 119.0 MHz at ss, 125 C) and the phase margin row at 4 points (worst 39.1 degrees at ff, -40 C). The supply row (1.224 mA at ff, 125 C), the offset row (2.02 mV at ss, -40 C), the noise row (11.38 nV/rtHz at ss, 125 C) and the PSRR row (44.0 dB at ss, 125 C) hold. Without the parasitic set the worst margin reads 5.2 degrees above the study's.
 
 ## Rows out of reach
 
-No candidate of 16,000 holds the study's constraints, and the best of every topology misses the gain, UGF and phase margin rows on the schematic. The four topologies are the recorded attempts that change the design, with the first hand sizing before them. Each row's figures are the study's, with the parasitic set.
+No candidate of the 16,000 of this run, nor of the 16,000 of the earlier one, holds the study's constraints, and the best of every topology misses the gain, UGF and phase margin rows on the schematic. The topologies of both runs, C's remedy among them, are the recorded attempts that change the design, with the first hand sizing before them. Each row's figures are the study's, with the parasitic set.
 
 | Attempt | Change | Worst gain (dB) | Worst UGF (MHz) | Worst PM (deg) | Binding |
 |---|---|---|---|---|---|
 | hand B (VCM 0.9 V, no parasitic set) | direct compensation with tracking nulling, hand densities | 38.86 | 143.9 | 46.8 | gain at ff, 125 C |
-| study A, candidate 1123 | indirect compensation | 52.63 | 111.2 | 33.8 | UGF at ss, 125 C |
-| study B, candidate 3972 | direct compensation with tracking nulling | 58.55 | 120.2 | 42.2 | UGF at ff, 125 C |
-| study C, candidate 65 | flipped, PMOS pair | 39.47 | 83.2 | 31.8 | UGF at ss, -40 C |
-| study D, candidate 2242 | native pair, plain load and sink, native MZ with its gate at VDD | 46.01 | 148.7 | 41.3 | UGF at ss, 125 C |
+| A, earlier run, candidate 1123 | indirect compensation | 52.63 | 111.2 | 33.8 | UGF at ss, 125 C |
+| A, candidate 1713 | indirect compensation | 48.85 | 119.2 | 33.9 | UGF at ss, 125 C |
+| B, earlier run, candidate 3972 | direct compensation with tracking nulling | 58.55 | 120.2 | 42.2 | UGF at ff, 125 C |
+| B, candidate 223 | direct compensation with tracking nulling | 44.38 | 141.5 | 43.6 | UGF at ff, 125 C |
+| C, earlier run, candidate 65 | flipped, PMOS pair with its well on the tail | 39.47 | 83.2 | 31.8 | UGF at ss, -40 C |
+| C, candidate 35 | flipped, the well from its replica (R13) | 52.84 | 74.9 | 33.9 | UGF at ss, 125 C |
+| D, earlier run, candidate 2242 | native pair, plain load and sink, native MZ with its gate at VDD | 46.01 | 148.7 | 41.3 | UGF at ss, 125 C |
+| D, candidate 1982 | native pair, plain load and sink, replica-biased MZ | 34.54 | 102.9 | 29.5 | UGF at ff, 125 C |
 
-The two best topologies fail on opposite rows. B keeps its first stage cascoded on both sides and reaches 58.55 dB at ff, 125 C, but only 120.2 MHz there; D, with a native pair and a plain load, holds its UGF to 148.7 MHz at worst but its gain to 46 dB. Both stand at the headroom limit of finding R12: the first-stage output sits at VDD minus VSG6, which moves by about 0.47 V over the nine points, and each best candidate has a device under its 50 mV at its worst point (B's load input at ff, 125 C; D's pair cascode at ss and its VBN diode at ff, 125 C), so every best candidate has an empty window. The UGF and phase margin rows then trade against each other across a spread of about 1.8 in gm1 over CC between ss, 125 C and ff, -40 C (finding R2): raising the UGF at its worst point costs margin at ff, -40 C or ff, 27 C, where B and D end at 42.2 and 41.3 degrees. From 1,200 to 4,000 candidates the best objective moved for B from -0.498 to -0.399, D from -0.292 to -0.257, and not for A and C. The rows stay on signoff/pending with the figures above, and no limit is eased.
+No attempt holds the gain, UGF or phase margin row at every point. The best worst-case gain is the earlier B's 58.55 dB, at 120.2 MHz. The best worst-case UGF is the earlier D's 148.7 MHz, at 46.01 dB. Every best candidate stands at the headroom limit of finding R12: the first-stage output sits at VDD minus VSG6, which moves by about 0.47 V over the nine points, each best has a device under its 50 mV at its worst point, and so each has an empty window. The UGF and phase margin rows then trade across a spread of about 1.8 in gm1 over CC between ss, 125 C and ff, -40 C (finding R2). C's replica well narrows the pair's VSG spread but leaves the tail in triode, and its figures are optimistic by the junction current that our netlists leave out. The two runs also show that the sampler's path alone moves D's best by 0.23 in the objective (finding R41), so these attempts bound what this search found, not what the topologies can reach. The rows stay on signoff/pending with the figures above, and no limit is eased.
 
 ## Throughput
 
-`python -m brelay.sizing.throughput --variant a` runs the same 64 candidates (the first that the study's sampler proposes for A with seed 1) at the nine points both ways, one ngspice process at a time, and counts core-seconds of ngspice and Python together. Batched, each batch of 8 is one process a corner, as in the study. Naive, each candidate and point is a process of its own that loads the models and runs the same sweep and loop.
+`python -m brelay.sizing.throughput --variant a` runs the same 64 candidates (the first that the study's sampler proposes for A with seed 1) at the nine points both ways, one ngspice process at a time, and counts core-seconds of ngspice and Python together. Batched, each batch of 8 is one process a corner, as in the study. Naive, each candidate and point is a process of its own that loads the models and runs the same sweep, loop, PSRR and noise analyses.
 
 | Way | Core-seconds | Candidate-points per core-second |
 |---|---|---|
-| batched, 8 a circuit | 349.0 | 1.650 |
-| naive, one process a candidate and point | 366.1 | 1.573 |
+| batched, 8 a circuit | 276.8 | 2.081 |
+| naive, one process a candidate and point | 302.8 | 1.902 |
 
-Batching is 1.05 times as fast as the naive runs. The models load in about 0.4 s, and the joint convergence of eight candidates in one circuit costs nearly the seven loads it saves. The naive runs also took each candidate's VCM from the batched run, so each point needed one process. A naive flow on its own needs a second process a point for the loop, once all nine windows are known, and would then cost about 230 core-seconds more (576 loads of 0.4 s). The run was made on 2026-12-20 from 16:04 on this machine, with the recorded study running beside it on the other cores. An earlier run of the same script, before the sweep wrote binary rawfiles and integrated by gear, read 1.074 batched and 1.151 naive.
+Batching is 1.09 times as fast as the naive runs. The models load in about 0.4 s, and the joint convergence of eight candidates in one circuit costs nearly the seven loads it saves. The naive runs also took each candidate's VCM from the batched run, so each point needed one process. A naive flow on its own needs a second process a point for the small-signal runs, once all nine windows are known, and would then cost about 230 core-seconds more (576 loads of 0.4 s). The run was made with the summing source's batch runner, before the last change to the noise check, which reads the same output, on 2026-12-20 from 22:28 on this machine, with a study running beside it on 7 of the 8 cores. Core-seconds move with the load beside a run, so the earlier figures of the same script compare only roughly: 1.650 batched and 1.573 naive before noise and PSRR were added (from 16:04), and 1.401 and 1.769 with the noise taken across two outputs at a time (from 22:08).
 
 ## Checks
 
 | Test | What it shows |
 |---|---|
-| tests/test_sizing_second.py | the study's loop figures and supply current at tt, 27 C against `signoff sim` of the loop and supply benches on the same sizing, within 0.5 dB, 2 percent, 1 degree and 1 percent, and its saturation margin and mirror current against an operating point of the plain netlist, within 5 mV and 1 percent |
-| tests/test_sizing_findings.py | the review's cases R1, R15, R22, R24 to R27, R32, R33 and R36 through the study's measurements; of 100 native devices in R27's Monte Carlo, the threshold sigma reads 2.98 mV against 2.74 mV estimated, and the current's sigma over gm 3.28 mV, a listed miss |
+| tests/test_sizing_second.py | the study's loop figures and supply current at tt, 27 C against `signoff sim` of the loop and supply benches on the same sizing, within 0.5 dB, 2 percent, 1 degree and 1 percent, its input noise and PSRR against the noise and PSRR benches, within 2 percent and 0.2 dB, D's input noise against the noise bench, a listed miss, and its saturation margin and mirror current against an operating point of the plain netlist, within 5 mV and 1 percent |
+| tests/test_sizing_batch.py | the noise of a batch of two against each candidate alone, within 0.1 percent, and the split of a noise table by candidate, with a part that is not finite, a silent candidate, a device whose parts miss its total and a sum that misses ngspice's own |
+| tests/test_sizing_findings.py | the review's cases R1, R13, R15, R22, R24 to R27, R32, R33 and R36 through the study's measurements; of 100 native devices in R27's Monte Carlo, the threshold sigma reads 2.98 mV against 2.74 mV estimated, and the current's sigma over gm 3.28 mV, a listed miss |
 | tests/test_sizing_study.py | the same seed and a budget of two batches give the same result.toml twice; the sampler's vectorised normal CDF within 1e-12 of Optuna's own |
 
 ## Start points
 
-sizing/hand.py sizes A and B from a current and a chosen current density for every device, from device figures simulated at tt, 27 C, and writes sizing/hand.toml (`make hand-sizing`). They were the first schematic sizing, and the study starts A and B from them. sizing/start.toml holds start points for C and D, written by hand from A's sizing with the pair, its cascodes and their replica swapped for each topology's own.
+sizing/hand.py sizes A and B from a current and a chosen current density for every device, from device figures simulated at tt, 27 C, and writes sizing/hand.toml (`make hand-sizing`). They were the first schematic sizing, and the study starts A and B from them. sizing/start.toml holds start points for C and D, written by hand from A's sizing with the pair, its cascodes and their replica swapped for each topology's own, and C's well on its replica.
