@@ -86,7 +86,7 @@ On the new path B found a better candidate than on the old (-0.293 against -0.39
 
 ### Reproduction
 
-The same study file ran twice before this run. The run from 2026-12-21 01:57, on the same sources, stopped at 03:01 after 1,536 to 2,296 candidates a topology, and this run repeats its records, figures included, candidate by candidate as far as it went. The run from 2026-12-20 22:48 differed only in the noise check, which then took a candidate with a noise part that is not finite for a failed run. Its records are the same as this run's through all 4,000 candidates of A, B and C. Its D departs in the batch of candidates 152 to 159, which the old check failed on candidate 158's noise, and that check left 1,359 of D's candidates unjudged. A, B and C of sizing/result.toml thus come out the same from two full runs. D's best, candidate 1982, lies past the 1,776 candidates that the stopped run reached, so no second run has reproduced it.
+The same study file ran twice before this run. The run from 2026-12-21 01:57, on the same sources, stopped at 03:01 after 1,536 to 2,296 candidates a topology, and this run repeats its records, figures included, candidate by candidate as far as it went. The run from 2026-12-20 22:48 differed only in the noise check, which then took a candidate with a noise part that is not finite for a failed run. Its records are the same as this run's through all 4,000 candidates of A, B and C. Its D departs in the batch of candidates 152 to 159, which the old check failed on candidate 158's noise, and that check left 1,359 of D's candidates unjudged. A, B and C of sizing/result.toml thus come out the same from two full runs. A run of D alone to 1,984 candidates (`python -m brelay.sizing.study sizing/study.toml --variants d --budget 1984 --workers 8`, 2026-12-21 from 06:16) gave the same records through candidate 1982, D's best, so every best of sizing/result.toml has come out of two runs.
 
 ### A: indirect compensation
 
