@@ -4,7 +4,7 @@ CELLS ?=
 PAIRS := diff_pair diff_pair_small
 MIMS := mim_array mim_array_dummies
 
-.PHONY: all cells characterise check-dummies check-layout check-rings hand-sizing opamp overload signoff size test unit
+.PHONY: all cells characterise check-dummies check-layout check-rings hand-sizing opamp overload signoff size tables test unit
 
 all: cells opamp signoff
 
@@ -23,6 +23,10 @@ hand-sizing:
 WORKERS ?= 2
 size:
 	$(PYTHON) -m brelay.sizing.study sizing/study.toml --workers $(WORKERS)
+
+# gm/ID tables of the three devices at the nine points into build/tables, WORKERS ngspice processes side by side
+tables:
+	$(PYTHON) -m brelay.sizing.tables --workers $(WORKERS)
 
 check-layout: cells
 	$(MAKE) -k --no-print-directory check-rings check-dummies

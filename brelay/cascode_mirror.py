@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from . import tech
 from .draw import Drawing, cuts, grow, snap
 from .guard_ring import draw_ring
-from .mosfet import RING_MARGIN
+from .mosfet import RING_MARGIN, diffusion
 from .netlist import Subckt
 from .tech import BUS, VIA, VIA_PAD
 
@@ -106,19 +106,26 @@ def netlist(name, params):
     model = check(params)
     subckt = Subckt(name, ports(params))
     plain = {names(params)[output] for output in params.plain}
+    # The junctions are a mosfet's of as many fingers. In the main row the outer source columns belong to the
+    # dummies, so each main device's lines give one source column more than it draws, all on RAIL.
     for drain, count in zip(names(params), units(params)):
         inner = drain if drain in plain else f"D{drain}"
-        for finger in range(count * params.fingers):
+        fingers = count * params.fingers
+        junctions = diffusion(params.model, params.w, params.l, fingers)
+        for finger in range(fingers):
             subckt.device(f"M{drain}_{finger + 1}", (inner, "IN", "RAIL", "RAIL"), model.spice,
-                          w=params.w, l=params.l)
+                          w=params.w, l=params.l, **junctions)
     for drain, count in zip(names(params), units(params)):
         if drain in plain:
             continue
-        for finger in range(count * params.fingers):
+        fingers = count * params.fingers
+        junctions = diffusion(params.model, params.cascode_w, params.cascode_l, fingers)
+        for finger in range(fingers):
             subckt.device(f"MC{drain}_{finger + 1}", (drain, "VC", f"D{drain}", "RAIL"), model.spice,
-                          w=params.cascode_w, l=params.cascode_l)
+                          w=params.cascode_w, l=params.cascode_l, **junctions)
+    alone = diffusion(params.model, params.w, params.l, 1)
     for dummy in range(2):
-        subckt.device(f"MD{dummy + 1}", ("RAIL",) * 4, model.spice, w=params.w, l=params.l)
+        subckt.device(f"MD{dummy + 1}", ("RAIL",) * 4, model.spice, w=params.w, l=params.l, **alone)
     return subckt
 
 

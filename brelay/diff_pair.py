@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from . import tech
 from .draw import Drawing, cuts, grow, snap
 from .guard_ring import draw_ring
-from .mosfet import RING_MARGIN
+from .mosfet import RING_MARGIN, diffusion
 from .netlist import Subckt
 from .tech import BUS, VIA, VIA_PAD
 
@@ -57,12 +57,16 @@ def rows(fingers):
 def netlist(name, params):
     """B is the substrate for an NMOS pair and the pair's own well for a PMOS pair; the dummies are tied to it."""
     model = check(params)
+    # The junctions are a mosfet's of as many fingers. The rows drawn here end in drains, so each device draws
+    # one drain column more and one source column less than its lines give.
+    junctions = diffusion(params.model, params.w, params.l, params.fingers)
+    alone = diffusion(params.model, params.w, params.l, 1)
     subckt = Subckt(name, list(PORTS))
     for device, nets in (("M1", ("D1", "G1", "S", "B")), ("M2", ("D2", "G2", "S", "B"))):
         for finger in range(params.fingers):
-            subckt.device(f"{device}_{finger + 1}", nets, model.spice, w=params.w, l=params.l)
+            subckt.device(f"{device}_{finger + 1}", nets, model.spice, w=params.w, l=params.l, **junctions)
     for dummy in range(4):
-        subckt.device(f"MD{dummy + 1}", ("B", "B", "B", "B"), model.spice, w=params.w, l=params.l)
+        subckt.device(f"MD{dummy + 1}", ("B", "B", "B", "B"), model.spice, w=params.w, l=params.l, **alone)
     return subckt
 
 

@@ -1,5 +1,7 @@
 from dataclasses import dataclass
 
+import numpy as np
+
 from . import tech
 from .draw import Drawing, cuts, grow, snap
 from .guard_ring import draw_ring
@@ -30,12 +32,68 @@ def check(params):
     return model
 
 
+def column_widths(rules):
+    """Width of an end column and of a shared column between two gates."""
+    end = rules.licon_gate_space + rules.licon + rules.licon_diff_enclosure
+    shared = rules.licon + 2 * rules.licon_gate_space
+    return end, shared
+
+
+def _numbers(name, value, unit=" um"):
+    array = np.asarray(value)
+    if array.dtype.kind not in "iuf":
+        raise ValueError(f"{name} = {value!r}: must be a number")
+    array = array.astype(float)
+    bad = array[~np.isfinite(array)]
+    if bad.size:
+        raise ValueError(f"{name} = {bad.flat[0]:g}{unit}: must be a finite number")
+    return array
+
+
+def diffusion(model, w, l, fingers):
+    """Drain and source area (um2) and perimeter (um) of one finger, as draw_device draws them.
+
+    The perimeter holds the gate edge, as the kit's models (permod = 1) and Magic's extraction count it. A
+    column between two gates is shared by both fingers, and every finger takes the mean of its device, so the
+    finger lines stay alike. Works elementwise on arrays.
+    """
+    end, shared = column_widths(tech.model(model).rules)
+    w, l, fingers = _numbers("w", w), _numbers("l", l), _numbers("fingers", fingers, unit="")
+    for name, value in (("w", w), ("l", l)):
+        bad = value[value <= 0]
+        if bad.size:
+            raise ValueError(f"{name} = {bad.flat[0]:g} um: must be positive")
+    bad = fingers[(fingers < 1) | (fingers != np.round(fingers))]
+    if bad.size:
+        raise ValueError(f"fingers = {bad.flat[0]:g}: must be a whole number of 1 or more")
+    w, l, fingers = np.broadcast_arrays(w, l, fingers)
+
+    # COLUMNS OF EACH KIND
+    # Columns alternate source and drain from the left, so an even count ends in sources at both ends.
+    source_ends = 1 + (fingers % 2 == 0)
+    drain_ends = 2 - source_ends
+    sources_inside = (fingers - 1) // 2
+    drains_inside = fingers // 2
+
+    # ONE FINGER'S SHARE
+    found = {
+        "ad": (drain_ends * end + drains_inside * shared) * w / fingers,
+        "as": (source_ends * end + sources_inside * shared) * w / fingers,
+        "pd": (drain_ends * 2 * (end + w) + drains_inside * 2 * (shared + w)) / fingers,
+        "ps": (source_ends * 2 * (end + w) + sources_inside * 2 * (shared + w)) / fingers,
+    }
+    if w.ndim == 0:
+        return {key: float(value) for key, value in found.items()}
+    return found
+
+
 def netlist(name, params, ports=PORTS):
     """One line a finger, so each finger draws its own mismatch."""
     model = check(params)
+    junctions = diffusion(params.model, params.w, params.l, params.fingers)
     subckt = Subckt(name, list(ports))
     for finger in range(params.fingers):
-        subckt.device(f"M{finger + 1}", ports, model.spice, w=params.w, l=params.l)
+        subckt.device(f"M{finger + 1}", ports, model.spice, w=params.w, l=params.l, **junctions)
     return subckt
 
 
@@ -47,8 +105,7 @@ def draw_device(drawing, params, nets=PORTS):
     d, g, s, _ = nets
 
     # DIFFUSION AND GATES
-    contact_gap = rules.licon + 2 * rules.licon_gate_space
-    end = rules.licon_gate_space + rules.licon + rules.licon_diff_enclosure
+    end, contact_gap = column_widths(rules)
     pitch = l + contact_gap
     length = 2 * end + fingers * l + (fingers - 1) * contact_gap
     drawing.box(tech.DIFF, 0, 0, length, w)

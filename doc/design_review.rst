@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the Miller op-amp and its primitives was reviewed before design work by reading and by short ngspice runs on the kit's combined models. Eleven findings came out of it (R1 to R11). Hand-sizing runs at all nine corner points after the first primitives added R12 to R14, and the topology search that answers R12 and R13 had a review of its own, by reading and one operating-point run, which added R15 to R19. A second reading of the plan added case S1, and the later reviews added R20 to R40. Every fix is carried in the plan. No limit of the specification was eased.
+The plan of the Miller op-amp and its primitives was reviewed before design work by reading and by short ngspice runs on the kit's combined models. Eleven findings came out of it (R1 to R11). Hand-sizing runs at all nine corner points after the first primitives added R12 to R14, and the topology search that answers R12 and R13 had a review of its own, by reading and one operating-point run, which added R15 to R19. A second reading of the plan added case S1, the later reviews added R20 to R40, and the review of the sizing study added R41 to R49. Every fix is carried in the plan. No limit of the specification was eased.
 
 A finding is covered once the test or run that shows it passes in CI. Until then its row stays on signoff/pending, which is named in the last column.
 
@@ -234,5 +234,62 @@ The later reviews of the plan added R20 to R40: four hand probes of further topo
      - medium
      - A candidate that fails the margin row gets no credit for its UGF.
      - tests/test_sizing_measure.py: a candidate with 17.6 degrees at one point is infeasible whatever its UGF. Covered.
+
+The review of the sizing study added R41 to R49. It was held on the study's earlier run, whose bests were B 3972 and D 2242 (doc/sizing.md). At the nine points it measured the loop figures again with a deck of its own, refined the bests of B and D by CMA-ES under a constant and a PTAT reference, swept B's nulling device and evaluated hand models on gm/ID tables, which gave R41 to R44. Its reading of the plan's change to a sizing in electrical variables, with short ngspice runs, gave R45 to R48, and its timed runs of .ci/run on clean clones gave R49. Every figure in these rows comes from the review's own runs, none from ours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - R41
+     - The study searches W, L and finger counts of about 60 parts. The earlier run's best D (46.0 dB, 148.7 MHz and 41.3 degrees at its worst points) falls short of a hand search of D under the same constraints (53.2 dB, 185.7 MHz, 47.8 degrees), and a CMA-ES refinement of 640 candidates from each best moved D's objective from -0.257 to -0.241 and B's not at all. In these coordinates the study cannot tell a row out of reach from a row it did not find.
+     - high
+     - The second search works in the variables a designer sets, which are each device's L and current density, the branch currents in reference units, CC and RZ gm6. W and fingers follow from them. Candidates are screened on gm/ID tables at the nine points, then confirmed and refined in ngspice.
+     - the reach section of doc/sizing.md, with the core-seconds each search takes to reach the recorded best of each topology. Open for the second sizing search (release:review:R41).
+   * - R42
+     - Hand models on gm/ID tables neither show the gain, UGF and phase margin rows reachable together nor rule them out. An lvt pair with cascodes on both sides of the first stage reaches 63.7 dB at ff, 125 C with M6 at L 0.35 um, and UGF and margin need 1.42 mA with the nulling zero at infinity. Each clears its row by less than the models' optimism, which takes ideal cascode gates and no cascode poles. A native pair loses 8 to 13 dB, because its low VCM starves M6 and the sink.
+     - high
+     - No row is called out of reach until our own tables and hand model give its bound in every topology, beside three SPICE attempts that change the design.
+     - the reach section of doc/sizing.md, and the pending reason of every row that stays unmet. Open for the second sizing search (release:review:R42).
+   * - R43
+     - A PTAT reference of 10 uA at 27 C on the earlier run's D narrows the UGF spread but raises the supply current at ff, 125 C, and re-sized under it by CMA-ES neither B nor D holds any loop row at all nine points.
+     - medium
+     - The reference stays a constant 10 uA, and PTAT is set aside.
+     - doc/sizing.md, which names the trial with its figures. Set aside by the plan. doc/sizing.md names the trial with the review's figures. Covered.
+   * - R44
+     - The earlier run's B with its nulling device swept from 1 to 10 fingers has at best 42 degrees of least margin, at its own 3 fingers, and its worst UGF falls from 208 to 111 MHz as the fingers rise. M6 of 346 by 0.465 um puts about 1 pF on the first-stage output, close to CC and the load, so pole splitting is weak and no RZ puts the zero on p2.
+     - medium
+     - M6's current density and length are search variables beside RZ gm6, and the hand model takes the first-stage node capacitance from the tables.
+     - B's front in the reach section of doc/sizing.md, with C1 and RZ gm6 of its best at the nine points. Open for the second sizing search (release:review:R44).
+   * - R45
+     - Tables swept at W 10 um hold only the widest bin of each lvt model (edges at 1, 3, 5 and 7 um, and 0.55 um for the PMOS), while the earlier run's candidates have fingers of 1.67 to 9.6 um. At L 0.5 um, 1 uA/um and ff, 125 C a 1 um finger read from the 10 um table is off by 1.4 to 2.7 dB of gain and up to 69 mV of VSG, against margins of 0.7 dB and 50 mV. A PMOS table that stops at VSB 0.4 V reads a load cascode at 0.55 V about 26 mV low when the lookup clamps.
+     - high
+     - One table a width bin, each device looked up at its drawn finger width, VSB to 1.2 V for every device, and a lookup outside a table raises.
+     - tests/test_sizing_tables.py: the table check at a finger width in each bin, and a lookup past a table's range, which fails. Covered.
+   * - R46
+     - The netlist writer gives no ad, as, pd or ps, and the kit's subcircuits default them to zero, so no simulation of ours has junction capacitance. With the drawn geometry the earlier run's B loses 3.9 degrees at ff, -40 C and 6.7 degrees at ss, 125 C, and its D up to 3.0 degrees and 6 MHz, against schematic margins of 1 degree and 12 MHz (R34).
+     - high
+     - One function gives each finger's diffusion area and perimeter from the primitives' geometry. The netlist writer writes ad, as, pd and ps from it, the hand model adds the junctions from it, and the layout draws the same.
+     - tests/test_diffusion.py: the writer's geometry against the drawn mosfet cell's diffusion. Covered on the schematic. The extracted figures beside the schematic ones come with the layout.
+   * - R47
+     - The screen picks its best out of a million candidates by a model whose errors run both ways, up to 2.7 dB of gain and 15 degrees of margin before R45 and R46. That best is the candidate its errors flatter most, so its figure neither bounds what ngspice can reach nor is itself reachable, and it cannot show a row out of reach.
+     - high
+     - ngspice confirms a random sample of the screen's near-feasible set as well as its top, and doc/sizing.md gives the model's error spread per row and point. A row is out of reach only if the screen's best plus the upper end of that spread still misses it.
+     - the reach section of doc/sizing.md. Open for the second sizing search (release:review:R47).
+   * - R48
+     - Optuna's CmaEsSampler draws categorical and conditional parameters with its independent sampler, so from a start with nulling_vdd compensation and a plain load only 35 of 200 trials kept that structure. It ignores Optuna's constraints, and cmaes is not a dependency, so on a clean clone the refinement stops at its first ask.
+     - medium
+     - One CMA-ES a fixed structure (topology, compensation, load and sink kind), with the constraint excesses folded into its objective, integer counts drawn with margin, and cmaes in pyproject.toml.
+     - the refinement's reproducibility test on a clean clone. Open for the second sizing search (release:review:R48).
+   * - R49
+     - .ci/run on the schematic took 13.0 min on 8 quiet cores and 67.8 min on 2 cores of a loaded machine. Signoff's runs summed 2,820 core-seconds, 1,613 of them in the step bench, which takes a 0.25 ns step across its whole transient. Every run on the extracted netlist will be several times slower (R28), so the plan's 45 min on 2 cores fails before layout.
+     - high
+     - The step bench takes a fine step only where the settling is measured, each bench's time on the first extracted netlist goes into the README, and the layout keeps its resistor mesh small. The plan's CI table takes the measured figures.
+     - the layout's timed run on 2 cores, with each bench's share. Open until the layout's timed run on 2 cores.
 
 The S1 figures come from ``ngspice -b tests/cases/loop_recrossing.sp`` (ngspice 45), run on 2026-12-19. That deck ends its crossing search with a measure that fails on purpose past the last crossing, so its log holds one ``out of interval`` error line.

@@ -51,21 +51,24 @@ def test_bad_parameter_raises_and_writes_nothing(tmp_path, changes, text):
 def test_netlist_of_small_mirror():
     assert netlist("mirror", Params("nfet_01v8_lvt", 1.0, 0.5, (2,), 2.0, 0.35, 2)).text() == (
         ".subckt mirror IN OUT1 VC RAIL\n"
-        "XMIN_1 DIN IN RAIL RAIL sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5\n"
-        "XMIN_2 DIN IN RAIL RAIL sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5\n"
-        + "".join(f"XMOUT1_{i} DOUT1 IN RAIL RAIL sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5\n" for i in range(1, 5))
-        + "XMCIN_1 IN VC DIN RAIL sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35\n"
-        "XMCIN_2 IN VC DIN RAIL sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35\n"
-        + "".join(f"XMCOUT1_{i} OUT1 VC DOUT1 RAIL sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35\n" for i in range(1, 5))
-        + "XMD1 RAIL RAIL RAIL RAIL sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5\n"
-        "XMD2 RAIL RAIL RAIL RAIL sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5\n"
+        "XMIN_1 DIN IN RAIL RAIL sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.145 as=0.29 pd=1.29 ps=2.58\n"
+        "XMIN_2 DIN IN RAIL RAIL sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.145 as=0.29 pd=1.29 ps=2.58\n"
+        + "".join(f"XMOUT1_{i} DOUT1 IN RAIL RAIL sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.145 as=0.2175 pd=1.29 "
+                  f"ps=1.935\n" for i in range(1, 5))
+        + "XMCIN_1 IN VC DIN RAIL sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.58 pd=2.29 ps=4.58\n"
+        "XMCIN_2 IN VC DIN RAIL sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.58 pd=2.29 ps=4.58\n"
+        + "".join(f"XMCOUT1_{i} OUT1 VC DOUT1 RAIL sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.435 pd=2.29 "
+                  f"ps=3.435\n" for i in range(1, 5))
+        + "XMD1 RAIL RAIL RAIL RAIL sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+        "XMD2 RAIL RAIL RAIL RAIL sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
         ".ends mirror\n"
     )
 
 
 def test_plain_output_has_no_cascode():
     text = netlist("mirror", Params("nfet_01v8_lvt", 1.0, 0.5, (2, 2), 2.0, 0.35, 2, plain=(2,))).text()
-    assert "".join(f"XMOUT2_{i} OUT2 IN RAIL RAIL sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5\n" for i in range(1, 5)) in text
+    assert "".join(f"XMOUT2_{i} OUT2 IN RAIL RAIL sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.145 as=0.2175 pd=1.29 "
+                   f"ps=1.935\n" for i in range(1, 5)) in text
     assert "XMCOUT2" not in text and "DOUT2" not in text
     assert "XMCOUT1_2 OUT1 VC DOUT1 RAIL" in text
     assert ports(Params("nfet_01v8_lvt", 1.0, 0.5, (2, 2), 2.0, 0.35, 2, plain=(2,))) == ["IN", "OUT1", "OUT2", "VC", "RAIL"]

@@ -28,14 +28,14 @@ def test_bad_parameter_raises_and_writes_nothing(tmp_path, params, text):
 def test_netlist_of_known_pair():
     assert netlist("pair", Params(2.0, 1.0, 2)).text() == (
         ".subckt pair D1 D2 G1 G2 S B\n"
-        "XM1_1 D1 G1 S B sky130_fd_pr__nfet_01v8_lvt w=2 l=1\n"
-        "XM1_2 D1 G1 S B sky130_fd_pr__nfet_01v8_lvt w=2 l=1\n"
-        "XM2_1 D2 G2 S B sky130_fd_pr__nfet_01v8_lvt w=2 l=1\n"
-        "XM2_2 D2 G2 S B sky130_fd_pr__nfet_01v8_lvt w=2 l=1\n"
-        "XMD1 B B B B sky130_fd_pr__nfet_01v8_lvt w=2 l=1\n"
-        "XMD2 B B B B sky130_fd_pr__nfet_01v8_lvt w=2 l=1\n"
-        "XMD3 B B B B sky130_fd_pr__nfet_01v8_lvt w=2 l=1\n"
-        "XMD4 B B B B sky130_fd_pr__nfet_01v8_lvt w=2 l=1\n"
+        "XM1_1 D1 G1 S B sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.29 as=0.58 pd=2.29 ps=4.58\n"
+        "XM1_2 D1 G1 S B sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.29 as=0.58 pd=2.29 ps=4.58\n"
+        "XM2_1 D2 G2 S B sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.29 as=0.58 pd=2.29 ps=4.58\n"
+        "XM2_2 D2 G2 S B sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.29 as=0.58 pd=2.29 ps=4.58\n"
+        "XMD1 B B B B sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+        "XMD2 B B B B sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+        "XMD3 B B B B sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+        "XMD4 B B B B sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
         ".ends pair\n"
     )
 
@@ -46,7 +46,7 @@ def test_netlist_counts_and_sizes(fingers):
     assert len(lines) == 2 * fingers + 4
     assert sum(line.split()[1:5] == ["D1", "G1", "S", "B"] for line in lines) == fingers
     assert sum(line.split()[1:5] == ["D2", "G2", "S", "B"] for line in lines) == fingers
-    assert all(line.endswith("w=3 l=0.5") for line in lines)
+    assert all(" w=3 l=0.5 ad=" in line for line in lines)
 
 
 @pytest.mark.parametrize("fingers, upper", [(2, "AB"), (4, "ABBA"), (6, "ABBAAB"), (8, "ABBAABBA")])

@@ -42,15 +42,15 @@ def test_netlist_of_known_device():
     text = netlist("m6", Params("pfet_01v8_lvt", 5.0, 0.35, 2)).text()
     assert text == (
         ".subckt m6 D G S B\n"
-        "XM1 D G S B sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35\n"
-        "XM2 D G S B sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35\n"
+        "XM1 D G S B sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=0.725 as=1.45 pd=5.29 ps=10.58\n"
+        "XM2 D G S B sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=0.725 as=1.45 pd=5.29 ps=10.58\n"
         ".ends m6\n"
     )
 
 
 @pytest.mark.parametrize("w, l, text", [(1009.995, 20.195, "w=1009.995 l=20.195"), (0.425, 0.355, "w=0.425 l=0.355")])
 def test_netlist_keeps_every_grid_digit(w, l, text):
-    assert netlist("m", Params("nfet_01v8_lvt", w, l, 1)).lines[0].endswith(text)
+    assert f" {text} ad=" in netlist("m", Params("nfet_01v8_lvt", w, l, 1)).lines[0]
 
 
 def test_drawn_gates_match_parameters():

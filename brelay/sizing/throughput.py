@@ -9,7 +9,7 @@ import time
 
 from .. import models, opamp
 from ..models import ROOT
-from . import batch, study
+from . import batch, model, study
 
 COUNT = 64
 
@@ -67,17 +67,33 @@ def naive(found, folder, parasitics, vcms):
     return failed
 
 
+def modelled(found, parasitics):
+    """The hand model on the same candidates, one vectorised call a structure."""
+    groups = {}
+    for candidate in found:
+        groups.setdefault(model.structure(candidate.variant, candidate.sizing), []).append(candidate)
+    results = {}
+    for group in groups.values():
+        for candidate, result in zip(group, model.evaluate(group[0].variant, [c.sizing for c in group], parasitics)):
+            results[candidate.index] = result
+    return results
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m brelay.sizing.throughput",
-                                     description="the same candidates at the nine points, batched and naive")
+                                     description="the same candidates at the nine points, batched and naive, or "
+                                                 "batched and on the hand model")
     parser.add_argument("--variant", default="a")
     parser.add_argument("--count", type=int, default=COUNT)
     parser.add_argument("--out", default=ROOT / "build" / "throughput", type=pathlib.Path)
+    parser.add_argument("--model", action="store_true", help="the hand model against the batched runs, no naive")
     args = parser.parse_args(argv)
     config = study.read()
     shutil.rmtree(args.out, ignore_errors=True)  # a folder of an earlier run would stop the naive runs
     found = candidates(config, args.variant, args.count)
     points = len(found) * 9
+    if args.model:
+        return compare_model(args, config, found, points)
 
     start, clock = core_seconds(), time.monotonic()
     results = batched(found, config["batch"], args.out / "batched", config["parasitics"])
@@ -94,6 +110,25 @@ def main(argv=None):
               "naive_core_s": round(naive_cost, 1), "naive_wall_s": round(naive_wall, 1),
               "batched_per_core_s": round(points / batched_cost, 3), "naive_per_core_s": round(points / naive_cost, 3),
               "ratio": round(naive_cost / batched_cost, 2), "naive_failed_runs": failed,
+              "unjudged_batched": sum(isinstance(result, str) for result in results.values())}
+    print(json.dumps(report, indent=1))
+    return 0
+
+
+def compare_model(args, config, found, points):
+    start, clock = core_seconds(), time.monotonic()
+    results = batched(found, config["batch"], args.out / "batched", config["parasitics"])
+    batched_cost, batched_wall = core_seconds() - start, time.monotonic() - clock
+
+    start, clock = core_seconds(), time.monotonic()
+    modelled(found, config["parasitics"])
+    model_cost, model_wall = core_seconds() - start, time.monotonic() - clock
+
+    report = {"variant": args.variant, "candidates": len(found), "points": points, "batch": config["batch"],
+              "batched_core_s": round(batched_cost, 1), "batched_wall_s": round(batched_wall, 1),
+              "model_core_s": round(model_cost, 1), "model_wall_s": round(model_wall, 1),
+              "batched_per_core_s": round(points / batched_cost, 3), "model_per_core_s": round(points / model_cost, 3),
+              "ratio": round(batched_cost / model_cost, 1),
               "unjudged_batched": sum(isinstance(result, str) for result in results.values())}
     print(json.dumps(report, indent=1))
     return 0

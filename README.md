@@ -9,13 +9,13 @@ Brelay is a Python library of SKY130 layout primitives and the two-stage Miller 
 | `make` | builds every GDS, netlist and view into build/ and runs `signoff run signoff/miller_opamp.toml` |
 | `make test` | runs the unit tests and the layout checks, then `signoff run signoff/miller_opamp.toml` whole, and prints signoff/pending |
 
-`make opamp` writes the op-amp's netlists and bench parameter files alone, `make size WORKERS=8` reruns the recorded sizing study from sizing/study.toml on 8 cores and rewrites sizing/result.toml (WORKERS is the number of ngspice processes side by side, 2 by default; the recorded run's time is in doc/sizing.md), `make hand-sizing` reruns sizing/hand.py, which rewrites the study's start points in sizing/hand.toml, and `make overload` runs the overload-recovery deck on the chosen variant at tt and 27 C.
+`make opamp` writes the op-amp's netlists and bench parameter files alone, `make tables WORKERS=4` writes the gm/ID tables of the three devices at the nine points into build/tables (about 1 GB, never committed), from which the hand model of brelay/sizing/model.py reads, `make size WORKERS=8` reruns the recorded sizing study from sizing/study.toml on 8 cores and rewrites sizing/result.toml (WORKERS is the number of ngspice processes side by side, 2 by default; the recorded run's time is in doc/sizing.md), `make hand-sizing` reruns sizing/hand.py, which rewrites the study's start points in sizing/hand.toml, and `make overload` runs the overload-recovery deck on the chosen variant at tt and 27 C.
 
 `.ci/run` installs what these need into a venv inside the clone and calls `make test`.
 
 ## Tools
 
-The project needs ngspice, Magic, Netgen, KLayout and the SKY130A PDK under `$PDK_ROOT`, Python 3.11 with the klayout module, NumPy, Optuna and SciPy (from the package registry, through pyproject.toml), and the sign-off command `signoff`. Every simulation of ours loads the kit's combined models (libs.tech/combined) file by file, as signoff's own run decks do, through brelay/models.py, which takes a corner of the locked limits and swaps in its resistor and capacitor corner. The older libs.tech/ngspice library is not used, because it holds the native device in nine discrete bins only, so mosfet_nat cannot be simulated with it (design review table, finding R14). The specification's limits are a locked copy in signoff/miller_opamp.limits.toml, and signoff/miller_opamp.toml configures the run. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, a row for each figure, cell, bench, view or fault that is not met or not built yet. No release is cut while that list holds a row.
+The project needs ngspice, Magic, Netgen, KLayout and the SKY130A PDK under `$PDK_ROOT`, Python 3.11 with the klayout module, NumPy, Optuna and SciPy (from the package registry, through pyproject.toml), and the sign-off command `signoff`. pygmid was tried for the table lookup and is not used: it reads a table of one width, interpolates on every combination of its inputs and extrapolates past the sweep, and its own sweep drives Spectre only. brelay/sizing/tables.py sweeps with ngspice and the kit's combined models, keeps the model bins apart, looks up each device at its own L, finger width and bias, and raises outside the table. Every simulation of ours loads the kit's combined models (libs.tech/combined) file by file, as signoff's own run decks do, through brelay/models.py, which takes a corner of the locked limits and swaps in its resistor and capacitor corner. The older libs.tech/ngspice library is not used, because it holds the native device in nine discrete bins only, so mosfet_nat cannot be simulated with it (design review table, finding R14). The specification's limits are a locked copy in signoff/miller_opamp.limits.toml, and signoff/miller_opamp.toml configures the run. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, a row for each figure, cell, bench, view or fault that is not met or not built yet. No release is cut while that list holds a row.
 
 ## Primitives
 
@@ -35,7 +35,7 @@ Layers, rules, device markers and model bins are kept in brelay/tech.py. A param
 | pfet_01v8_lvt | 0.42 to 1010 um | 0.35 to 20.2 um |
 | nfet_03v3_nvt | 0.42 to 101 um | 0.5 to 0.908 um |
 
-The mosfet netlist has one line a finger, so that each finger draws its own mismatch sample. doc/primitives.md describes the cascode mirror and the MiM array, with the mirror's characterisation (`make characterise`) and the array's capacitance at each corner.
+The mosfet netlist has one line a finger, so that each finger draws its own mismatch sample. Every finger line carries ad, as, pd and ps from `brelay.mosfet.diffusion`, the drain and source area and perimeter of one finger as the mosfet primitive draws them, because the kit's subcircuits default them to zero (design review, finding R46). The perimeter includes the gate edge, as the kit's models (permod = 1) and Magic's extraction count it. A shared column is split between its two fingers and each finger takes its device's mean, so parallel fingers still merge. diff_pair and cascode_mirror use the same function. The netlist gives each pair device one drain column less and one source column more than it draws, and each main device of the mirror one source column more, on RAIL, so the pair's drains carry a third to a half less junction in the netlist than drawn until the layout shares one finger row. doc/primitives.md describes the cascode mirror and the MiM array, with the mirror's characterisation (`make characterise`) and the array's capacitance at each corner.
 
 ### Differential pair
 
@@ -54,7 +54,7 @@ brelay/offset.py estimates the pair's input offset sigma as sqrt(2) Avt / sqrt(W
 
 ## Op-amp
 
-brelay/opamp.py writes the subcircuit miller_opamp from sizing/result.toml for every topology the sizing holds (A, B, C and D), into build/netlist/miller_opamp_VARIANT.spice, with the variant's bench parameters in params_VARIANT.spice. The op-amp is one subcircuit call a primitive instance, and each called subcircuit is written by that primitive's own netlist function, so only the kit's devices appear. The same writer writes every candidate of the sizing study, with parallel fingers merged as mult equal to m and the study's parasitic set added. The layout has not been drawn yet, so signoff holds the rows to the schematic of the variant named in signoff/miller_opamp.toml, the chosen B (`-D variant=a` runs another). doc/sizing.md gives the study, the topologies and their figures at the nine corner points.
+brelay/opamp.py writes the subcircuit miller_opamp from sizing/result.toml for every topology the sizing holds (A, B, C and D), into build/netlist/miller_opamp_VARIANT.spice, with the variant's bench parameters in params_VARIANT.spice. The op-amp is one subcircuit call a primitive instance, and each called subcircuit is written by that primitive's own netlist function, so only the kit's devices appear. The same writer writes every candidate of the sizing study, with parallel fingers merged as mult equal to m and the study's parasitic set added. The layout has not been drawn yet, so signoff holds the rows to the schematic of the variant named in signoff/miller_opamp.toml, the chosen B (`-D variant=a` runs another). doc/sizing.md gives the study, the topologies and their figures at the nine corner points. brelay/sizing/model.py is a hand model of every topology on the gm/ID tables, vectorised over candidates, and brelay/sizing/electrical.py maps a candidate in electrical variables (each device's L and current density, branch currents in reference units, CC and RZ gm6) to a sizing the primitives can draw. doc/sizing.md gives the model's errors against ngspice.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -113,6 +113,10 @@ brelay/bench.py builds a run deck from a committed bench the way signoff's run d
 | tests/test_sizing_second.py | the study's DC gain, UGF and phase margin within 0.5 dB, 2 percent and 1 degree of `signoff sim` of the loop bench at tt, 27 C, its supply current within 1 percent of the supply bench, its input noise and PSRR within 2 percent and 0.2 dB of the noise and PSRR benches, D's input noise within 2 percent of the noise bench (a listed miss), and its saturation margin and mirror current against an operating point of the plain netlist |
 | tests/test_sizing_findings.py | the review's failing cases through the study's measurements: R1, R13 (C's well from its replica narrows the spread of the pair's threshold and VSG between ss, -40 C and ff, 125 C), R15, R22, R24, R25, R26, R27, R32, R33 and R36 (of R27's two native Monte Carlo cases, the current's sigma over gm is a listed miss) |
 | tests/test_sizing_area.py | the area estimate within 10 percent of eight drawn cells |
+| tests/test_diffusion.py | the diffusion function against the drain and source diffusion of the drawn mosfet cell of each model, at an even and an odd finger count, within 5 percent; ad, as, pd and ps on every finger line; one finger's drain junction in ngspice against the kit's cj and cjsw by hand, within 10 percent; a garbled width or finger count, which fails |
+| tests/test_sizing_tables.py | the lookup against ngspice at a point off the grid, at a finger width in every width bin, at ss, 125 C and ff, -40 C: id, gm, gds, cgg, vdsat and the drain and bulk rows of the capacitance matrix within 3 percent, cgg and cdg within 5 percent of the gate's and the drain's AC current; the junction against a drawn device within 5 percent; a missing, truncated, garbled or old table, an ngspice error or a value that is not finite in the sweep, and a lookup just past each limit, each of which fails naming the file or value |
+| tests/test_sizing_model.py | the hand model's loop against a two-pole chain solved by hand, within 1 percent and 0.5 degree; the capacitance matrix's charge conservation; the worst of nine points in both orders; a device 1 mV under its margin, an empty window and a point without a unity crossing, each infeasible; its circuit against the netlist writer's devices for every topology; the recorded B at tt, 27 C against `signoff sim` of the loop and supply benches, within 3 dB, 20 percent, 8 degrees and 5 percent |
+| tests/test_sizing_electrical.py | an electrical candidate whose density needs a finger under the part's least width, one past the finger rules, one whose load is left without current and one with L outside the search, each rejected with the reason; a drawn candidate whose devices give back the model's current densities within 5 percent in an ngspice operating point at tt, 27 C; RZ gm6 of the drawn nulling device within 10 percent |
 | tests/test_opamp.py | for every topology: ports, kit devices only, a diode behind every cascode gate, the compensation node, bias units as separate instances, plain tail, a PMOS pair in its own well on TAIL or on VW from its diode, a well choice on an NMOS pair or an unknown one, which fails, loading in ngspice, and a missing, garbled or out-of-bin sizing file, which writes nothing |
 
 ## Layout checks

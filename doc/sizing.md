@@ -67,7 +67,7 @@ The PSRR is the output's supply gain in dB, as the PSRR bench reads it. The outp
 
 ## Recorded run
 
-The run is the study of sizing/study.toml on this machine (8 cores), started on 2026-12-21 at 03:08 as `make size WORKERS=8`: seed 1, batches of 8, 4,000 candidates a topology, 16,000 in all, in 2 h 48 min 24 s. `python -m brelay.sizing.report` prints the tables below from the run's records in build/sizing. Every candidate was judged (no ngspice failure), and none was feasible. At some points of 35 candidates of A, 31 of B, 62 of C and 86 of D a noise part was not finite, and those points are unjudged. A topology's study is serial in its batches, so the slowest, A, set the run's length.
+The run is the study of sizing/study.toml on this machine (8 cores), started on 2026-12-21 at 03:08 as `make size WORKERS=8`: seed 1, batches of 8, 4,000 candidates a topology, 16,000 in all, in 2 h 48 min 24 s. `python -m brelay.sizing.report` prints the tables below from the run's records in build/sizing. Every candidate was judged (no ngspice failure), and none was feasible. At some points of 35 candidates of A, 31 of B, 62 of C and 86 of D a noise part was not finite, and those points are unjudged. A topology's study is serial in its batches, so the slowest, A, set the run's length. The run's netlists carried no junction geometry (finding R46), which the netlist writer has written on every finger since.
 
 | Topology | Best candidate | Objective | VCM (V) | Window | Offset estimate (mV) | Area estimate (um2) | Bleed units | Compensation |
 |---|---|---|---|---|---|---|---|---|
@@ -198,23 +198,23 @@ The best is candidate 1982: a native pair of 30 fingers of 8.6/0.505 um a side, 
 
 ## Chosen and runner-up on the schematic
 
-These are signoff's own runs of every bench on the schematic with no parasitic set, at the variant's VCM from the parameter file, read from spec/values.csv: `signoff run signoff/miller_opamp.toml -D variant=b --only spec` and `-D variant=a --only spec` on these sources and sizing/result.toml, on 2026-12-21. The offset column is the sigma of 40 samples at each of the six offset points. RZ gm6 is the nulling post script's figure where the variant has MZ.
+These are signoff's own runs of every bench on the schematic with no parasitic set, at the variant's VCM from the parameter file, read from spec/values.csv. B's table comes from `signoff run signoff/miller_opamp.toml -D variant=b --only spec` with every finger's junction geometry written (2026-12-21 from 07:46), A's and the loop at VCM plus and minus 50 mV from the runs before the geometry (2026-12-21). The offset column is the sigma of 40 samples at each of the six offset points. RZ gm6 is the nulling post script's figure where the variant has MZ.
 
 ### B, VCM 0.665 V
 
 | Point | Gain (dB) | UGF (MHz) | PM (deg) | Idd (mA) | Offset (mV) | Noise (nV/rtHz) | PSRR (dB) | Slew (V/us) | Settling (ns) | Static error (mV) | RZ gm6 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt -40 C | 64.67 | 204.7 | 56.8 | 1.040 | 2.84 | 8.27 | 47.6 | 66.7 | 10.3 | 0.74 | 6.34 |
-| tt 27 C | 62.61 | 192.2 | 54.2 | 1.145 |  | 9.89 | 47.5 | 66.8 | 11.1 | 1.16 | 6.91 |
-| tt 125 C | 52.86 | 153.4 | 51.0 | 1.281 | 2.59 | 12.22 | 46.3 | 57.8 | 12.2 | 3.61 | 6.90 |
-| ss -40 C | 61.23 | 146.8 | 57.7 | 0.915 | 2.89 | 8.78 | 43.5 | 51.6 | 11.2 | 0.86 | 3.86 |
-| ss 27 C | 61.99 | 162.0 | 61.7 | 1.028 |  | 10.38 | 44.3 | 57.3 | 12.1 | 1.05 | 6.95 |
-| ss 125 C | 58.77 | 144.9 | 59.1 | 1.155 | 2.82 | 12.84 | 44.5 | 54.3 | 13.4 | 2.15 | 7.38 |
-| ff -40 C | 64.09 | 246.1 | 48.9 | 1.175 | 2.77 | 7.86 | 50.3 | 78.0 | 9.5 | 0.86 | 6.58 |
-| ff 27 C | 59.05 | 209.4 | 45.5 | 1.279 |  | 9.47 | 49.4 | 72.0 | 10.3 | 1.54 | 6.36 |
-| ff 125 C | 44.38 | 144.5 | 46.4 | 1.456 | 2.29 | 11.89 | 45.2 | 55.1 | 11.7 | 6.87 | 6.37 |
+| tt -40 C | 64.67 | 202.1 | 53.2 | 1.040 | 2.84 | 8.27 | 47.5 | 67.6 | 10.2 | 0.74 | 6.34 |
+| tt 27 C | 62.61 | 189.4 | 50.2 | 1.145 |  | 9.89 | 47.4 | 66.7 | 11.1 | 1.16 | 6.91 |
+| tt 125 C | 52.86 | 150.6 | 47.4 | 1.281 | 2.59 | 12.22 | 46.2 | 57.0 | 11.9 | 3.61 | 6.90 |
+| ss -40 C | 61.23 | 145.0 | 54.6 | 0.915 | 2.89 | 8.78 | 43.4 | 52.6 | 11.0 | 0.86 | 3.86 |
+| ss 27 C | 61.99 | 160.0 | 57.6 | 1.028 |  | 10.38 | 44.2 | 57.7 | 12.0 | 1.05 | 6.95 |
+| ss 125 C | 58.77 | 142.7 | 54.8 | 1.155 | 2.82 | 12.84 | 44.4 | 53.8 | 13.3 | 2.15 | 7.38 |
+| ff -40 C | 64.09 | 242.6 | 45.5 | 1.175 | 2.77 | 7.86 | 50.2 | 78.5 | 9.4 | 0.86 | 6.58 |
+| ff 27 C | 59.05 | 206.0 | 42.0 | 1.279 |  | 9.47 | 49.3 | 71.6 | 9.8 | 1.54 | 6.36 |
+| ff 125 C | 44.38 | 141.9 | 43.7 | 1.456 | 2.29 | 11.89 | 45.2 | 54.8 | 11.9 | 6.87 | 6.37 |
 
-It fails the gain row at 4 points (worst 44.38 dB at ff, 125 C), the UGF row at 6 points (worst 144.5 MHz at ff, 125 C) and the phase margin row at 5 points (worst 45.5 degrees at ff, 27 C). The supply row (1.456 mA at ff, 125 C), the offset row (2.89 mV at ss, -40 C), the noise row (12.84 nV/rtHz at ss, 125 C) and the PSRR row (43.5 dB at ss, -40 C) hold. Without the parasitic set the worst UGF reads 3.0 MHz and the worst margin 1.9 degrees above the study's, and the worst gain is the same. The offset row's 2.89 mV from 40 samples stands against the study's estimate of 2.90 mV.
+It fails the gain row at 4 points (worst 44.38 dB at ff, 125 C), the UGF row at 6 points (worst 141.9 MHz at ff, 125 C) and the phase margin row at 8 points (worst 42.0 degrees at ff, 27 C). The supply row (1.456 mA at ff, 125 C), the offset row (2.89 mV at ss, -40 C), the noise row (12.84 nV/rtHz at ss, 125 C) and the PSRR row (43.4 dB at ss, -40 C) hold. The junctions take 2 to 4 MHz and 2.7 to 4.3 degrees at every point and leave gain, supply, offset and noise as they were (the run without them, 2026-12-21 from 08:14, read 144.5 MHz and 45.5 degrees at the same worst points). The study judged B without junctions and with the parasitic set, 141.5 MHz and 43.6 degrees. The offset row's 2.89 mV from 40 samples stands against the study's estimate of 2.90 mV.
 
 The loop of B at VCM minus and plus 50 mV, from `python -m brelay.bench benches/loop.sp --variant b --corner C --temp T --vcm-shift -0.05` (and 0.05), 2026-12-21:
 
@@ -248,7 +248,7 @@ The UGF follows VCM, 90 to 193 MHz at ss, -40 C across the 100 mV, because the t
 
 It fails the gain row at 7 points (worst 48.85 dB at ff, 125 C), the UGF row at 6 points (worst 119.0 MHz at ss, 125 C) and the phase margin row at 4 points (worst 39.1 degrees at ff, -40 C). The supply row (1.224 mA at ff, 125 C), the offset row (2.02 mV at ss, -40 C), the noise row (11.38 nV/rtHz at ss, 125 C) and the PSRR row (44.0 dB at ss, 125 C) hold. Without the parasitic set the worst margin reads 5.2 degrees above the study's.
 
-## Rows out of reach
+## Rows not met
 
 No candidate of the 16,000 of this run, nor of the 16,000 of the earlier one, holds the study's constraints, and the best of every topology misses the gain, UGF and phase margin rows on the schematic. The topologies of both runs, C's remedy among them, are the recorded attempts that change the design, with the first hand sizing before them. Each row's figures are the study's, with the parasitic set.
 
@@ -264,7 +264,90 @@ No candidate of the 16,000 of this run, nor of the 16,000 of the earlier one, ho
 | D, earlier run, candidate 2242 | native pair, plain load and sink, native MZ with its gate at VDD | 46.01 | 148.7 | 41.3 | UGF at ss, 125 C |
 | D, candidate 1982 | native pair, plain load and sink, replica-biased MZ | 34.54 | 102.9 | 29.5 | UGF at ff, 125 C |
 
-No attempt holds the gain, UGF or phase margin row at every point. The best worst-case gain is the earlier B's 58.55 dB, at 120.2 MHz. The best worst-case UGF is the earlier D's 148.7 MHz, at 46.01 dB. Every best candidate stands at the headroom limit of finding R12: the first-stage output sits at VDD minus VSG6, which moves by about 0.47 V over the nine points, each best has a device under its 50 mV at its worst point, and so each has an empty window. The UGF and phase margin rows then trade across a spread of about 1.8 in gm1 over CC between ss, 125 C and ff, -40 C (finding R2). C's replica well narrows the pair's VSG spread but leaves the tail in triode, and its figures are optimistic by the junction current that our netlists leave out. The two runs also show that the sampler's path alone moves D's best by 0.23 in the objective (finding R41), so these attempts bound what this search found, not what the topologies can reach. The rows stay on signoff/pending with the figures above, and no limit is eased.
+No attempt holds the gain, UGF or phase margin row at every point. The best worst-case gain is the earlier B's 58.55 dB, at 120.2 MHz. The best worst-case UGF is the earlier D's 148.7 MHz, at 46.01 dB. Every best candidate stands at the headroom limit of finding R12: the first-stage output sits at VDD minus VSG6, which moves by about 0.47 V over the nine points, each best has a device under its 50 mV at its worst point, and so each has an empty window. The UGF and phase margin rows then trade across a spread of about 1.8 in gm1 over CC between ss, 125 C and ff, -40 C (finding R2). C's replica well narrows the pair's VSG spread but leaves the tail in triode, and its figures are optimistic by the junction current that our netlists leave out. The two runs also show that the sampler's path alone moves D's best by 0.23 in the objective (finding R41), so these attempts bound what this search found, not what the topologies can reach. No row is called out of reach until the hand model below gives its bound in every topology (finding R42). The rows stay on signoff/pending with the figures above, and no limit is eased.
+
+## Tables and hand model
+
+The second search sizes in the variables a designer sets and screens on a hand model before ngspice confirms (finding R41). This part of it builds the gm/ID tables, the junction geometry, the hand model and the mapping from electrical variables to a drawable sizing, and measures how far the model agrees with the batch evaluator. The screen, the refinement and the reach of every row come with the rest of the second search.
+
+### gm/ID tables
+
+`make tables` (brelay/sizing/tables.py) sweeps each of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at each of the nine points in one ngspice process, with the locked corners' resistor and capacitor files. One sweep covers every length and finger width of the study's range, with VGS inside VSB and one sweep a VDS node, and no drawn diffusion. For each device, point and um of width the tables hold id, gm, gds, gmbs, vth and vdsat, and the gate, drain and bulk rows of the capacitance matrix with overlap (cgg, cgs, cgd, cdd, cdg, cds, cbg, cbd and cbs, each cross term stored as C_xy = -dQx/dVy). Four extra devices give the drain junction's area, side wall and gate edge parts, from which `Tables.junction` returns a finger's junction at any drawn ad, pd and w.
+
+Lengths are spaced in log L and widths in 1/W inside each model bin, with nodes on both sides of every bin edge, so no lookup interpolates across an edge (finding R45). One width a bin misread id by up to 13 percent inside the 1 to 3 um bin, and two widths misread gds by up to 26 percent in the narrowest bin at ss, so each bin has 2 to 6 widths. VGS runs in 50 mV steps (the native's from -0.4 V), VSB in 0.2 V steps to 1.2 V, and VDS on 17 nodes that are closest together near 0. Along VGS the lookup holds log(id) on a cubic whose slopes are gm/id, along VDS and VSB it holds id on cubics whose slopes are gds and gmbs, and a density lookup ends in Newton steps on the VGS lookup, so the two agree exactly. gm, gds and gmbs are taken at the device's terminals, with the kit's source and drain resistance in them. The kit's models use permod = 1, so the drawn perimeter includes the gate edge, and under reverse bias the model drops a side wall shorter than that edge, as the junction function does. A lookup outside a table raises with the value named. `taskset -c 0-3 make tables WORKERS=4` wrote the 27 tables (959 MiB) in 134 s on 2026-12-21, 8.5 core-minutes. pygmid was tried for the lookup and is not used (README, Tools).
+
+The table check of tests/test_sizing_tables.py is a second simulation: at a point off the grid in L and in all three voltages, at ss, 125 C and at ff, -40 C, and at a finger width inside every width bin, the lookup against an ngspice operating point of a device of that finger width, and the gate and drain capacitance against the imaginary part of the gate's and the drain's AC current. Worst errors over those cases, by VGS and by density, 2026-12-21:
+
+| Device | id | gm | gds | cgg | vdsat | cgg against AC |
+|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | 0.44 % | 0.29 % | 0.46 % | 0.38 % | 0.39 % | 0.59 % |
+| pfet_01v8_lvt | 0.52 % | 0.53 % | 0.99 % | 0.36 % | 0.37 % | 0.88 % |
+| nfet_03v3_nvt | 0.20 % | 0.21 % | 0.65 % | 0.17 % | 0.19 % | 0.71 % |
+
+Of the drain and bulk rows, the worst were cdg 0.38 percent and cds 0.48 percent (nfet_01v8_lvt), cbg 0.71 percent and cbs 0.64 percent (pfet_01v8_lvt), and cbd, always under a tenth of cgg, within 0.01 percent of cgg. cdg read within 0.93 percent of the drain's AC current (nfet_03v3_nvt).
+
+Away from the test's points, a development sweep of 400 random off-grid points a device over the nine points, saturated by 50 mV and above 10 nA/um, read 95 percent of its errors under 2.3 percent, with gds of nfet_01v8_lvt 6.5 percent off at the saturation knee and the native's id and gm 4.8 and 5.7 percent off deep in subthreshold near L 0.52 um. A second sweep of 80 points a device at three points read cdg and cds of pfet_01v8_lvt up to 7.0 and 7.9 percent off near threshold at ff, -40 C, from the 50 mV step in VGS. Neither sweep is a test. The AC check cannot see a dropped overlap on pfet_01v8_lvt, whose overlap is under 2 percent of its gate and drain capacitance, and it does see one on both NMOS devices.
+
+### Junction geometry
+
+`brelay.mosfet.diffusion` gives one finger's drain and source area and perimeter from the mosfet primitive's own columns, and every netlist writer now writes them as ad, as, pd and ps (finding R46). tests/test_diffusion.py holds the function within 5 percent of the diffusion that the mosfet cell draws, for every model at an even and an odd finger count. The recorded bests of B and D were run again through signoff at the nine points with the geometry written, `signoff run signoff/miller_opamp.toml -D variant=b --only spec` and `-D variant=d` (2026-12-21 from 07:46 and 07:54), and without it from a copy of the sources before the change (from 08:14 and 08:07). Gain, supply current, offset and noise do not move. The figures without the geometry are in brackets:
+
+| Point | B UGF (MHz) | B PM (deg) | D gain (dB) | D UGF (MHz) | D PM (deg) |
+|---|---|---|---|---|---|
+| tt -40 C | 202.1 (204.7) | 53.2 (56.9) | 36.90 | 196.1 (208.2) | 24.9 (28.2) |
+| tt 27 C | 189.4 (192.2) | 50.2 (54.2) | 37.48 | 161.5 (171.9) | 24.6 (28.0) |
+| tt 125 C | 150.6 (153.4) | 47.4 (51.0) | 37.64 | 124.5 (132.1) | 31.8 (35.6) |
+| ss -40 C | 145.0 (146.8) | 54.6 (57.8) | 34.54 | 181.4 (191.0) | 36.6 (40.9) |
+| ss 27 C | 160.0 (162.0) | 57.6 (61.7) | 35.51 | 157.8 (167.9) | 29.9 (34.2) |
+| ss 125 C | 142.7 (144.9) | 54.8 (59.1) | 35.83 | 128.1 (136.5) | 31.4 (35.9) |
+| ff -40 C | 242.6 (246.1) | 45.5 (48.9) | 37.68 | 193.3 (204.1) | 24.9 (27.7) |
+| ff 27 C | 206.0 (209.4) | 42.0 (45.5) | 38.01 | 151.1 (159.2) | 30.6 (33.8) |
+| ff 125 C | 141.9 (144.5) | 43.7 (46.4) | 37.72 | 106.6 (111.3) | 43.3 (46.8) |
+
+B's gains are in its table above. D's worst figures with the geometry are 34.54 dB at ss, -40 C, 106.6 MHz at ff, 125 C, 24.6 degrees at tt, 27 C, 0.448 mA and an offset of 5.04 mV at ss, -40 C, which is over the row. The pair draws its rows ending in drains, so the netlist gives each pair device one drain column less and one source column more than drawn, until the layout shares one finger row. C's recorded best forward-biases its pair's source-well junction by 0.16 to 0.57 V, which ngspice now counts as junction current and the tables leave out, so C's figures are not rerun here.
+
+### Hand model
+
+brelay/sizing/model.py evaluates candidates of one structure (topology, compensation, load, sink and well kind, and whether it bleeds) together, as numpy arrays over candidates. Its circuit is the netlist writer's device for device, which a test holds for every topology. At each of the nine points it solves the bias in two steps:
+
+1. A chain of table lookups by current density gives every node as a designer writes it: the reference diode and VBP, VCN and the mirrors' inner drains, the sink, X at VDD minus VSG6 with OUT at VCM, the tail, VBN a diode over the tail, the pair's drains under VBN, M from the load, XR, VCP and VZ from the replica of M6, and VW in C. Six passes settle the couplings, such as the tail's current with its VDS.
+2. Newton steps on the tables' currents then solve Kirchhoff's current law at every node from the chain's voltages, with INN on OUT, so devices out of saturation settle as ngspice would settle them. Past a table's edge the current is continued (exponentially under the least VGS, linearly elsewhere) only to keep a slope, and the settled voltages are checked against the tables. A device up to 0.3 V under the least VGS is off, and its current and conductances fall from the edge with the slope gm/id there.
+
+The input window is found from the chain alone, which is right where every device is saturated, on a 25 mV grid of VCM with its edges interpolated, and VCM is placed at its centre as the study places it. At VCM and at VCM plus and minus 50 mV the model gives every node voltage, VDS minus VDSAT of every device, the load mirror's current over the half tail, and the supply current as the sum of every NMOS current into VSS, IBIAS included. The loop gain comes from a nodal admittance matrix of every device (gm, gds, gmbs, the full 4 by 4 capacitance matrix from the tables and both junctions from the diffusion function), CC from the kit's MiM capacitance, the 1 pF load and the parasitic set, with Tian's double injection in the wire from OUT to INN, as the loop bench measures it, at 100 points a decade from 1 Hz to 10 GHz. DC gain, UGF (first crossing) and the least margin over every crossing are read by the study's own function. The offset estimate and the area estimate are the study's. BSIM's drain charge does not follow the gate as its gate charge follows the drain (cdg against cgd), and with only the gate row B's model read its margin 4 to 7 degrees over ngspice at every point; the full matrix brought that under 0.3 degree.
+
+A candidate point that the model cannot judge is left out with its reason: a node outside the tables, a forward-biased source junction (the tables start at VSB 0), a device further under the least VGS, or an operating point that did not settle in 80 Newton steps.
+
+### Electrical variables
+
+brelay/sizing/electrical.py maps a candidate in electrical variables (each device's L and current density, the cascode densities of the mirrors, the branch currents in whole reference units, the bleed units, CC as MiM rows and columns, RZ gm6 and VCM) to a sizing that the primitives draw. Each part takes the fewest fingers of its range that keep its W per finger, and its cascode's, inside the part's range, on the 5 nm grid and inside the model bins. The first pass sizes by the unit currents alone, and two more by the currents the model finds at tt, 27 C, so every device carries the candidate's density at the model's operating point. MZ is sized last from RZ gm6 there. The netlist writer then writes the sizing, so the model and ngspice judge the same circuit. A candidate the primitives cannot draw is rejected with the part and the reason. In tests/test_sizing_electrical.py the recorded B, taken to electrical variables and drawn again, gives back every device's current density within 5 percent in an ngspice operating point at tt, 27 C.
+
+### The model against ngspice
+
+`python -m brelay.sizing.accuracy` runs the model and the batch evaluator on the same candidates at the nine points with the parasitic set and the junctions, the model at the VCM that the batch evaluator placed. The candidates of each topology are its recorded best and 16 drawn at random around it in electrical variables (every density times 0.5 to 2, every L 0.7 to 1.4 times its own inside the search, unit counts within a quarter, CC within a row and a column, RZ gm6 from 2 to 6, seed 7 plus the topology's index), each drawable by the mapping. C's recorded best forward-biases its pair's source-well junction, so C's 16 are drawn around it with the well on the tail.
+
+Errors are the model's figure minus ngspice's, in dB, percent of ngspice's UGF and supply current, degrees and mV, from `python -m brelay.sizing.accuracy --variants V`, one process a topology side by side, on 2026-12-21 (ngspice from 10:40 to 10:44, the model again with `--reuse` from 10:58). A point counts where the model settled at VCM and ngspice found a unity crossing, and its saturation margin where the model settled at all three inputs. The first table gives the median and the 95th percentile of the magnitude, the second the signed extremes.
+
+| Topology | Candidates | Points | Gain (dB) | UGF (%) | PM (deg) | Supply (%) | Saturation (mV) |
+|---|---|---|---|---|---|---|---|
+| A | 17 of 17 | 151 | 0.07 / 0.32 | 0.63 / 3.08 | 0.31 / 3.23 | 0.01 / 0.04 | 0.83 / 2.62 |
+| B | 17 of 17 | 153 | 0.03 / 0.16 | 0.61 / 1.87 | 0.15 / 0.83 | 0.03 / 0.09 | 0.31 / 1.26 |
+| C | 16 of 17 | 141 | 0.09 / 0.20 | 0.60 / 1.47 | 0.09 / 0.45 | 0.01 / 0.04 | 1.37 / 3.73 |
+| D | 17 of 17 | 137 | 0.05 / 0.25 | 0.99 / 3.78 | 0.51 / 2.03 | 0.01 / 0.17 | 0.34 / 1.76 |
+
+| Topology | Gain (dB) | UGF (%) | PM (deg) | Supply (%) | Saturation (mV) |
+|---|---|---|---|---|---|
+| A | -10.12 to +0.30 | -62.08 to +1.31 | -6.47 to +46.55 | -0.04 to +0.09 | -6.96 to +15.57 |
+| B | -0.34 to +0.06 | -18.93 to +0.11 | -1.75 to +6.41 | -0.06 to +0.17 | -9.63 to +11.18 |
+| C | -0.39 to +4.01 | -1.89 to +64.05 | -6.94 to +0.54 | -0.05 to +3.95 | -1.58 to +4.55 |
+| D | -1.21 to +2.79 | -14.35 to +6.58 | -9.94 to +6.73 | -0.07 to +1.01 | -0.70 to +2.12 |
+
+The model judged every candidate at some points but C's recorded best, whose pair's source-well junction is forward-biased at every point. The mapping could not draw 26, 26, 23 and 48 of the draws of A to D, and those were drawn again. Where the devices are saturated and the loop is well behaved the model reads within a few tenths of a dB, a few percent of UGF and a degree or two of margin. The extremes sit at points where both evaluators put a device in triode, with VDS minus VDSAT from -38 to -438 mV. A's -62 percent in UGF is a loop that comes back to unity near its first crossing, so the model's first crossing falls elsewhere (three crossings against one). C's +64 percent is a UGF of 51 kHz against 31 kHz in a loop of 10 to 14 dB. A's -10 dB and +46.6 degrees are at ss, -40 C on a candidate 438 mV in triode. B's -19 percent (190 against 235 MHz at ff, -40 C, with the same 65 dB and a device 38 mV under its margin) is the one extreme near the feasible region. These spreads come from candidates around the recorded bests, not from the screen's near-feasible set, which the second search samples (finding R47).
+
+The model also stands against signoff's own benches. On the recorded B at tt, 27 C with no parasitic set, tests/test_sizing_model.py holds it against `signoff sim` of the loop and supply benches within 3 dB, 20 percent, 8 degrees and 5 percent. The model read 62.60 dB, 187.8 MHz, 50.10 degrees and 1.146 mA there against the benches' 62.61 dB, 189.4 MHz, 50.17 degrees and 1.145 mA (signoff's run of 07:46 above).
+
+### PTAT reference
+
+We keep IBIAS a constant 10 uA and set a PTAT reference aside (finding R43). The design review tried a PTAT reference of 10 uA at 27 C on the earlier run's D, candidate 2242, where it narrowed the UGF to 175 to 218 MHz but took the supply current to 1.95 mA at ff, 125 C. Re-sized under it by CMA-ES, neither B nor D held a loop row at all nine points, with B at 49.7 dB and 150.8 MHz at ff, 125 C on 1.568 mA and D at 42.9 dB. These figures come from the design review's own runs, not from ours, and we have not repeated the trial.
 
 ## Throughput
 
@@ -277,6 +360,17 @@ No attempt holds the gain, UGF or phase margin row at every point. The best wors
 
 Batching is 1.09 times as fast as the naive runs. The models load in about 0.4 s, and the joint convergence of eight candidates in one circuit costs nearly the seven loads it saves. The naive runs also took each candidate's VCM from the batched run, so each point needed one process. A naive flow on its own needs a second process a point for the small-signal runs, once all nine windows are known, and would then cost about 230 core-seconds more (576 loads of 0.4 s). The run was made with the summing source's batch runner, before the last change to the noise check, which reads the same output, on 2026-12-20 from 22:28 on this machine, with a study running beside it on 7 of the 8 cores. Core-seconds move with the load beside a run, so the earlier figures of the same script compare only roughly: 1.650 batched and 1.573 naive before noise and PSRR were added (from 16:04), and 1.401 and 1.769 with the noise taken across two outputs at a time (from 22:08).
 
+### The hand model
+
+`python -m brelay.sizing.throughput --model --variant a` runs the same 64 candidates batched as above and on the hand model, whose runs group them by structure (seven structures here, from 2 to 20 candidates each) and include loading the 27 tables. On 2026-12-21 from 10:58, on one core beside the accuracy runs:
+
+| Way | Core-seconds | Candidate-points per core-second |
+|---|---|---|
+| batched ngspice | 298.0 | 1.933 |
+| hand model | 252.8 | 2.278 |
+
+The model is only 1.2 times as fast as batched ngspice on these candidates, most of which are far from working circuits. At each point the bias takes up to 80 Newton steps and the loop solves a matrix of about 25 nodes at 1,001 frequencies. Where the time goes on this set has not been profiled. The screen of the second search needs the model much faster than this for a million candidates a topology.
+
 ## Checks
 
 | Test | What it shows |
@@ -285,6 +379,10 @@ Batching is 1.09 times as fast as the naive runs. The models load in about 0.4 s
 | tests/test_sizing_batch.py | the noise of a batch of two against each candidate alone, within 0.1 percent, and the split of a noise table by candidate, with a part that is not finite, a silent candidate, a device whose parts miss its total and a sum that misses ngspice's own |
 | tests/test_sizing_findings.py | the review's cases R1, R13, R15, R22, R24 to R27, R32, R33 and R36 through the study's measurements; of 100 native devices in R27's Monte Carlo, the threshold sigma reads 2.98 mV against 2.74 mV estimated, and the current's sigma over gm 3.28 mV, a listed miss |
 | tests/test_sizing_study.py | the same seed and a budget of two batches give the same result.toml twice; the sampler's vectorised normal CDF within 1e-12 of Optuna's own |
+| tests/test_sizing_tables.py | the table check above, and a missing, truncated, garbled or old table, an ngspice error in a sweep and a lookup past each limit, each of which fails |
+| tests/test_sizing_model.py | the model's loop against a two-pole chain solved by hand, the capacitance matrix's charge conservation, the worst of nine points in both orders, a device 1 mV under its margin, an empty window and a point without a crossing, each infeasible, and the recorded B against `signoff sim` at tt, 27 C |
+| tests/test_sizing_electrical.py | candidates that need a finger under the least width, more fingers than the rules allow, a load without current or an L outside the search, each rejected with the reason; the drawn B's densities and RZ gm6 against ngspice and the model |
+| tests/test_sizing_accuracy.py | the error's sign and unit for each figure, the extremes of the errors in both orders, and no or a garbled error, which fails |
 
 ## Start points
 
