@@ -289,6 +289,20 @@ class Bias:
         self.clear()
         return self.settle()
 
+    def _reference(self, output):
+        """One pass over IBIAS, VBP (the PMOS reference fed by one bias output), VCN and the bias input's inner
+        drain. Returns the reference's VSG, which every PMOS unit source shares."""
+        v, i, vdd = self.v, self.current, self.point.vdd
+        i["bias.XMIN_1"] = i["bias.XMCIN_1"] = np.full(self.vcm.shape, UNIT)
+        v["IBIAS"] = self.vgs("bias.XMIN_1", UNIT, v["bias.DIN"], 0)
+        i[output] = i["pref.XM1"] = self.drain(output, v["IBIAS"], v["VBP"], 0)
+        vsg = self.vgs("pref.XM1", i["pref.XM1"], vdd - v["VBP"], 0)
+        v["VBP"] = vdd - vsg
+        i["svcn.XM1"] = i["vcn.XM1"] = self.drain("svcn.XM1", vsg, vdd - v["VCN"], 0)
+        v["VCN"] = self.vgs("vcn.XM1", i["vcn.XM1"], v["VCN"], 0)
+        v["bias.DIN"] = v["VCN"] - self.vgs("bias.XMCIN_1", UNIT, v["IBIAS"] - v["bias.DIN"], v["bias.DIN"])
+        return vsg
+
     def _solve_n(self):
         s, vdd, vcm = self.sizing, self.point.vdd, self.vcm
         shape = vcm.shape
@@ -309,22 +323,11 @@ class Bias:
         for _ in range(ITERATIONS):
             self.clear()
 
-            # REFERENCE
-            i["bias.XMIN_1"] = full(UNIT)
-            i["bias.XMCIN_1"] = full(UNIT)
-            v["IBIAS"] = self.vgs("bias.XMIN_1", UNIT, v["bias.DIN"], 0)
-            i["bias.XMOUT2_1"] = self.drain("bias.XMOUT2_1", v["IBIAS"], v["VBP"], 0)
-            i["pref.XM1"] = i["bias.XMOUT2_1"]
-            vsg_ref = self.vgs("pref.XM1", i["pref.XM1"], v["VDD"] - v["VBP"], 0)
-            v["VBP"] = vdd - vsg_ref
+            vsg_ref = self._reference("bias.XMOUT2_1")
 
             def source(name, node):
                 i[name] = self.drain(name, vsg_ref, vdd - v[node], 0)
                 return i[name]
-
-            i["vcn.XM1"] = source("svcn.XM1", "VCN")
-            v["VCN"] = self.vgs("vcn.XM1", i["vcn.XM1"], v["VCN"], 0)
-            v["bias.DIN"] = v["VCN"] - self.vgs("bias.XMCIN_1", UNIT, v["IBIAS"] - v["bias.DIN"], v["bias.DIN"])
 
             # SINK AND SECOND STAGE
             feed = source("sns.XM1", "NS")
@@ -409,25 +412,15 @@ class Bias:
         for _ in range(ITERATIONS):
             self.clear()
 
-            # REFERENCE
-            i["bias.XMIN_1"] = i["bias.XMCIN_1"] = full(UNIT)
-            v["IBIAS"] = self.vgs("bias.XMIN_1", UNIT, v["bias.DIN"], 0)
+            vsg_ref = self._reference("bias.XMOUT1_1")
 
             def sink(name, node):
                 i[name] = self.drain(name, v["IBIAS"], v[node], 0)
                 return i[name]
 
-            i["pref.XM1"] = sink("bias.XMOUT1_1", "VBP")
-            vsg_ref = self.vgs("pref.XM1", i["pref.XM1"], vdd - v["VBP"], 0)
-            v["VBP"] = vdd - vsg_ref
-
             def source(name, node):
                 i[name] = self.drain(name, vsg_ref, vdd - v[node], 0)
                 return i[name]
-
-            i["vcn.XM1"] = source("svcn.XM1", "VCN")
-            v["VCN"] = self.vgs("vcn.XM1", i["vcn.XM1"], v["VCN"], 0)
-            v["bias.DIN"] = v["VCN"] - self.vgs("bias.XMCIN_1", UNIT, v["IBIAS"] - v["bias.DIN"], v["bias.DIN"])
 
             # SOURCE MIRROR AND SECOND STAGE
             i["vcs.XM1"] = sink("bias.XMOUT4_1", "VCS")
