@@ -129,12 +129,32 @@ def draw(variant, candidate, entries, flowing=None, strict=True):
     if "nulling" in candidate:
         # a first guess; MZ is sized from RZ gm6 at the model's operating point
         sizing["nulling"] = {"w": 1.0, "l": _length("nulling", candidate["nulling"]["l"], entries), "fingers": 1}
+    return _drawable(variant, sizing)
+
+
+def _drawable(variant, sizing):
+    """The sizing, once the netlist writer takes it; else Undrawable with the writer's reason."""
     try:
         opamp.check(variant, sizing)
         opamp.netlist(variant, sizing)
     except (opamp.SizingError, ValueError) as error:
         raise Undrawable(str(error)) from None
     return sizing
+
+
+def _operating(variant, sizing, point):
+    """(devices, bias) of one sizing at its VCM and one point."""
+    f = model.fields(variant, [sizing])
+    devices = model.circuit(variant, sizing, f)
+    return devices, model.Bias(variant, sizing, devices, point, f["vcm"][:, None]).solve()
+
+
+def _settled(variant, sizing, point):
+    """_operating, or Undrawable where the model cannot judge the sizing there."""
+    devices, bias = _operating(variant, sizing, point)
+    if bias.bad.any():
+        raise Undrawable(f"at tt, 27 C: {bias.reasons[bias.bad][0]}")
+    return devices, bias
 
 
 def sizing_of(variant, candidate, entries, folder=None):
@@ -146,11 +166,7 @@ def sizing_of(variant, candidate, entries, folder=None):
     found = draw(variant, candidate, entries, strict=False)
     point = model.Point("tt", 27, folder)
     for _ in range(PASSES):
-        f = model.fields(variant, [found])
-        devices = model.circuit(variant, found, f)
-        bias = model.Bias(variant, found, devices, point, f["vcm"][:, None]).solve()
-        if bias.bad.any():
-            raise Undrawable(f"at tt, 27 C: {bias.reasons[bias.bad][0]}")
+        _, bias = _settled(variant, found, point)
         flowing = {part: float(bias.current[name][0, 0]) for part, name in first(bias.current).items()}
         found = draw(variant, candidate, entries, dict(currents(variant, candidate), **flowing))
     if "nulling" in candidate:
@@ -172,12 +188,8 @@ def _nulling(variant, found, candidate, entries, point):
     if not target > 0:
         raise Undrawable(f"nulling.rz_gm6 = {target!r}: must be positive")
     for _ in range(2):
-        f = model.fields(variant, [found])
-        devices = model.circuit(variant, found, f)
-        bias = model.Bias(variant, found, devices, point, f["vcm"][:, None]).solve()
+        devices, bias = _settled(variant, found, point)
         ops = bias.operating()
-        if bias.bad.any():
-            raise Undrawable(f"at tt, 27 C: {bias.reasons[bias.bad][0]}")
         gm6 = float(ops["m6.XM1"]["gm"][0, 0])
         mz = next(device for device in devices if device.name == "mz.XM1")
         per_um = float(ops["mz.XM1"]["gds"][0, 0]) / float(mz.w[0] * mz.m[0])
@@ -186,21 +198,13 @@ def _nulling(variant, found, candidate, entries, point):
         widths, fingers = _finger(entries, "nulling", {"w": gm6 / target / per_um}, "nfet_03v3_nvt")
         found = copy.deepcopy(found)
         found["nulling"].update(w=widths["w"], fingers=fingers)
-    try:
-        opamp.check(variant, found)
-        opamp.netlist(variant, found)
-    except (opamp.SizingError, ValueError) as error:
-        raise Undrawable(str(error)) from None
-    return found
+    return _drawable(variant, found)
 
 
 def electrical(variant, sizing, folder=None):
     """The electrical candidate of a drawn sizing at tt, 27 C: densities from the model's currents, and the
     nulling device as its L and RZ gm6."""
-    f = model.fields(variant, [sizing])
-    devices = model.circuit(variant, sizing, f)
-    point = model.Point("tt", 27, folder)
-    bias = model.Bias(variant, sizing, devices, point, f["vcm"][:, None]).solve()
+    devices, bias = _operating(variant, sizing, model.Point("tt", 27, folder))
     by_name = {device.name: device for device in devices}
     found = copy.deepcopy(sizing)
     for part, value in found.items():

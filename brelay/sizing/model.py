@@ -289,6 +289,13 @@ class Bias:
         self.clear()
         return self.settle()
 
+    def _start(self, guess):
+        """The rails, the inputs and OUT at VCM, and a first guess of every other node."""
+        full = lambda value: np.full(self.vcm.shape, float(value))
+        self.v.update(VDD=full(self.point.vdd), VSS=full(0), INP=self.vcm, INN=self.vcm, OUT=self.vcm)
+        for node, value in guess.items():
+            self.v[node] = np.broadcast_to(np.asarray(value, dtype=float), self.vcm.shape).copy()
+
     def _reference(self, output):
         """One pass over IBIAS, VBP (the PMOS reference fed by one bias output), VCN and the bias input's inner
         drain. Returns the reference's VSG, which every PMOS unit source shares."""
@@ -307,14 +314,11 @@ class Bias:
         s, vdd, vcm = self.sizing, self.point.vdd, self.vcm
         shape = vcm.shape
         v = self.v
-        full = lambda value: np.full(shape, float(value))
-        v.update(VDD=full(vdd), VSS=full(0), INP=vcm, INN=vcm, OUT=vcm)
         guess = {"bias.DIN": 0.2, "IBIAS": 0.45, "VCN": 0.7, "VBP": vdd - 0.5, "NS": 0.45, "sink.DIN": 0.2,
                  "sink.DOUT1": 0.2, "X": vdd - 0.45, "TAIL": vcm - 0.45, "VBN": vcm, "D1": vcm - 0.2,
                  "D2": vcm - 0.2, "M": vdd - 0.5, "XR": vdd - 0.45, "VCP": vdd - 0.9, "VZ": vdd - 0.2,
                  "load.DIN": vdd - 0.25, "load.DOUT1": vdd - 0.25}
-        for node, value in guess.items():
-            v[node] = np.broadcast_to(np.asarray(value, dtype=float), shape).copy()
+        self._start(guess)
         i = self.current
         replica = "replica" in s
         nulling_replica = s["compensation"] == "nulling_replica"
@@ -384,11 +388,10 @@ class Bias:
                     i["mzr.XM1"] = into
                     v["VZ"] = v["XR"] + self.vgs("mzr.XM1", into, v["VZ"] - v["XR"], v["XR"])
             if cascode_load:
-                for side, inner, main, cascode in (("M", "load.DIN", "load.XMIN_1", "load.XMCIN_1"),
-                                                   ("X", "load.DOUT1", "load.XMOUT1_1", "load.XMCOUT1_1")):
+                for side, inner, cascode in (("M", "load.DIN", "load.XMCIN_1"), ("X", "load.DOUT1", "load.XMCOUT1_1")):
                     v[inner] = v["VCP"] + self.vgs(cascode, i[cascode], v[inner] - v[side], vdd - v[inner])
         if s["compensation"] == "nulling_vdd":
-            v["VZ"] = full(vdd)
+            v["VZ"] = np.full(shape, vdd)
         v["Y"] = v["X"]
         for device in self.devices.values():
             i.setdefault(device.name, np.zeros(shape))
@@ -397,14 +400,11 @@ class Bias:
         s, vdd, vcm = self.sizing, self.point.vdd, self.vcm
         shape = vcm.shape
         v = self.v
-        full = lambda value: np.full(shape, float(value))
-        v.update(VDD=full(vdd), VSS=full(0), INP=vcm, INN=vcm, OUT=vcm)
         guess = {"bias.DIN": 0.2, "IBIAS": 0.6, "VCN": 0.8, "VBP": vdd - 0.6, "NS": vdd - 0.6,
                  "sink.DIN": vdd - 0.2, "sink.DOUT1": vdd - 0.2, "VCS": vdd - 0.8, "X": 0.45, "TAIL": vcm + 0.5,
                  "VBN": vcm, "D1": vcm + 0.2, "D2": vcm + 0.2, "M": 0.5, "XR": 0.45, "VCP": 0.9,
                  "VW": vdd - 0.5, "load.DIN": 0.25, "load.DOUT1": 0.25}
-        for node, value in guess.items():
-            v[node] = np.broadcast_to(np.asarray(value, dtype=float), shape).copy()
+        self._start(guess)
         i = self.current
         cascode_load = s["load_kind"] == "cascode"
         well = s.get("well_kind") == "replica"
