@@ -13,7 +13,7 @@ cells:
 
 # every variant of sizing/result.toml, and each one's bench parameters
 opamp:
-	$(PYTHON) -m brelay.opamp
+	$(PYTHON) -m brelay.opamp.schematic
 
 # rewrites sizing/hand.toml, the study's start points of A and B
 hand-sizing:
@@ -43,11 +43,11 @@ signoff: cells opamp
 
 # on the extracted netlists of the last signoff run
 characterise:
-	$(PYTHON) -m brelay.characterise
+	$(PYTHON) -m brelay.sim.characterise
 
 # on the schematic of the chosen variant, at tt and 27 C; gates nothing
 overload: opamp
-	$(PYTHON) -m brelay.bench benches/characterisation/overload.sp
+	$(PYTHON) -m brelay.sim.bench benches/characterisation/overload.sp
 
 unit:
 	$(PYTHON) -m pytest -q

@@ -1,13 +1,13 @@
 from . import tech
-from .cascode_mirror import Params as MirrorParams
-from .cascode_mirror import cascode_mirror
-from .diff_pair import Params as PairParams
-from .diff_pair import diff_pair
 from .draw import Drawing
-from .guard_ring import guard_ring
-from .mim_array import Params as MimParams
-from .mim_array import mim_array
-from .mosfet import Params, draw_device, mosfet, netlist, ring_box
+from .primitives.cascode_mirror import Params as MirrorParams
+from .primitives.cascode_mirror import cascode_mirror
+from .primitives.diff_pair import Params as PairParams
+from .primitives.diff_pair import diff_pair
+from .primitives.guard_ring import guard_ring
+from .primitives.mim_array import Params as MimParams
+from .primitives.mim_array import mim_array
+from .primitives.mosfet import Params, draw_device, mosfet, netlist, ring_box
 
 
 def ring_around_device(layout, name):

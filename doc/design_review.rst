@@ -51,7 +51,7 @@ Findings
      - A native MZ with its gate at VDD spreads RZ times gm6 by 2.1 to 3 times over the nine corner points, which gives a right-half-plane zero at ss, -40 C.
      - medium
      - Variant A needs no nulling device. Variant B biases MZ from a replica of M6 and MZ.
-     - rz_gm6 printed after every loop run of variant B by brelay/nulling.py and recorded as the row nulling_tracking, and compared with runs of M6 and MZ alone in tests/test_opamp_figures.py. Covered on the schematic; doc/sizing.md gives the figure at the nine points.
+     - rz_gm6 printed after every loop run of variant B by brelay/sim/nulling.py and recorded as the row nulling_tracking, and compared with runs of M6 and MZ alone in tests/test_opamp_figures.py. Covered on the schematic; doc/sizing.md gives the figure at the nine points.
    * - R8
      - A loop whose phase at 0 dB is -190.9 degrees reads as +2.95 rad, so a margin of 349 degrees passes.
      - medium
@@ -85,7 +85,7 @@ Findings
    * - R14
      - The older libs.tech/ngspice library holds nfet_03v3_nvt in nine discrete bins, so mosfet_nat (W 4 um, L 0.6 um) cannot be simulated with it, and it loads in 8 to 25 s.
      - medium
-     - Every simulation of ours includes the combined models as signoff does, from brelay/models.py.
+     - Every simulation of ours includes the combined models as signoff does, from brelay/sim/models.py.
      - tests/test_models.py loads every built netlist at tt in one ngspice run, fails the native case at L 0.95 um, matches the model lines of signoff's run decks at tt, ss and ff, and compares the kit's bins with brelay/tech.py. Covered.
    * - R15
      - Variant C. VCM is capped near 0.43 V minus VSDSAT5 by the tail at ss, -40 C and must be at least 0.54 V at ff, 125 C, so the input window is empty and no choice of VCM fixes it.
@@ -96,7 +96,7 @@ Findings
      - The benches were fixed at 0.9 V and the step at 0.85 to 0.95 V. For variant C at 0.95 V the tail would need 1.22 V at ff, 125 C, above VDD, so the step runs in overload.
      - high
      - Benches include a parameter file that ``make`` writes from the sizing result, and the step runs VCM plus and minus 50 mV.
-     - brelay/opamp.py writes build/netlist/params_VARIANT.spice, which signoff includes through ``[spice] include``, and the step bench runs from VCM - 50 mV to VCM + 50 mV at all nine points. Covered.
+     - brelay/opamp/schematic.py writes build/netlist/params_VARIANT.spice, which signoff includes through ``[spice] include``, and the step bench runs from VCM - 50 mV to VCM + 50 mV at all nine points. Covered.
    * - R17
      - diff_pair is NMOS only. A PMOS pair in the VDD well has its bulk at VDD instead of the tail, and a PMOS dummy with its gate at VSS is on.
      - high if C is chosen
@@ -148,7 +148,7 @@ The later reviews of the plan added R20 to R40: four hand probes of further topo
      - A native pair with a simple load gives about 23 dB in the first stage, since the native's gm/gds is about 15.
      - high if D is chosen
      - Each pair device of D has a cascode.
-     - brelay/opamp.py writes a cascode on each pair device in every topology; dc_gain row. Covered for the writer.
+     - brelay/opamp/schematic.py writes a cascode on each pair device in every topology; dc_gain row. Covered for the writer.
    * - R24
      - D with a cascoded tail and sink: at VCM 0.35 V the tail's cascode is 43 to 52 mV short of saturation.
      - high

@@ -1,7 +1,8 @@
 import pytest
 
-from brelay import bench, models, opamp, spice
-from brelay.models import ROOT
+from brelay.opamp import schematic
+from brelay.sim import bench, models, spice
+from brelay.sim.models import ROOT
 
 SUPPLY = ROOT / "benches" / "supply.sp"
 
@@ -51,7 +52,7 @@ def test_vcm_shift_reaches_the_deck(tmp_path, netlist, monkeypatch, capsys):
     (tmp_path / "build" / "netlist").mkdir(parents=True)
     (tmp_path / "build" / "netlist" / "miller_opamp_a.spice").write_text(netlist.read_text())
     monkeypatch.chdir(tmp_path)
-    vcm = opamp.load()["a"]["vcm"]
+    vcm = schematic.load()["a"]["vcm"]
     for shift in (-0.05, 0.05):
         assert bench.main([str(deck), "--variant", "a", "--vcm-shift", str(shift)]) == 0
         assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(vcm + shift, abs=1e-6)

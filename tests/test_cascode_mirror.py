@@ -3,9 +3,9 @@ import pytest
 
 from brelay import tech
 from brelay.build import write
-from brelay.cascode_mirror import Params, arrangement, cascode_mirror, netlist, ports
 from brelay.checks import guard_ring
 from brelay.draw import new_layout
+from brelay.primitives.cascode_mirror import Params, arrangement, cascode_mirror, netlist, ports
 
 SIZES = [
     Params("pfet_01v8_lvt", 5.4, 0.5, (1,), 5.4, 0.5, 16),

@@ -4,9 +4,9 @@ import shutil
 
 import pytest
 
-from brelay import characterise, spice
 from brelay.build import write
 from brelay.cells import CELLS
+from brelay.sim import characterise, spice
 
 MODEL = pathlib.Path(__file__).parent / "cases" / "mirror_model.spice"
 

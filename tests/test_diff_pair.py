@@ -4,8 +4,8 @@ import pytest
 from brelay import tech
 from brelay.build import write
 from brelay.checks import dummies, guard_ring
-from brelay.diff_pair import Params, diff_pair, netlist, rows
 from brelay.draw import new_layout
+from brelay.primitives.diff_pair import Params, diff_pair, netlist, rows
 
 SIZES = [Params(5.0, 0.5, 4), Params(2.0, 1.0, 2), Params(0.42, 0.35, 6), Params(1.0, 0.5, 8)]
 

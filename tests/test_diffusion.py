@@ -4,10 +4,12 @@ import klayout.db as db
 import numpy as np
 import pytest
 
-from brelay import cascode_mirror, diff_pair, models, spice, tech
+from brelay import tech
 from brelay.build import write
-from brelay.mosfet import Params, diffusion, mosfet, netlist
-from brelay.opamp import merged
+from brelay.opamp.schematic import merged
+from brelay.primitives import cascode_mirror, diff_pair
+from brelay.primitives.mosfet import Params, diffusion, mosfet, netlist
+from brelay.sim import models, spice
 
 KEYS = ("ad", "as", "pd", "ps")
 SIZES = [

@@ -3,8 +3,8 @@ import re
 import pytest
 
 import loop_models
-from brelay import bench, models, spice
-from brelay.models import ROOT
+from brelay.sim import bench, models, spice
+from brelay.sim.models import ROOT
 
 LOOP = ROOT / "benches" / "loop.sp"
 MARGIN_ROW = 55

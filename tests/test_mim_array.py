@@ -4,11 +4,12 @@ import shutil
 import klayout.db as db
 import pytest
 
-from brelay import models, spice, tech
+from brelay import tech
 from brelay.build import write
 from brelay.checks.dummies import Nets
 from brelay.draw import new_layout
-from brelay.mim_array import Params, capacitance, mim_array, netlist
+from brelay.primitives.mim_array import Params, capacitance, mim_array, netlist
+from brelay.sim import models, spice
 
 FEMTO = 1e-15
 PLAIN = Params(7.0, 7.0, 2, 2)

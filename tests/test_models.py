@@ -3,8 +3,9 @@ import pathlib
 
 import pytest
 
-from brelay import build, models, spice, tech
+from brelay import build, tech
 from brelay.cells import CELLS
+from brelay.sim import models, spice
 
 CASES = pathlib.Path(__file__).parent / "cases"
 FIXTURES = pathlib.Path(__file__).parent / "fixtures" / "signoff_models"

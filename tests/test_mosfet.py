@@ -4,8 +4,8 @@ import pytest
 from brelay import tech
 from brelay.build import write
 from brelay.draw import new_layout
-from brelay.guard_ring import guard_ring
-from brelay.mosfet import Params, mosfet, netlist
+from brelay.primitives.guard_ring import guard_ring
+from brelay.primitives.mosfet import Params, mosfet, netlist
 
 
 @pytest.mark.parametrize("params, text", [

@@ -1,6 +1,6 @@
 import pytest
 
-from brelay import nulling
+from brelay.sim import nulling
 
 NETLIST_B = """.subckt miller_opamp INP INN OUT IBIAS VDD VSS
 Xm6 OUT X VDD VDD miller_opamp_m6

@@ -3,7 +3,8 @@ import statistics
 
 import pytest
 
-from brelay import diff_pair, models, offset, spice
+from brelay.primitives import diff_pair
+from brelay.sim import models, offset, spice
 
 SAMPLES = 40
 SEED = 11

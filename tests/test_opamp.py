@@ -4,8 +4,9 @@ import tomllib
 
 import pytest
 
-from brelay import models, opamp, spice
-from brelay.models import ROOT
+from brelay.opamp import schematic
+from brelay.sim import models, spice
+from brelay.sim.models import ROOT
 
 KIT_MODELS = {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__nfet_03v3_nvt",
               "sky130_fd_pr__cap_mim_m3_1"}
@@ -21,8 +22,8 @@ def sizings():
     found = {}
     for path in (HAND, START):
         table = tomllib.loads(path.read_text())
-        found.update({variant: opamp.check(variant, table[variant], path) for variant in table})
-    assert set(found) == set(opamp.VARIANTS)
+        found.update({variant: schematic.check(variant, table[variant], path) for variant in table})
+    assert set(found) == set(schematic.VARIANTS)
     return found
 
 
@@ -45,46 +46,46 @@ def flat(text):
     return ports, devices
 
 
-@pytest.mark.parametrize("variant", opamp.VARIANTS)
+@pytest.mark.parametrize("variant", schematic.VARIANTS)
 def test_ports_and_only_kit_devices(sizings, variant):
-    text = opamp.netlist(variant, sizings[variant])
+    text = schematic.netlist(variant, sizings[variant])
     ports, devices = flat(text)
-    assert ports == list(opamp.PORTS)
+    assert ports == list(schematic.PORTS)
     assert {model for *_, model in devices} <= KIT_MODELS
     for line in text.splitlines():
         assert line[:1].upper() in ("X", ".", "*"), f"not a subcircuit call: {line}"
 
 
-@pytest.mark.parametrize("variant", opamp.VARIANTS)
+@pytest.mark.parametrize("variant", schematic.VARIANTS)
 def test_every_cascode_gate_comes_from_a_diode(sizings, variant):
     sizing = sizings[variant]
-    _, devices = flat(opamp.netlist(variant, sizing))
+    _, devices = flat(schematic.netlist(variant, sizing))
     diodes = {nets[0] for *_, nets, model in devices if "fet" in model and nets[0] == nets[1]}
     gates = {"VCN", "VBN"} | ({"VCP"} if sizing["load_kind"] == "cascode" else set())
     gates |= {"VZ"} if sizing["compensation"] == "nulling_replica" else set()
-    gates |= {"VCS"} if opamp.FAMILY[variant] == "p" else set()
+    gates |= {"VCS"} if schematic.FAMILY[variant] == "p" else set()
     assert gates <= diodes
-    assert not gates & set(opamp.PORTS)
+    assert not gates & set(schematic.PORTS)
 
 
 def test_nulling_device_and_its_replica_follow_the_compensation(sizings):
-    instances = {variant: {instance for instance, *_ in opamp.parts(variant, sizings[variant])}
+    instances = {variant: {instance for instance, *_ in schematic.parts(variant, sizings[variant])}
                  for variant in ("a", "b")}
     assert instances["b"] - instances["a"] == {"mz", "mzr", "svz"}
     vdd = dict(sizings["d"], compensation="nulling_vdd", nulling={"w": 2.0, "l": 0.5, "fingers": 2})
-    mz = dict((instance, nets) for instance, _, nets in opamp.parts("d", vdd))["mz"]
+    mz = dict((instance, nets) for instance, _, nets in schematic.parts("d", vdd))["mz"]
     assert mz == ["Y", "VDD", "X", "VSS"]
 
 
 @pytest.mark.parametrize("variant, node", [("a", "D1"), ("b", "Y"), ("c", "D1"), ("d", "D1")])
 def test_compensation_capacitor_nodes(sizings, variant, node):
-    nets = dict((instance, nets) for instance, _, nets in opamp.parts(variant, sizings[variant]))["cc"]
+    nets = dict((instance, nets) for instance, _, nets in schematic.parts(variant, sizings[variant]))["cc"]
     assert nets == [node, "OUT"]
 
 
 def test_bias_units_are_separate_instances(sizings):
     sizing = sizings["a"]
-    _, devices = flat(opamp.netlist("a", sizing))
+    _, devices = flat(schematic.netlist("a", sizing))
     tail = [device for instance, device, nets, _ in devices if instance == "Xbias" and nets[0] == "TAIL"]
     assert len(tail) == sizing["bias"]["tail"] * sizing["bias"]["fingers"]
     sink = [device for instance, device, nets, _ in devices if instance == "Xsink" and device.startswith("XMOUT1_")]
@@ -93,7 +94,7 @@ def test_bias_units_are_separate_instances(sizings):
 
 def test_tail_and_bias_outputs_are_plain_unless_asked(sizings):
     def cascoded(sizing):
-        _, devices = flat(opamp.netlist("d", sizing))
+        _, devices = flat(schematic.netlist("d", sizing))
         return {nets[0] for instance, device, nets, _ in devices if instance == "Xbias" and device.startswith("XMC")}
 
     assert cascoded(sizings["d"]) == {"IBIAS"}
@@ -104,9 +105,9 @@ def test_tail_and_bias_outputs_are_plain_unless_asked(sizings):
 def test_pmos_pair_sits_in_its_own_well(sizings, well):
     sizing = dict(sizings["c"], well_kind=well)
     net = {"tail": "TAIL", "replica": "VW"}[well]
-    pair = dict((instance, nets) for instance, _, nets in opamp.parts("c", sizing))["pair"]
+    pair = dict((instance, nets) for instance, _, nets in schematic.parts("c", sizing))["pair"]
     assert pair[4:] == ["TAIL", net]
-    _, devices = flat(opamp.netlist("c", sizing))
+    _, devices = flat(schematic.netlist("c", sizing))
     dummies = [nets for instance, device, nets, _ in devices if instance == "Xpair" and device.startswith("XMD")]
     assert dummies and all(nets == [net] * 4 for nets in dummies)
     if well == "replica":
@@ -124,31 +125,31 @@ def test_pmos_pair_sits_in_its_own_well(sizings, well):
     ("a", "tail", "a.well_kind: an NMOS pair has no well of its own"),
 ])
 def test_bad_well_fails(sizings, variant, well, message):
-    with pytest.raises(opamp.SizingError, match=re.escape(message)):
-        opamp.check(variant, dict(sizings[variant], well_kind=well))
+    with pytest.raises(schematic.SizingError, match=re.escape(message)):
+        schematic.check(variant, dict(sizings[variant], well_kind=well))
 
 
-@pytest.mark.parametrize("variant", opamp.VARIANTS)
+@pytest.mark.parametrize("variant", schematic.VARIANTS)
 def test_netlist_loads(tmp_path, sizings, variant):
     path = tmp_path / f"miller_opamp_{variant}.spice"
-    path.write_text(opamp.netlist(variant, sizings[variant]))
+    path.write_text(schematic.netlist(variant, sizings[variant]))
     currents = spice.operating_point([path], models.corner("tt"), tmp_path / "op")
     assert "miller_opamp" in currents
 
 
 # SIZING FILE
 def test_write_gives_every_variant_and_its_parameters(tmp_path):
-    written = opamp.write(tmp_path)
+    written = schematic.write(tmp_path)
     names = [path.name for path in written]
-    for variant in opamp.load():
+    for variant in schematic.load():
         assert f"miller_opamp_{variant}.spice" in names and f"params_{variant}.spice" in names
-    chosen = opamp.chosen()
+    chosen = schematic.chosen()
     params = (tmp_path / "netlist" / f"params_{chosen}.spice").read_text()
-    assert f".param vcm={opamp.load()[chosen]['vcm']:.10g}" in params
+    assert f".param vcm={schematic.load()[chosen]['vcm']:.10g}" in params
 
 
 def edited(tmp_path, old, new):
-    text = opamp.RESULT.read_text()
+    text = schematic.RESULT.read_text()
     assert old in text
     path = tmp_path / "result.toml"
     path.write_text(text.replace(old, new, 1))
@@ -156,35 +157,35 @@ def edited(tmp_path, old, new):
 
 
 def chosen_table(text):
-    variant = opamp.chosen()
+    variant = schematic.chosen()
     return variant, re.search(rf"^\[{variant}\.pair\]\n(.*?)\n\n", text, re.M | re.S)[1]
 
 
 def test_missing_table_or_choice_fails(tmp_path):
-    variant, _ = chosen_table(opamp.RESULT.read_text())
-    with pytest.raises(opamp.SizingError, match=rf"no \[{variant}.pair\] table"):
-        opamp.load(edited(tmp_path, f"[{variant}.pair]", f"[{variant}.pairs]"))
-    with pytest.raises(opamp.SizingError, match="chosen = None"):
-        opamp.load(edited(tmp_path, "chosen = ", "picked = "))
+    variant, _ = chosen_table(schematic.RESULT.read_text())
+    with pytest.raises(schematic.SizingError, match=rf"no \[{variant}.pair\] table"):
+        schematic.load(edited(tmp_path, f"[{variant}.pair]", f"[{variant}.pairs]"))
+    with pytest.raises(schematic.SizingError, match="chosen = None"):
+        schematic.load(edited(tmp_path, "chosen = ", "picked = "))
 
 
 def test_bad_option_fails_with_its_field(tmp_path):
-    variant = opamp.chosen()
-    text = opamp.RESULT.read_text()
+    variant = schematic.chosen()
+    text = schematic.RESULT.read_text()
     found = re.search(rf"^\[{variant}\]\n.*?^load_kind = (\S+)$", text, re.M | re.S)
     path = tmp_path / "result.toml"
     path.write_text(text[:found.start(1)] + '"folded"' + text[found.end(1):])
-    with pytest.raises(opamp.SizingError, match=f'{variant}.load_kind = .folded.: must be one of cascode, plain'):
-        opamp.load(path)
+    with pytest.raises(schematic.SizingError, match=f'{variant}.load_kind = .folded.: must be one of cascode, plain'):
+        schematic.load(path)
 
 
 def test_garbled_or_missing_file_fails(tmp_path):
     path = tmp_path / "result.toml"
     path.write_text("chosen = \n")
-    with pytest.raises(opamp.SizingError, match="result.toml"):
-        opamp.load(path)
-    with pytest.raises(opamp.SizingError, match="No such file"):
-        opamp.load(tmp_path / "none.toml")
+    with pytest.raises(schematic.SizingError, match="result.toml"):
+        schematic.load(path)
+    with pytest.raises(schematic.SizingError, match="No such file"):
+        schematic.load(tmp_path / "none.toml")
 
 
 @pytest.mark.parametrize("field, value, message", [
@@ -195,24 +196,24 @@ def test_garbled_or_missing_file_fails(tmp_path):
     ("model", '"nfet_05v0_nvt"', "pair.model = 'nfet_05v0_nvt': must be one of"),
 ])
 def test_bad_value_fails_with_its_field(tmp_path, field, value, message):
-    variant, pair = chosen_table(opamp.RESULT.read_text())
+    variant, pair = chosen_table(schematic.RESULT.read_text())
     line = next(line for line in pair.splitlines() if line.startswith(f"{field} ="))
     path = edited(tmp_path, f"[{variant}.pair]\n{pair}", f"[{variant}.pair]\n{pair.replace(line, f'{field} = {value}')}")
-    with pytest.raises(opamp.SizingError, match=re.escape(f"{variant}.{message}")):
-        opamp.load(path)
+    with pytest.raises(schematic.SizingError, match=re.escape(f"{variant}.{message}")):
+        schematic.load(path)
 
 
 def test_size_outside_the_bins_writes_nothing(tmp_path):
-    variant, pair = chosen_table(opamp.RESULT.read_text())
+    variant, pair = chosen_table(schematic.RESULT.read_text())
     line = next(line for line in pair.splitlines() if line.startswith("l ="))
     sizing = edited(tmp_path, f"[{variant}.pair]\n{pair}", f"[{variant}.pair]\n{pair.replace(line, 'l = 0.3')}")
-    assert opamp.main(["--sizing", str(sizing), "--out", str(tmp_path / "build")]) == 2
+    assert schematic.main(["--sizing", str(sizing), "--out", str(tmp_path / "build")]) == 2
     assert not (tmp_path / "build").exists()
 
 
 def test_sign_off_runs_the_chosen_variant():
     config = tomllib.loads((ROOT / "signoff" / "miller_opamp.toml").read_text())
-    assert config["vars"]["variant"] == opamp.chosen()
+    assert config["vars"]["variant"] == schematic.chosen()
 
 
 def test_start_points_are_what_the_hand_sizing_writes(tmp_path):

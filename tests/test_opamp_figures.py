@@ -2,8 +2,9 @@ import math
 
 import pytest
 
-from brelay import bench, models, nulling, opamp, spice
-from brelay.models import ROOT
+from brelay.opamp import schematic
+from brelay.sim import bench, models, nulling, spice
+from brelay.sim.models import ROOT
 
 BENCHES = ROOT / "benches"
 BOLTZMANN = 1.380649e-23
@@ -17,16 +18,16 @@ CLOAD out 0 {{cload}}
 
 @pytest.fixture(scope="module")
 def chosen(tmp_path_factory):
-    variant = opamp.chosen()
-    sizing = opamp.load()[variant]
+    variant = schematic.chosen()
+    sizing = schematic.load()[variant]
     path = tmp_path_factory.mktemp("netlist") / f"miller_opamp_{variant}.spice"
-    path.write_text(opamp.netlist(variant, sizing))
+    path.write_text(schematic.netlist(variant, sizing))
     return variant, sizing, path
 
 
 def own_deck(title, netlist, body, control, vcm=None):
     corner = models.corner("tt")
-    vcm = opamp.load()[opamp.chosen()]["vcm"] if vcm is None else vcm
+    vcm = schematic.load()[schematic.chosen()]["vcm"] if vcm is None else vcm
     return (f"{title}\n{models.header(corner, 27)}.param cload=1e-12\n.include {netlist}\n"
             f"{FOLLOWER.format(vcm=vcm)}{body}\n.control\n{control}\n.endc\n.end\n")
 
@@ -38,7 +39,7 @@ def test_supply_current_is_the_sum_of_branch_currents(tmp_path, chosen):
 
     # each primitive's VDD pin through an ammeter of its own
     lines, meters = [], []
-    for instance, subckt, nets in opamp.parts(variant, sizing):
+    for instance, subckt, nets in schematic.parts(variant, sizing):
         nets = [{"INP": "inp", "INN": "out", "OUT": "out", "VSS": "0", "IBIAS": "ibias"}.get(net, f"n_{net}")
                 for net in nets]
         if "n_VDD" in nets:
@@ -94,9 +95,9 @@ def test_noise_lies_above_the_thermal_floor_of_pair_load_and_bleed(noise_and_gm,
 
 # NULLING FIGURE
 def test_rz_gm6_of_the_post_script_against_device_runs(tmp_path):
-    sizing = opamp.load()["b"]
+    sizing = schematic.load()["b"]
     netlist = tmp_path / "miller_opamp_b.spice"
-    netlist.write_text(opamp.netlist("b", sizing))
+    netlist.write_text(schematic.netlist("b", sizing))
     corner = models.corner("tt")
     log = spice.run(bench.deck(BENCHES / "loop.sp", netlist, corner, 27, vcm=sizing["vcm"]), tmp_path / "loop", "loop")
     figure = nulling.rz_gm6(log, netlist.read_text())

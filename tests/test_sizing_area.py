@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from brelay import cascode_mirror, diff_pair, mim_array, mosfet
+from brelay.primitives import cascode_mirror, diff_pair, mim_array, mosfet
 from brelay.sizing import area
 
 DRAWN = [

@@ -7,8 +7,9 @@ import tomllib
 import numpy as np
 import pytest
 
-from brelay import models, opamp
-from brelay.models import ROOT
+from brelay.opamp import schematic
+from brelay.sim import models
+from brelay.sim.models import ROOT
 from brelay.sizing import batch, measure
 
 START = tomllib.loads((ROOT / "sizing" / "start.toml").read_text())
@@ -133,7 +134,7 @@ def test_batch_and_alone_agree(tmp_path):
     # a batch of four reads each candidate's devices as a run of it alone does
     candidates = [batch.Candidate(k, variant, start(variant)) for k, variant in enumerate("abcd")]
     for candidate in candidates:
-        candidate.devices = opamp.devices(candidate.variant, candidate.sizing)
+        candidate.devices = schematic.devices(candidate.variant, candidate.sizing)
 
     def margins(group, folder):
         process = batch.Process(folder, small_deck(folder, group))
@@ -169,15 +170,15 @@ def test_noise_and_supply_of_a_batch_and_alone_agree(tmp_path):
 def test_failing_candidate_leaves_the_others_judged(tmp_path, monkeypatch):
     good = batch.Candidate(0, "a", start("a"))
     bad = batch.Candidate(1, "a", start("a"))
-    writer = opamp.netlist
+    writer = schematic.netlist
 
-    def netlist(variant, sizing, name=opamp.NAME, **options):
+    def netlist(variant, sizing, name=schematic.NAME, **options):
         text = writer(variant, sizing, name, **options)
         # a call of a cell that does not exist, in the first candidate's top cell
         return text.replace("\n", "\nXbroken OUT nosuchcell\n", 1) if name.startswith("c1_") else text
 
-    monkeypatch.setattr(opamp, "netlist", netlist)
-    monkeypatch.setattr(batch.opamp, "netlist", netlist)
+    monkeypatch.setattr(schematic, "netlist", netlist)
+    monkeypatch.setattr(batch.schematic, "netlist", netlist)
     corners = [models.corner(name) for name in ("tt", "ss", "ff")]
     found = batch.evaluate([good, bad], corners, tmp_path, threading.Semaphore(3), PARASITICS)
     assert isinstance(found[1], str) and "nosuchcell" in found[1]

@@ -2,13 +2,14 @@ import copy
 
 import pytest
 
-from brelay import models, opamp, spice
+from brelay.opamp import schematic
+from brelay.sim import models, spice
 from brelay.sizing import electrical, model
 
 
 def candidate_of(variant, folder):
     """The recorded best of a topology in electrical variables, widths and finger counts taken out."""
-    sizing = opamp.load()[variant]
+    sizing = schematic.load()[variant]
     found = electrical.electrical(variant, sizing, folder)
     for part, value in found.items():
         if isinstance(value, dict) and part not in ("cc", "replica", "bleed"):
@@ -53,8 +54,8 @@ def test_length_off_the_search_is_rejected(tt_tables):
 
 def test_drawn_sizing_is_written_by_the_netlist_writer(drawn):
     _, sizing = drawn
-    assert opamp.check("b", copy.deepcopy(sizing))
-    assert ".subckt miller_opamp " in opamp.netlist("b", sizing)
+    assert schematic.check("b", copy.deepcopy(sizing))
+    assert ".subckt miller_opamp " in schematic.netlist("b", sizing)
 
 
 def test_drawn_devices_give_back_their_density_in_ngspice(drawn, tt_tables, tmp_path):
@@ -65,8 +66,8 @@ def test_drawn_devices_give_back_their_density_in_ngspice(drawn, tt_tables, tmp_
     assert not bias.bad.any()
 
     # an operating point of the follower on the written netlist
-    (tmp_path / "dut.spice").write_text(opamp.netlist("b", sizing, merge=True))
-    listed = opamp.devices("b", sizing)
+    (tmp_path / "dut.spice").write_text(schematic.netlist("b", sizing, merge=True))
+    listed = schematic.devices("b", sizing)
     prints = [f"print @{device.path('xdut')}[id]" for device in listed]
     deck = "\n".join([
         "operating point of the drawn candidate", models.header(models.corner("tt")).rstrip(),

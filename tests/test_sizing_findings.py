@@ -6,8 +6,9 @@ import tomllib
 import numpy as np
 import pytest
 
-from brelay import bench, models, offset, opamp, spice
-from brelay.models import ROOT
+from brelay.opamp import schematic
+from brelay.sim import bench, models, offset, spice
+from brelay.sim.models import ROOT
 from brelay.sizing import batch, measure
 from test_sizing_measure import judged as synthetic, reduced, small_signal, two_pole
 
@@ -25,12 +26,12 @@ def sizing(variant, **changes):
             found[part][name] = value
         else:
             found[key] = value
-    return opamp.check(variant, found)
+    return schematic.check(variant, found)
 
 
 def one_point(tmp_path, variant, size, corner, temp):
     """The study's reduced sweep of one candidate at one point."""
-    candidate = batch.Candidate(0, variant, size, opamp.devices(variant, size))
+    candidate = batch.Candidate(0, variant, size, schematic.devices(variant, size))
     process = batch.Process(tmp_path, batch.deck(models.corner(corner), [candidate], tmp_path, PARASITICS))
     try:
         table = batch.phase_sweeps(process, [candidate], [temp])[temp]
@@ -69,7 +70,7 @@ def pair_spread(tmp_path, size, vcm=0.4):
     """VSG and |VTH| of a pair finger at ss, -40 C less those at ff, 125 C, in the follower at vcm."""
     tmp_path.mkdir()
     netlist = tmp_path / "c.spice"
-    netlist.write_text(opamp.netlist("c", size))
+    netlist.write_text(schematic.netlist("c", size))
     device = "@m.xdut.xpair.xm1_1.msky130_fd_pr__pfet_01v8_lvt"
     found = []
     for corner, temp in (("ss", -40), ("ff", 125)):
@@ -194,7 +195,7 @@ def test_r33_offset_estimate_of_a_bled_candidate_against_monte_carlo(tmp_path):
                                     {d: measure.at(batch.GRID, reduced["gm"][d], vcm) for d in candidate.devices},
                                     {d: measure.at(batch.GRID, reduced["gds"][d], vcm) for d in candidate.devices})
     netlist = tmp_path / "d.spice"
-    netlist.write_text(opamp.netlist("d", size))
+    netlist.write_text(schematic.netlist("d", size))
     offsets = [bench.run(ROOT / "benches" / "offset.sp", netlist, models.corner("tt"), tmp_path / f"s{seed}", 27,
                          seed=seed, vcm=vcm)["offset_mv"] for seed in range(1, 41)]
     assert statistics.stdev(offsets) == pytest.approx(estimate, rel=0.25)
@@ -204,10 +205,10 @@ def test_r33_offset_estimate_of_a_bled_candidate_against_monte_carlo(tmp_path):
 def test_r36_units_are_instances_or_mult():
     size = sizing("a")
     units = size["bias"]["tail"] * size["bias"]["fingers"]
-    plain = opamp.netlist("a", size)
+    plain = schematic.netlist("a", size)
     body = plain.split(".subckt miller_opamp_bias ")[1].split(".ends")[0]
     assert sum(1 for line in body.splitlines() if line.startswith("XMOUT1_")) == units
-    merged = opamp.netlist("a", size, merge=True)
+    merged = schematic.netlist("a", size, merge=True)
     body = merged.split(".subckt miller_opamp_bias ")[1].split(".ends")[0]
     line = next(line for line in body.splitlines() if line.startswith("XMOUT1_"))
     assert f"mult={units} m={units}" in line

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from brelay import opamp
+from brelay.opamp import schematic
 from brelay.sizing import measure, model
 
 POINTS = model.POINTS
@@ -69,12 +69,12 @@ def figures(**changes):
 
 @pytest.fixture
 def recorded():
-    return "b", opamp.load()["b"]
+    return "b", schematic.load()["b"]
 
 
 def judged(recorded, points, window=(0.5, 0.8)):
     variant, sizing = recorded
-    devices = opamp.devices(variant, sizing)
+    devices = schematic.devices(variant, sizing)
     for figures_at in points.values():
         figures_at["gm"] = {f"{d.instance}.{d.line}": 1e-3 for d in devices}
         figures_at["gds"] = {f"{d.instance}.{d.line}": 1e-6 for d in devices}
@@ -131,11 +131,11 @@ def test_structures_must_match_in_a_batch(recorded):
         model.fields(variant, [sizing, other])
 
 
-@pytest.mark.parametrize("variant", opamp.VARIANTS)
+@pytest.mark.parametrize("variant", schematic.VARIANTS)
 def test_circuit_matches_the_netlist_writer(variant):
-    sizing = opamp.load()[variant]
+    sizing = schematic.load()[variant]
     ours = {device.name: device for device in model.circuit(variant, sizing, model.fields(variant, [sizing]))}
-    theirs = {f"{device.instance}.{device.line}": device for device in opamp.devices(variant, sizing)}
+    theirs = {f"{device.instance}.{device.line}": device for device in schematic.devices(variant, sizing)}
     assert set(ours) == set(theirs)
     for name, device in theirs.items():
         assert (ours[name].model, ours[name].nets) == (device.model, device.nets)
@@ -160,7 +160,7 @@ def test_reciprocal_charges_give_a_symmetric_matrix():
 def signoff_sim(bench, variant):
     import re
     import subprocess
-    from brelay.models import ROOT
+    from brelay.sim.models import ROOT
     done = subprocess.run(["signoff", "sim", "signoff/miller_opamp.toml", bench, "--schematic", "--corner", "tt",
                            "-D", f"variant={variant}"], cwd=ROOT, capture_output=True, text=True)
     found = re.search(r"^(\w+) tt cload=1e-12 temp=27: (.*)$", done.stdout, re.M)
@@ -170,7 +170,7 @@ def signoff_sim(bench, variant):
 
 @pytest.fixture(scope="module")
 def recorded_b(tt_tables):
-    sizing = opamp.load()["b"]
+    sizing = schematic.load()["b"]
     found = model.evaluate("b", [sizing], folder=tt_tables, points=[("tt", 27)],
                            vcm=np.array([sizing["vcm"]]))[0]
     return found.points[("tt", 27)]

@@ -5,8 +5,9 @@ import tomllib
 import numpy as np
 import pytest
 
-from brelay import models, opamp, spice
-from brelay.models import ROOT
+from brelay.opamp import schematic
+from brelay.sim import models, spice
+from brelay.sim.models import ROOT
 from brelay.sizing import batch, measure
 
 LINE = re.compile(r"^(\w+) tt cload=1e-12 temp=27: (.*)$", re.M)
@@ -22,8 +23,8 @@ def signoff_sim(bench, variant):
 
 def figures_of(variant, folder):
     """A variant's sizing through the study's own sweep and loop at tt, 27 C, at its VCM, with no parasitic set."""
-    size = opamp.load()[variant]
-    candidate = batch.Candidate(0, variant, size, opamp.devices(variant, size))
+    size = schematic.load()[variant]
+    candidate = batch.Candidate(0, variant, size, schematic.devices(variant, size))
     process = batch.Process(folder, batch.deck(models.corner("tt"), [candidate], folder))
     try:
         table = batch.phase_sweeps(process, [candidate], [27])[27]
@@ -39,7 +40,7 @@ def figures_of(variant, folder):
 
 @pytest.fixture(scope="module")
 def study_figures(tmp_path_factory):
-    variant = opamp.chosen()
+    variant = schematic.chosen()
     return variant, figures_of(variant, tmp_path_factory.mktemp("study"))
 
 
@@ -73,7 +74,7 @@ def test_noise_of_d_against_its_bench(tmp_path):
 def test_saturation_margin_and_mirror_current_against_an_operating_point(tmp_path):
     # the sweep's reading at 0.9 V against an operating point of the plain follower, every finger printed
     size = tomllib.loads((ROOT / "sizing" / "hand.toml").read_text())["a"]
-    candidate = batch.Candidate(0, "a", size, opamp.devices("a", size))
+    candidate = batch.Candidate(0, "a", size, schematic.devices("a", size))
     process = batch.Process(tmp_path / "sweep", batch.deck(models.corner("tt"), [candidate], tmp_path / "sweep"))
     try:
         table = batch.phase_sweeps(process, [candidate], [27])[27]
@@ -82,7 +83,7 @@ def test_saturation_margin_and_mirror_current_against_an_operating_point(tmp_pat
     reduced = measure.reduce(candidate.devices, table, "xdut0", batch.GRID)
 
     netlist = tmp_path / "a.spice"
-    netlist.write_text(opamp.netlist("a", size))
+    netlist.write_text(schematic.netlist("a", size))
     paths = [device.path("xdut") for device in candidate.devices]
     deck = (f"follower\n{models.header(models.corner('tt'), 27)}.include {netlist}\nVDD vdd 0 1.2\n"
             "IBIAS vdd ibias 10u\nVINP inp 0 0.9\nXDUT inp out out ibias vdd 0 miller_opamp\nCLOAD out 0 1p\n"

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 import tables_reference
-from brelay import mosfet
+from brelay.primitives import mosfet
 from brelay.sizing import batch, tables
 
 POINTS = (("ss", 125), ("ff", -40))

@@ -9,8 +9,9 @@ from collections import defaultdict
 
 import numpy as np
 
-from .. import models, opamp
-from ..models import ROOT
+from ..opamp import schematic
+from ..sim import models
+from ..sim.models import ROOT
 from . import batch, electrical, model, study
 
 RANDOM = 16  # candidates a topology, besides its recorded best
@@ -82,11 +83,11 @@ CENTRES = {"c": {"well_kind": "tail"}}
 def candidates(variant, count=RANDOM, folder=None):
     """The recorded best, then count drawable candidates drawn at random around it in electrical variables, and
     the number of draws that could not be drawn."""
-    recorded = opamp.load()[variant]
+    recorded = schematic.load()[variant]
     centre = dict(recorded, **CENTRES.get(variant, {}))
     if centre.get("well_kind") == "tail":
         centre.pop("vw", None)
-    around, rejected = electrical.neighbours(variant, centre, count, SEED + opamp.VARIANTS.index(variant),
+    around, rejected = electrical.neighbours(variant, centre, count, SEED + schematic.VARIANTS.index(variant),
                                              electrical.entries(variant), folder)
     return [batch.Candidate(k, variant, sizing) for k, sizing in enumerate([recorded] + around)], rejected
 

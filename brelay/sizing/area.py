@@ -1,4 +1,4 @@
-from .. import cascode_mirror, diff_pair, mim_array, mosfet
+from ..primitives import cascode_mirror, diff_pair, mim_array, mosfet
 
 # BOUNDING BOXES, RING INCLUDED (um)
 # Fitted to cells drawn by the primitives; tests/test_sizing_area.py holds each within 10 percent.

@@ -11,7 +11,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .. import models, opamp, spice
+from ..opamp import schematic
+from ..sim import models, spice
 from . import area, measure
 
 TEMPS = (-40, 27, 125)
@@ -52,9 +53,9 @@ def deck(corner, candidates, folder, parasitics=None):
              f"VSW vsw 0 pwl(0 {SWEEP[0]:g} {RAMP:g} {SWEEP[1]:g})"]
     for candidate in candidates:
         k = candidate.index
-        name = f"c{k}_{opamp.NAME}"
+        name = f"c{k}_{schematic.NAME}"
         path = folder / f"c{k}.spice"
-        path.write_text(opamp.netlist(candidate.variant, candidate.sizing, name, merge=True, parasitics=parasitics))
+        path.write_text(schematic.netlist(candidate.variant, candidate.sizing, name, merge=True, parasitics=parasitics))
         lines += [f".include {path.name}",
                   f"VDD{k} vdd{k} 0 dc {corner.vdd:g}",
                   f"IB{k} vdd{k} ib{k} {IBIAS:g}",
@@ -345,7 +346,7 @@ def _evaluate(candidates, corners, folder, slots, parasitics):
     found = {}
     alive = []
     for candidate in candidates:
-        candidate.devices = opamp.devices(candidate.variant, candidate.sizing)
+        candidate.devices = schematic.devices(candidate.variant, candidate.sizing)
     processes, sweeps, small = {}, {}, {}
 
     def start(corner):
@@ -383,7 +384,7 @@ def _evaluate(candidates, corners, folder, slots, parasitics):
     for candidate in alive:
         k = candidate.index
         points = {(corner.name, temp): small[corner.name][temp][k] for corner in corners for temp in TEMPS}
-        estimate = sum(area.area(params) for _, _, params, _ in opamp.plan(candidate.variant, candidate.sizing))
+        estimate = sum(area.area(params) for _, _, params, _ in schematic.plan(candidate.variant, candidate.sizing))
         try:
             found[k] = measure.judge(placed[k], reduced[k], points, estimate)
         except measure.Infeasible as error:

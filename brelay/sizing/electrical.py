@@ -3,7 +3,8 @@ import math
 
 import numpy as np
 
-from .. import opamp, tech
+from .. import tech
+from ..opamp import schematic
 from . import model, study
 
 UNIT = model.UNIT
@@ -31,7 +32,7 @@ def currents(variant, candidate):
         found["vcp"] = units("replica", "units") * UNIT + (UNIT if candidate["compensation"] == "nulling_replica" else 0)
     if candidate["compensation"] == "nulling_replica":
         found["nulling_replica"] = UNIT
-    if opamp.FAMILY[variant] == "p":
+    if schematic.FAMILY[variant] == "p":
         found["vcs"] = UNIT
         if "replica" in candidate:
             found["vcp"] = units("replica", "units") * UNIT
@@ -79,7 +80,7 @@ def _model(variant, part, candidate):
     fixed = {"load": "near", "second": "near", "vcp": "near", "bias": "nfet_01v8_lvt", "vcn": "nfet_01v8_lvt",
              "source": "pfet_01v8_lvt", "vcs": "pfet_01v8_lvt", "vw": "pfet_01v8_lvt", "sink": "far",
              "nulling": "nfet_03v3_nvt", "nulling_replica": "nfet_03v3_nvt"}
-    n = opamp.FAMILY[variant] == "n"
+    n = schematic.FAMILY[variant] == "n"
     name = fixed.get(part)
     if name == "near":
         return "pfet_01v8_lvt" if n else "nfet_01v8_lvt"
@@ -135,9 +136,9 @@ def draw(variant, candidate, entries, flowing=None, strict=True):
 def _drawable(variant, sizing):
     """The sizing, once the netlist writer takes it; else Undrawable with the writer's reason."""
     try:
-        opamp.check(variant, sizing)
-        opamp.netlist(variant, sizing)
-    except (opamp.SizingError, ValueError) as error:
+        schematic.check(variant, sizing)
+        schematic.netlist(variant, sizing)
+    except (schematic.SizingError, ValueError) as error:
         raise Undrawable(str(error)) from None
     return sizing
 

@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from .. import offset
+from ..sim import offset
 
 # LIMITS OF THE SPECIFICATION AND THE STUDY'S CONSTRAINTS
 GAIN_DB = 60.0

@@ -3,7 +3,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .. import mim_array, models, mosfet, opamp
+from ..opamp import schematic
+from ..primitives import mim_array, mosfet
+from ..sim import models
 from . import area, measure, tables
 
 POINTS = tuple((corner, temp) for corner in ("tt", "ss", "ff") for temp in (-40, 27, 125))
@@ -31,7 +33,7 @@ class ModelError(ValueError):
 # CIRCUIT
 @dataclass
 class Device:
-    name: str  # instance.line, as opamp.devices names it
+    name: str  # instance.line, as schematic.devices names it
     model: str
     nets: tuple  # d, g, s, b
     w: np.ndarray  # per finger, um
@@ -50,7 +52,7 @@ class Device:
 def structure(variant, sizing):
     """What must be alike for candidates to share one vectorised circuit."""
     return (variant, sizing["compensation"], sizing["load_kind"], sizing["sink_kind"],
-            sizing.get("well_kind", "tail") if opamp.FAMILY[variant] == "p" else None,
+            sizing.get("well_kind", "tail") if schematic.FAMILY[variant] == "p" else None,
             sizing["bleed"]["units"] > 0, sizing["pair"]["model"], sizing["cascode"]["model"], sizing["vbn"]["model"])
 
 
@@ -60,7 +62,7 @@ def fields(variant, sizings):
     if len(keys) != 1:
         raise ModelError(f"{len(keys)} structures in one batch; group candidates by model.structure first")
     found = {}
-    for part, names in opamp.fields(variant, sizings[0]).items():
+    for part, names in schematic.fields(variant, sizings[0]).items():
         for name in names:
             if name == "model":
                 continue
@@ -70,11 +72,11 @@ def fields(variant, sizings):
 
 
 def circuit(variant, sizing, f):
-    """Every transistor of the op-amp as opamp.devices writes it, with w, l and m as arrays over candidates.
+    """Every transistor of the op-amp as schematic.devices writes it, with w, l and m as arrays over candidates.
 
     sizing is one candidate of the batch, for its choices; f holds the batch's sizes (fields()).
     """
-    n = opamp.FAMILY[variant] == "n"
+    n = schematic.FAMILY[variant] == "n"
     nmos, pmos, native = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt"
     top, bottom = ("VDD", "VSS") if n else ("VSS", "VDD")
     near, far = (pmos, nmos) if n else (nmos, pmos)
@@ -280,7 +282,7 @@ class Bias:
     def solve(self, settle=True):
         """The chain, then Newton unless settle is False (the chain alone is right where every device is in
         saturation, which is where the window's edges lie)."""
-        if opamp.FAMILY[self.variant] == "n":
+        if schematic.FAMILY[self.variant] == "n":
             self._solve_n()
         else:
             self._solve_p()
@@ -841,7 +843,7 @@ def judge(variant, sizing, points, reasons, window, vcm):
         return points[point][key], point
 
     sigma = 0.0
-    listed = opamp.devices(variant, sizing)
+    listed = schematic.devices(variant, sizing)
     for figures in points.values():
         try:
             gm = {device: figures["gm"][f"{device.instance}.{device.line}"] for device in listed}
@@ -849,7 +851,7 @@ def judge(variant, sizing, points, reasons, window, vcm):
             sigma = max(sigma, measure.offset_sigma(listed, gm, gds))
         except (KeyError, measure.Infeasible) as error:
             reasons.append(f"offset: {error}")
-    estimate = sum(area.area(params) for _, _, params, _ in opamp.plan(variant, sizing))
+    estimate = sum(area.area(params) for _, _, params, _ in schematic.plan(variant, sizing))
     found = {key: worst(key, least) for key, least in (("dc_gain_db", True), ("ugf_mhz", True),
                                                        ("phase_margin_deg", True), ("idd_ma", False),
                                                        ("saturation_v", True), ("mirror_ratio", True))}

@@ -3,7 +3,7 @@ import json
 import pathlib
 import sys
 
-from ..models import ROOT
+from ..sim.models import ROOT
 from . import study
 
 POINTS = [f"{corner} {temp}" for corner in ("tt", "ss", "ff") for temp in (-40, 27, 125)]

@@ -9,8 +9,9 @@ import optuna
 import optuna.samplers._tpe._truncnorm
 from scipy.special import log_ndtr
 
-from .. import models, opamp
-from ..models import ROOT
+from ..opamp import schematic
+from ..sim import models
+from ..sim.models import ROOT
 from . import batch
 
 STUDY = ROOT / "sizing" / "study.toml"
@@ -28,7 +29,7 @@ class StudyError(ValueError):
 # CONFIGURATION
 def read(path=STUDY):
     path = pathlib.Path(path)
-    config = opamp.read_toml(path, StudyError)
+    config = schematic.read_toml(path, StudyError)
     unknown = set(config) - KEYS
     if unknown:
         raise StudyError(f"{path}: unknown key {', '.join(sorted(unknown))}")
@@ -37,8 +38,8 @@ def read(path=STUDY):
         if not isinstance(value, int) or isinstance(value, bool) or value < (0 if key in ("seed", "startup") else 1):
             raise StudyError(f"{path}: {key} = {value!r}: must be a whole number")
     variants = config.get("variants")
-    if not isinstance(variants, list) or not variants or not set(variants) <= set(opamp.VARIANTS):
-        raise StudyError(f"{path}: variants = {variants!r}: must be a list from {', '.join(opamp.VARIANTS)}")
+    if not isinstance(variants, list) or not variants or not set(variants) <= set(schematic.VARIANTS):
+        raise StudyError(f"{path}: variants = {variants!r}: must be a list from {', '.join(schematic.VARIANTS)}")
     space = config.get("space", {})
     for variant in variants:
         if not isinstance(space.get(variant), dict):
@@ -81,7 +82,7 @@ def suggest(trial, entries, name):
 
 def options(variant):
     """The structural choices of a topology; a PMOS pair also chooses its well (finding R13)."""
-    return OPTIONS + (("well_kind",) if opamp.FAMILY[variant] == "p" else ())
+    return OPTIONS + (("well_kind",) if schematic.FAMILY[variant] == "p" else ())
 
 
 def sizing(trial, entries, variant):
@@ -91,7 +92,7 @@ def sizing(trial, entries, variant):
         found[option] = suggest(trial, entries, option)
     for part in ("pair", "cascode", "vbn"):
         found[part] = {"model": suggest(trial, entries, f"{part}.model")}
-    for part, names in opamp.fields(variant, found).items():
+    for part, names in schematic.fields(variant, found).items():
         table = found.setdefault(part, {})
         for name in names:
             if name not in table:
@@ -115,7 +116,7 @@ def nominal_ma(variant, size):
     """Supply current by the bias units' ratios alone, IBIAS included, in mA."""
     sink = size["sink"]["feed"] * (1 + size["sink"]["ratio"])
     replica = size["replica"]["units"] if "replica" in size else 0
-    if opamp.FAMILY[variant] == "n":
+    if schematic.FAMILY[variant] == "n":
         units = 1 + 1 + 1 + size["bias"]["tail"] + sink + replica + (1 if "nulling_replica" in size else 0)
     else:
         units = 1 + 1 + 1 + 1 + size["bias"]["tail"] + sink + replica + size.get("vw", {}).get("feed", 0)
@@ -125,7 +126,7 @@ def nominal_ma(variant, size):
 def proposal(trial, entries, variant):
     """A trial's sizing once its primitives can write it and its bias units pass the supply screen; else ValueError."""
     size = sizing(trial, entries, variant)
-    opamp.netlist(variant, size)  # every primitive checks its own parameters
+    schematic.netlist(variant, size)  # every primitive checks its own parameters
     current = nominal_ma(variant, size)
     if current > SCREEN_MA:
         raise ValueError(f"the bias units draw {current:.2f} mA by their ratios")
@@ -201,10 +202,10 @@ def run_variant(variant, config, runs, slots):
 
 
 def _start(path, variant):
-    table = opamp.read_toml(ROOT / path, StudyError)
+    table = schematic.read_toml(ROOT / path, StudyError)
     if variant not in table:
         raise StudyError(f"{path}: no [{variant}] start point")
-    return opamp.check(variant, table[variant], path)
+    return schematic.check(variant, table[variant], path)
 
 
 def _summary(result):
@@ -243,7 +244,7 @@ def result_text(bests):
         lines.append(f"[{variant}]")
         lines += [f"{key} = {_value(size[key])}" for key in ("vcm",) + options(variant)]
         lines.append("")
-        for part, names in opamp.fields(variant, size).items():
+        for part, names in schematic.fields(variant, size).items():
             lines.append(f"[{variant}.{part}]")
             lines += [f"{name} = {_value(size[part][name])}" for name in names]
             lines.append("")
@@ -264,7 +265,7 @@ def _worker(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m brelay.sizing.study", description="runs the sizing study")
     parser.add_argument("study", nargs="?", default=STUDY, type=pathlib.Path)
-    parser.add_argument("--out", default=opamp.RESULT, type=pathlib.Path)
+    parser.add_argument("--out", default=schematic.RESULT, type=pathlib.Path)
     parser.add_argument("--runs", default=ROOT / "build" / "sizing", type=pathlib.Path)
     parser.add_argument("--budget", type=int, help="candidates a topology, over the study's")
     parser.add_argument("--batch", type=int, help="candidates a batch, over the study's")
@@ -278,7 +279,7 @@ def main(argv=None):
                 config[key] = getattr(args, key)
         if args.variants:
             config["variants"] = args.variants.split(",")
-            read_variants = set(config["variants"]) - set(opamp.VARIANTS)
+            read_variants = set(config["variants"]) - set(schematic.VARIANTS)
             if read_variants:
                 raise StudyError(f"--variants: unknown {', '.join(sorted(read_variants))}")
     except StudyError as error:
@@ -300,7 +301,7 @@ def main(argv=None):
     out = args.out
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
-    opamp.load(out)
+    schematic.load(out)
     print(out)
     return 0
 

@@ -10,8 +10,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .. import models, spice
-from ..models import ROOT
+from ..sim import models, spice
+from ..sim.models import ROOT
 from . import batch
 
 FOLDER = ROOT / "build" / "tables"

@@ -7,8 +7,9 @@ import sys
 import threading
 import time
 
-from .. import models, opamp
-from ..models import ROOT
+from ..opamp import schematic
+from ..sim import models
+from ..sim.models import ROOT
 from . import batch, model, study
 
 COUNT = 64
@@ -51,7 +52,7 @@ def naive(found, folder, parasitics, vcms):
     """One ngspice a candidate and point, each loading the models, running the same sweep and loop."""
     failed = 0
     for candidate in found:
-        candidate.devices = opamp.devices(candidate.variant, candidate.sizing)
+        candidate.devices = schematic.devices(candidate.variant, candidate.sizing)
         for corner in ("tt", "ss", "ff"):
             for temp in batch.TEMPS:
                 where = folder / f"c{candidate.index}_{corner}_{temp}"

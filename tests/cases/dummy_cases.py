@@ -1,8 +1,8 @@
 import klayout.db as db
 
 from brelay import tech
-from brelay.diff_pair import Params, diff_pair
 from brelay.draw import Drawing, to_dbu
+from brelay.primitives.diff_pair import Params, diff_pair
 
 import gds_files
 from gds_files import write_garbled

@@ -4,8 +4,8 @@ import klayout.db as db
 
 from brelay import tech
 from brelay.draw import Drawing, grow, to_dbu
-from brelay.guard_ring import draw_ring
-from brelay.mosfet import Params, draw_device, mosfet, ring_box
+from brelay.primitives.guard_ring import draw_ring
+from brelay.primitives.mosfet import Params, draw_device, mosfet, ring_box
 
 import gds_files
 from gds_files import write_garbled

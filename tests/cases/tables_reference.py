@@ -1,6 +1,6 @@
 import math
 
-from brelay import models, spice
+from brelay.sim import models, spice
 from brelay.sizing import batch, tables
 
 FREQUENCY = 1e6

@@ -2,10 +2,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import tech
-from .draw import Drawing, cuts, grow, snap
+from .. import tech
+from ..draw import Drawing, cuts, grow, snap
+from ..netlist import Subckt
 from .guard_ring import draw_ring
-from .netlist import Subckt
 
 PORTS = ("D", "G", "S", "B")
 FINGERS_MAX = 64

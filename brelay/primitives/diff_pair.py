@@ -1,11 +1,11 @@
 from dataclasses import dataclass
 
-from . import tech
-from .draw import Drawing, cuts, grow, snap
+from .. import tech
+from ..draw import Drawing, cuts, grow, snap
+from ..netlist import Subckt
+from ..tech import BUS, VIA, VIA_PAD
 from .guard_ring import draw_ring
 from .mosfet import RING_MARGIN, diffusion
-from .netlist import Subckt
-from .tech import BUS, VIA, VIA_PAD
 
 PORTS = ("D1", "D2", "G1", "G2", "S", "B")
 MODEL = "nfet_01v8_lvt"

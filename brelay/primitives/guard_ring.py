@@ -1,6 +1,6 @@
-from . import tech
-from .draw import Drawing, cuts, grow, snap
-from .netlist import Subckt
+from .. import tech
+from ..draw import Drawing, cuts, grow, snap
+from ..netlist import Subckt
 
 KINDS = ("p", "n")
 

@@ -2,7 +2,8 @@ import argparse
 import pathlib
 import sys
 
-from . import models, opamp, spice
+from ..opamp import schematic
+from . import models, spice
 
 NETLISTS = pathlib.Path("build/netlist")
 CLOAD = 1e-12
@@ -12,10 +13,10 @@ def deck(bench, netlist, corner, temp=None, cload=CLOAD, seed=None, vcm=None):
     """A bench deck with models, parameters and cells after its title line, as in signoff's run decks.
 
     VCM is the chosen variant's from the sizing result unless given; signoff reads it from the parameter file
-    that brelay.opamp writes.
+    that brelay.opamp.schematic writes.
     """
     if vcm is None:
-        vcm = opamp.load()[opamp.chosen()]["vcm"]
+        vcm = schematic.load()[schematic.chosen()]["vcm"]
     bench = pathlib.Path(bench)
     try:
         text = bench.read_text()
@@ -36,7 +37,7 @@ def run(bench, netlist, corner, folder, temp=None, cload=CLOAD, seed=None, vcm=N
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m brelay.bench", description="runs one bench at one corner point")
+    parser = argparse.ArgumentParser(prog="python -m brelay.sim.bench", description="runs one bench at one corner point")
     parser.add_argument("bench", type=pathlib.Path)
     parser.add_argument("--variant", help="default: the chosen variant of sizing/result.toml")
     parser.add_argument("--corner", default="tt")
@@ -45,18 +46,18 @@ def main(argv=None):
     parser.add_argument("--out", default="build/bench", type=pathlib.Path)
     args = parser.parse_args(argv)
     try:
-        variant = args.variant or opamp.chosen()
+        variant = args.variant or schematic.chosen()
         netlist = NETLISTS / f"miller_opamp_{variant}.spice"
         corner = models.corner(args.corner)
         temp = corner.temp if args.temp is None else args.temp
-        vcm = opamp.load()[variant]["vcm"] + args.vcm_shift
+        vcm = schematic.load()[variant]["vcm"] + args.vcm_shift
         folder = args.out / f"{args.bench.stem}_{variant}_{corner.name}_{temp:g}_{vcm:g}"
         figures = run(args.bench, netlist, corner, folder, temp, vcm=vcm)
-    except (models.ModelError, spice.SimulationError, opamp.SizingError) as error:
-        print(f"brelay.bench: {error}", file=sys.stderr)
+    except (models.ModelError, spice.SimulationError, schematic.SizingError) as error:
+        print(f"brelay.sim.bench: {error}", file=sys.stderr)
         return 1
     if not figures:
-        print(f"brelay.bench: {args.bench} printed no figure, see {folder}", file=sys.stderr)
+        print(f"brelay.sim.bench: {args.bench} printed no figure, see {folder}", file=sys.stderr)
         return 1
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

@@ -3,9 +3,10 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import models, tech
-from .draw import Drawing, cuts, grow, to_dbu
-from .netlist import Subckt
+from .. import tech
+from ..draw import Drawing, cuts, grow, to_dbu
+from ..netlist import Subckt
+from ..sim import models
 
 PORTS = ("TOP", "BOT")
 MODEL = "sky130_fd_pr__cap_mim_m3_1"

@@ -77,10 +77,10 @@ def main(folder=None):
         netlist = (folder / "cells.spice").read_text()
         value = rz_gm6(log, netlist)
     except OSError as error:
-        print(f"brelay.nulling: {error.filename}: {error.strerror}", file=sys.stderr)
+        print(f"brelay.sim.nulling: {error.filename}: {error.strerror}", file=sys.stderr)
         return 1
     except NullingError as error:
-        print(f"brelay.nulling: {folder}: {error}", file=sys.stderr)
+        print(f"brelay.sim.nulling: {folder}: {error}", file=sys.stderr)
         return 1
     if value is not None:
         print(f"rz_gm6 = {value:.6g}")

@@ -5,9 +5,10 @@ import sys
 import tomllib
 from dataclasses import dataclass
 
-from . import cascode_mirror, diff_pair, mim_array, mosfet, tech
-from .models import ROOT
-from .netlist import Subckt, fmt
+from .. import tech
+from ..netlist import Subckt, fmt
+from ..primitives import cascode_mirror, diff_pair, mim_array, mosfet
+from ..sim.models import ROOT
 
 NAME = "miller_opamp"
 PORTS = ("INP", "INN", "OUT", "IBIAS", "VDD", "VSS")
@@ -352,7 +353,7 @@ def write(out, path=RESULT):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m brelay.opamp")
+    parser = argparse.ArgumentParser(prog="python -m brelay.opamp.schematic")
     parser.add_argument("--sizing", default=RESULT, type=pathlib.Path)
     parser.add_argument("--out", default="build", type=pathlib.Path)
     args = parser.parse_args(argv)
@@ -360,7 +361,7 @@ def main(argv=None):
         for path in write(args.out, args.sizing):
             print(path)
     except (SizingError, ValueError) as error:
-        print(f"brelay.opamp: {error}", file=sys.stderr)
+        print(f"brelay.opamp.schematic: {error}", file=sys.stderr)
         return 2
     return 0
 

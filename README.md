@@ -9,23 +9,23 @@ Brelay is a Python library of SKY130 layout primitives and the two-stage Miller 
 | `make` | builds every GDS, netlist and view into build/ and runs `signoff run signoff/miller_opamp.toml` |
 | `make test` | runs the unit tests and the layout checks, then `signoff run signoff/miller_opamp.toml` whole, and prints signoff/pending |
 
-`make opamp` writes the op-amp's netlists and bench parameter files alone, `make tables WORKERS=4` writes the gm/ID tables of the three devices at the nine points into build/tables (about 1 GB, never committed), from which the hand model of brelay/sizing/model.py reads, `make size WORKERS=8` reruns the recorded sizing study from sizing/study.toml on 8 cores and rewrites sizing/result.toml (WORKERS is the number of ngspice processes side by side, 2 by default; the recorded run's time is in doc/sizing.md), `make hand-sizing` reruns sizing/hand.py, which rewrites the study's start points in sizing/hand.toml, and `make overload` runs the overload-recovery deck on the chosen variant at tt and 27 C.
+`make opamp` (brelay/opamp/schematic.py) writes the op-amp's netlists and bench parameter files alone, `make tables WORKERS=4` writes the gm/ID tables of the three devices at the nine points into build/tables (about 1 GB, never committed), from which the hand model of brelay/sizing/model.py reads, `make size WORKERS=8` reruns the recorded sizing study from sizing/study.toml on 8 cores and rewrites sizing/result.toml (WORKERS is the number of ngspice processes side by side, 2 by default; the recorded run's time is in doc/sizing.md), `make hand-sizing` reruns sizing/hand.py, which rewrites the study's start points in sizing/hand.toml, and `make overload` runs the overload-recovery deck on the chosen variant at tt and 27 C.
 
 `.ci/run` installs what these need into a venv inside the clone and calls `make test`.
 
 ## Tools
 
-The project needs ngspice, Magic, Netgen, KLayout and the SKY130A PDK under `$PDK_ROOT`, Python 3.11 with the klayout module, NumPy, Optuna and SciPy (from the package registry, through pyproject.toml), and the sign-off command `signoff`. pygmid was tried for the table lookup and is not used: it reads a table of one width, interpolates on every combination of its inputs and extrapolates past the sweep, and its own sweep drives Spectre only. brelay/sizing/tables.py sweeps with ngspice and the kit's combined models, keeps the model bins apart, looks up each device at its own L, finger width and bias, and raises outside the table. Every simulation of ours loads the kit's combined models (libs.tech/combined) file by file, as signoff's own run decks do, through brelay/models.py, which takes a corner of the locked limits and swaps in its resistor and capacitor corner. The older libs.tech/ngspice library is not used, because it holds the native device in nine discrete bins only, so mosfet_nat cannot be simulated with it (design review table, finding R14). The specification's limits are a locked copy in signoff/miller_opamp.limits.toml, and signoff/miller_opamp.toml configures the run. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, a row for each figure, cell, bench, view or fault that is not met or not built yet. No release is cut while that list holds a row.
+The project needs ngspice, Magic, Netgen, KLayout and the SKY130A PDK under `$PDK_ROOT`, Python 3.11 with the klayout module, NumPy, Optuna and SciPy (from the package registry, through pyproject.toml), and the sign-off command `signoff`. pygmid was tried for the table lookup and is not used: it reads a table of one width, interpolates on every combination of its inputs and extrapolates past the sweep, and its own sweep drives Spectre only. brelay/sizing/tables.py sweeps with ngspice and the kit's combined models, keeps the model bins apart, looks up each device at its own L, finger width and bias, and raises outside the table. Every simulation of ours loads the kit's combined models (libs.tech/combined) file by file, as signoff's own run decks do, through brelay/sim/models.py, which takes a corner of the locked limits and swaps in its resistor and capacitor corner. The older libs.tech/ngspice library is not used, because it holds the native device in nine discrete bins only, so mosfet_nat cannot be simulated with it (design review table, finding R14). The specification's limits are a locked copy in signoff/miller_opamp.limits.toml, and signoff/miller_opamp.toml configures the run. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, a row for each figure, cell, bench, view or fault that is not met or not built yet. No release is cut while that list holds a row.
 
 ## Primitives
 
 | Primitive | Module | Draws |
 |---|---|---|
-| mosfet | brelay/mosfet.py | one nfet_01v8_lvt, pfet_01v8_lvt or nfet_03v3_nvt with its fingers on shared diffusion, source and drain straps on li and met1, a poly gate strap, and its own guard ring |
-| guard_ring | brelay/guard_ring.py | a closed p tap ring (substrate) or n tap ring (in an n-well) around an inner box, contacted on li and met1 along all four sides and labelled with its net |
-| diff_pair | brelay/diff_pair.py | the op-amp's input pair of nfet_01v8_lvt as a two-row common centroid with dummies, mirror-image wiring and its own p tap ring |
-| cascode_mirror | brelay/cascode_mirror.py | a low-voltage cascode mirror of nfet_01v8_lvt or pfet_01v8_lvt with one or more outputs, its main devices interdigitated as a common centroid, and its own guard ring |
-| mim_array | brelay/mim_array.py | rows and columns of cap_mim_m3_1 units on one met3 bottom plate, top plates joined on met4, with an optional ring of dummies |
+| mosfet | brelay/primitives/mosfet.py | one nfet_01v8_lvt, pfet_01v8_lvt or nfet_03v3_nvt with its fingers on shared diffusion, source and drain straps on li and met1, a poly gate strap, and its own guard ring |
+| guard_ring | brelay/primitives/guard_ring.py | a closed p tap ring (substrate) or n tap ring (in an n-well) around an inner box, contacted on li and met1 along all four sides and labelled with its net |
+| diff_pair | brelay/primitives/diff_pair.py | the op-amp's input pair of nfet_01v8_lvt as a two-row common centroid with dummies, mirror-image wiring and its own p tap ring |
+| cascode_mirror | brelay/primitives/cascode_mirror.py | a low-voltage cascode mirror of nfet_01v8_lvt or pfet_01v8_lvt with one or more outputs, its main devices interdigitated as a common centroid, and its own guard ring |
+| mim_array | brelay/primitives/mim_array.py | rows and columns of cap_mim_m3_1 units on one met3 bottom plate, top plates joined on met4, with an optional ring of dummies |
 
 Layers, rules, device markers and model bins are kept in brelay/tech.py. A parameter outside the kit's model bins, or an lvt length under the project's floor of 0.35 um, raises an error that names the parameter, its value and the allowed range, and no file is written.
 
@@ -50,11 +50,11 @@ M1 and M2 are drawn in two rows, ABBA over BAAB, so the centroids of the two dev
 
 The parameters are w per finger, l, and fingers per device (even, 2 to 32). The netlist lists every finger of M1 and M2 on its own line, then the four dummies with every terminal on B.
 
-brelay/offset.py estimates the pair's input offset sigma as sqrt(2) Avt / sqrt(W L), with W the total width of one device and Avt read from the kit's models_global.spice for the device's own model (5.456 mV um for nfet_01v8_lvt, 10.89 mV um for pfet_01v8_lvt). At the size of the diff_pair cell the estimate is 2.440 mV. A Monte Carlo of 40 copies of the pair in one ngspice run at tt and 27 C (seed 11, each copy balanced by a high-gain loop to equal drain currents) gives 2.227 mV, from tests/test_offset.py on 2026-12-19.
+brelay/sim/offset.py estimates the pair's input offset sigma as sqrt(2) Avt / sqrt(W L), with W the total width of one device and Avt read from the kit's models_global.spice for the device's own model (5.456 mV um for nfet_01v8_lvt, 10.89 mV um for pfet_01v8_lvt). At the size of the diff_pair cell the estimate is 2.440 mV. A Monte Carlo of 40 copies of the pair in one ngspice run at tt and 27 C (seed 11, each copy balanced by a high-gain loop to equal drain currents) gives 2.227 mV, from tests/test_offset.py on 2026-12-19.
 
 ## Op-amp
 
-brelay/opamp.py writes the subcircuit miller_opamp from sizing/result.toml for every topology the sizing holds (A, B, C and D), into build/netlist/miller_opamp_VARIANT.spice, with the variant's bench parameters in params_VARIANT.spice. The op-amp is one subcircuit call a primitive instance, and each called subcircuit is written by that primitive's own netlist function, so only the kit's devices appear. The same writer writes every candidate of the sizing study, with parallel fingers merged as mult equal to m and the study's parasitic set added. The layout has not been drawn yet, so signoff holds the rows to the schematic of the variant named in signoff/miller_opamp.toml, the chosen B (`-D variant=a` runs another). doc/sizing.md gives the study, the topologies and their figures at the nine corner points. brelay/sizing/model.py is a hand model of every topology on the gm/ID tables, vectorised over candidates, and brelay/sizing/electrical.py maps a candidate in electrical variables (each device's L and current density, branch currents in reference units, CC and RZ gm6) to a sizing the primitives can draw. doc/sizing.md gives the model's errors against ngspice.
+brelay/opamp/schematic.py writes the subcircuit miller_opamp from sizing/result.toml for every topology the sizing holds (A, B, C and D), into build/netlist/miller_opamp_VARIANT.spice, with the variant's bench parameters in params_VARIANT.spice. The op-amp is one subcircuit call a primitive instance, and each called subcircuit is written by that primitive's own netlist function, so only the kit's devices appear. The same writer writes every candidate of the sizing study, with parallel fingers merged as mult equal to m and the study's parasitic set added. The layout has not been drawn yet, so signoff holds the rows to the schematic of the variant named in signoff/miller_opamp.toml, the chosen B (`-D variant=a` runs another). doc/sizing.md gives the study, the topologies and their figures at the nine corner points. brelay/sizing/model.py is a hand model of every topology on the gm/ID tables, vectorised over candidates, and brelay/sizing/electrical.py maps a candidate in electrical variables (each device's L and current density, branch currents in reference units, CC and RZ gm6) to a sizing the primitives can draw. doc/sizing.md gives the model's errors against ngspice.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -97,9 +97,9 @@ Each bench is a plain ngspice deck with a unity-gain follower, INP held at `{vcm
 | benches/noise.sp | noise at the output referred to INP, 1 MHz | noise_nv_rthz |
 | benches/step.sp | VDD and IBIAS ramped from zero in 1 us, INP stepped from VCM - 50 mV to VCM + 50 mV at 1.8 us and back at 2.4 us | slew_v_per_us, settling_ns (to 1 mV of the settled output), startup_us, static_error_mv |
 
-The loop deck ends with an operating point and the device table of `show m : gm gds`, from which brelay/nulling.py, run by signoff after each loop run, prints rz_gm6 for a netlist with MZ: the summed gm of M6 over the summed channel conductance of MZ. It prints nothing for a netlist without MZ, and fails if the netlist holds MZ and the table lacks any of its fingers. Names are read as the schematic gives them, so the figure is not printed on an extracted netlist yet. Five rows of our own in signoff/miller_opamp.toml (slew, settling, startup, static_error, nulling_tracking) carry no limit and gate nothing; they make signoff run the step bench and record these figures at every point. benches/characterisation/overload.sp takes INP to 0.3 V and to VDD and back, and prints the recovery time to 1 mV. It gates nothing.
+The loop deck ends with an operating point and the device table of `show m : gm gds`, from which brelay/sim/nulling.py, run by signoff after each loop run, prints rz_gm6 for a netlist with MZ: the summed gm of M6 over the summed channel conductance of MZ. It prints nothing for a netlist without MZ, and fails if the netlist holds MZ and the table lacks any of its fingers. Names are read as the schematic gives them, so the figure is not printed on an extracted netlist yet. Five rows of our own in signoff/miller_opamp.toml (slew, settling, startup, static_error, nulling_tracking) carry no limit and gate nothing; they make signoff run the step bench and record these figures at every point. benches/characterisation/overload.sp takes INP to 0.3 V and to VDD and back, and prints the recovery time to 1 mV. It gates nothing.
 
-brelay/bench.py builds a run deck from a committed bench the way signoff's run decks are built (title, models, parameters, netlist, then the deck), for the tests and `make overload`. The tests around the benches are these:
+brelay/sim/bench.py builds a run deck from a committed bench the way signoff's run decks are built (title, models, parameters, netlist, then the deck), for the tests and `make overload`. The tests around the benches are these:
 
 | Test | What it shows |
 |---|---|
@@ -164,7 +164,11 @@ The first three cells are at sizes the op-amp will use (a replica branch of the 
 
 | Path | Holds |
 |---|---|
-| brelay/ | primitives, tech data, cell list and build script, layout checks, mirror characterisation, the op-amp's netlist writer, bench runner and nulling figure |
+| brelay/ | tech data, drawing and netlist helpers, the cell list and the build script |
+| brelay/primitives/ | the primitives: mosfet, guard_ring, diff_pair, cascode_mirror, mim_array |
+| brelay/sim/ | simulation helpers: the kit's models, ngspice runs, the bench runner, the nulling figure, the mirror characterisation and the offset estimate |
+| brelay/opamp/ | the op-amp's netlist writer (schematic.py) |
+| brelay/checks/ | the guard ring and dummy checks |
 | brelay/sizing/ | the sizing study: batch runner, measurements, optimiser, report and throughput benchmark |
 | benches/ | the op-amp's ngspice decks (primitives/ holds the mirror's characterisation deck, characterisation/ the overload deck) |
 | sizing/ | the study's search space and budget (study.toml), its start points (hand.toml, generated by hand.py, and start.toml), and its generated result.toml |

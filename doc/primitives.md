@@ -4,7 +4,7 @@ These two primitives complete the first release of the library. The cascode mirr
 
 ## Cascode mirror
 
-brelay/cascode_mirror.py draws a low-voltage cascode mirror of nfet_01v8_lvt or pfet_01v8_lvt with one input and up to four outputs. Every main device has its gate on IN, which is also the drain of the input cascode, so the input branch needs only one VGS plus the saturation voltage of the cascode. Every cascode gate is on VC, which comes from outside (a replica branch in the op-amp). RAIL carries the main sources and the body, so an NMOS mirror sits on VSS in a p tap ring and a PMOS mirror on VDD in an n-well with an n tap ring.
+brelay/primitives/cascode_mirror.py draws a low-voltage cascode mirror of nfet_01v8_lvt or pfet_01v8_lvt with one input and up to four outputs. Every main device has its gate on IN, which is also the drain of the input cascode, so the input branch needs only one VGS plus the saturation voltage of the cascode. Every cascode gate is on VC, which comes from outside (a replica branch in the op-amp). RAIL carries the main sources and the body, so an NMOS mirror sits on VSS in a p tap ring and a PMOS mirror on VDD in an n-well with an n tap ring.
 
 | Port | Layer | Description |
 |---|---|---|
@@ -35,7 +35,7 @@ The load is sized as the design review suggests for the offset and the mirror po
 
 ### Characterisation
 
-benches/primitives/cascode_mirror.sp measures one output of a mirror cell at tt and 27 C, on the netlist that signoff extracted with wire resistance. The reference current is forced into IN (10 uA for the n cell) or pulled out of it (75 uA for the p cell, half the tail), VC is held at a fixed distance from RAIL, and every output is held at V(IN) by an ideal buffer, so the drains of the input and output cascodes match. brelay/characterise.py writes the models and the cell's wrapper into a run folder and runs the deck. `make characterise` runs every output of both cells, and `make test` runs it after signoff.
+benches/primitives/cascode_mirror.sp measures one output of a mirror cell at tt and 27 C, on the netlist that signoff extracted with wire resistance. The reference current is forced into IN (10 uA for the n cell) or pulled out of it (75 uA for the p cell, half the tail), VC is held at a fixed distance from RAIL, and every output is held at V(IN) by an ideal buffer, so the drains of the input and output cascodes match. brelay/sim/characterise.py writes the models and the cell's wrapper into a run folder and runs the deck. `make characterise` runs every output of both cells, and `make test` runs it after signoff.
 
 | Figure | Definition |
 |---|---|
@@ -55,11 +55,11 @@ The p cell's rout is low for a cascode, because its 0.5 um devices have a low in
 
 The deck was tested against behavioural stand-ins whose figures are known by hand (tests/cases/mirror_model.spice, tests/test_characterise.py). The two rout methods agree to within 0.01 percent on both the extracted and the schematic netlists.
 
-An extracted mirror with a long rail mesh (9501 resistors in the n cell) converges slowly in a DC sweep, because every point falls back to gmin stepping. The deck therefore uses the KLU solver, which gives the same figures several times faster. At low VC it is still slow, and the p cell at VC of 0.6 V gave no result within the 600 s guard of brelay/spice.py.
+An extracted mirror with a long rail mesh (9501 resistors in the n cell) converges slowly in a DC sweep, because every point falls back to gmin stepping. The deck therefore uses the KLU solver, which gives the same figures several times faster. At low VC it is still slow, and the p cell at VC of 0.6 V gave no result within the 600 s guard of brelay/sim/spice.py.
 
 ## MiM array
 
-brelay/mim_array.py draws rows and columns of unit sky130_fd_pr__cap_mim_m3_1 capacitors. One met3 sheet under every unit is the bottom plate (BOT). Each unit's capm carries an array of via3 at 0.2 um inside its edge, and one met4 sheet over the active units joins the top plates (TOP). Units are spaced 1.2 um apart. An optional ring of dummy units surrounds the block, with each dummy's met4 tied through via3 down to the bottom plate, and TOP then leaves on a met4 strap between two dummies of the bottom row.
+brelay/primitives/mim_array.py draws rows and columns of unit sky130_fd_pr__cap_mim_m3_1 capacitors. One met3 sheet under every unit is the bottom plate (BOT). Each unit's capm carries an array of via3 at 0.2 um inside its edge, and one met4 sheet over the active units joins the top plates (TOP). Units are spaced 1.2 um apart. An optional ring of dummy units surrounds the block, with each dummy's met4 tied through via3 down to the bottom plate, and TOP then leaves on a met4 strap between two dummies of the bottom row.
 
 | Port | Layer | Description |
 |---|---|---|

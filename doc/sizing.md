@@ -4,7 +4,7 @@ The op-amp is sized by a study over four topologies, run with Optuna driving bat
 
 ## Study
 
-The study sizes four topologies on the one netlist writer (brelay/opamp.py) that the layout's schematic will come from. `make size` runs it from sizing/study.toml and writes sizing/result.toml, which holds the best candidate of every topology, each with its VCM, and names the chosen one. The netlist writer, the benches' parameter files and signoff read that file.
+The study sizes four topologies on the one netlist writer (brelay/opamp/schematic.py) that the layout's schematic will come from. `make size` runs it from sizing/study.toml and writes sizing/result.toml, which holds the best candidate of every topology, each with its VCM, and names the chosen one. The netlist writer, the benches' parameter files and signoff read that file.
 
 | Topology | Pair | Pair cascodes | Load | Second stage | Compensation |
 |---|---|---|---|---|---|
@@ -23,7 +23,7 @@ The architecture asks for batches of 32. One ngspice circuit of 32 candidates to
 
 ### One model load per corner
 
-For each batch, one ngspice process a process corner (tt, ss, ff, with the locked corners' resistor and capacitor files through brelay/models.py) loads the models and every candidate of the batch once, as copies of the follower in one netlist, and then takes its commands on standard input:
+For each batch, one ngspice process a process corner (tt, ss, ff, with the locked corners' resistor and capacitor files through brelay/sim/models.py) loads the models and every candidate of the batch once, as copies of the follower in one netlist, and then takes its commands on standard input:
 
 1. At each of -40, 27 and 125 C, a window sweep: VCM ramps from 0.1 V to 1.1 V in a transient of 1 s with steps of at most 20 ms, with the follower's feedback through a 100 Hz low-pass, so a candidate that would oscillate still settles. Every device's VDS, VDSAT, ID, gm and gds and the supply current are saved along the ramp. The sweep integrates by gear, which took 30 percent fewer Newton iterations than trapezoidal on one batch of B at ss and ff.
 2. Python intersects the windows of the nine points and places VCM for every candidate.
@@ -45,7 +45,7 @@ Every candidate carries the estimated parasitic set of finding R34 in its netlis
 - the input window, where every margin is at least 50 mV and the mirror carries at least a quarter of the half current (R15, R32)
 - the input noise density and the PSRR at 1 MHz, at VCM, recorded only
 
-The offset sigma is estimated at every point from each device's own coefficient (brelay/offset.py, with the native's subcircuit factor, R18 and R27) and its gain to the pair's current at VCM: the pair, the load's main devices and the bleed sources by gm over gm1, the cascodes by the gds of the device under them over gm1, each fingered device as w l mult (R36). The bias units that set the tail and both bleeds move both sides alike and are not counted. The area is the sum of the primitives' bounding boxes with their rings, from brelay/sizing/area.py, which is within 10 percent of the drawn cells.
+The offset sigma is estimated at every point from each device's own coefficient (brelay/sim/offset.py, with the native's subcircuit factor, R18 and R27) and its gain to the pair's current at VCM: the pair, the load's main devices and the bleed sources by gm over gm1, the cascodes by the gds of the device under them over gm1, each fingered device as w l mult (R36). The bias units that set the tail and both bleeds move both sides alike and are not counted. The area is the sum of the primitives' bounding boxes with their rings, from brelay/sizing/area.py, which is within 10 percent of the drawn cells.
 
 The objective is the least normalised margin over the six binding rows at their worst points (the margin over the limit as a fraction of the limit, floored at -2). The constraints, each feasible at zero or less, are these:
 
@@ -216,7 +216,7 @@ These are signoff's own runs of every bench on the schematic with no parasitic s
 
 It fails the gain row at 4 points (worst 44.38 dB at ff, 125 C), the UGF row at 6 points (worst 141.9 MHz at ff, 125 C) and the phase margin row at 8 points (worst 42.0 degrees at ff, 27 C). The supply row (1.456 mA at ff, 125 C), the offset row (2.89 mV at ss, -40 C), the noise row (12.84 nV/rtHz at ss, 125 C) and the PSRR row (43.4 dB at ss, -40 C) hold. The junctions take 2 to 4 MHz and 2.7 to 4.3 degrees at every point and leave gain, supply, offset and noise as they were (the run without them, 2026-12-21 from 08:14, read 144.5 MHz and 45.5 degrees at the same worst points). The study judged B without junctions and with the parasitic set, 141.5 MHz and 43.6 degrees. The offset row's 2.89 mV from 40 samples stands against the study's estimate of 2.90 mV.
 
-The loop of B at VCM minus and plus 50 mV, from `python -m brelay.bench benches/loop.sp --variant b --corner C --temp T --vcm-shift -0.05` (and 0.05), 2026-12-21:
+The loop of B at VCM minus and plus 50 mV, from `python -m brelay.sim.bench benches/loop.sp --variant b --corner C --temp T --vcm-shift -0.05` (and 0.05), 2026-12-21:
 
 | Point | Gain at -50 mV (dB) | UGF (MHz) | PM (deg) | Gain at +50 mV (dB) | UGF (MHz) | PM (deg) |
 |---|---|---|---|---|---|---|
