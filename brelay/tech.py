@@ -1,3 +1,5 @@
+import math
+import numbers
 from dataclasses import dataclass
 
 DBU = 0.001
@@ -127,8 +129,15 @@ def model(name):
 
 
 def check_range(name, value, low, high, unit="um"):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise ValueError(f"{name} = {value!r}: must be a finite number")
+    if unit == "um":
+        # Drawn sizes sit on the grid, so an off-grid limit (the native's bin edge at 0.908 um) rounds inward.
+        low = round(math.ceil(round(low / GRID, 6)) * GRID, 6)
+        high = round(math.floor(round(high / GRID, 6)) * GRID, 6)
     if not low <= value <= high:
-        raise ValueError(f"{name} = {value:g} {unit}: allowed range is {low:g} to {high:g} {unit}")
+        shown = f" {unit}" if unit else ""
+        raise ValueError(f"{name} = {value:g}{shown}: allowed range is {low:g} to {high:g}{shown}")
 
 
 def on_grid(value):

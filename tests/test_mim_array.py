@@ -8,7 +8,7 @@ from brelay import tech
 from brelay.build import write
 from brelay.checks.dummies import Nets
 from brelay.draw import new_layout
-from brelay.primitives.mim_array import Params, capacitance, mim_array, netlist
+from brelay.primitives.mim_array import Params, capacitance, check, mim_array, netlist
 from brelay.sim import models, spice
 
 FEMTO = 1e-15
@@ -27,16 +27,26 @@ HIGH_FILE = "parameters_cap_high.spice"
     (Params(5.003, 5.0, 1, 1), "w = 5.003 um: must lie on the 0.005 um grid"),
     (Params(5.0, 5.0, 2.5, 1), "rows = 2.5: must be a whole number from 1 to 16"),
     (Params(5.0, 5.0, 2.0, 1), "rows = 2.0: must be a whole number from 1 to 16"),
-    (Params(5.0, 5.0, 0, 1), "rows = 0 : allowed range is 1 to 16"),
-    (Params(5.0, 5.0, 17, 1), "rows = 17 : allowed range is 1 to 16"),
-    (Params(5.0, 5.0, 1, 0), "columns = 0 : allowed range is 1 to 16"),
-    (Params(5.0, 5.0, 1, 17), "columns = 17 : allowed range is 1 to 16"),
+    (Params(5.0, 5.0, 0, 1), "rows = 0: allowed range is 1 to 16"),
+    (Params(5.0, 5.0, 17, 1), "rows = 17: allowed range is 1 to 16"),
+    (Params(5.0, 5.0, 1, 0), "columns = 0: allowed range is 1 to 16"),
+    (Params(5.0, 5.0, 1, 17), "columns = 17: allowed range is 1 to 16"),
     (Params(5.0, 5.0, 1, 1, 1), "dummies = 1: must be True or False"),
 ])
 def test_bad_parameter_raises_and_writes_nothing(tmp_path, params, text):
     with pytest.raises(ValueError, match=re.escape(text)):
         write("bad", lambda layout, name: mim_array(layout, name, params), tmp_path)
     assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("params, text", [
+    (Params(5.0, 5.0, 0, 1), "rows = 0: allowed range is 1 to 16"),
+    (Params(5.0, 5.0, 1, 17), "columns = 17: allowed range is 1 to 16"),
+])
+def test_count_out_of_range_gives_the_whole_message(params, text):
+    with pytest.raises(ValueError) as error:
+        check(params)
+    assert str(error.value) == text
 
 
 @pytest.mark.parametrize("params", [Params(2.0, 30.0, 1, 16), Params(30.0, 2.0, 16, 1, dummies=True)])

@@ -5,7 +5,7 @@ from brelay import tech
 from brelay.build import write
 from brelay.draw import new_layout
 from brelay.primitives.guard_ring import guard_ring
-from brelay.primitives.mosfet import Params, mosfet, netlist
+from brelay.primitives.mosfet import Params, check, mosfet, netlist
 
 
 @pytest.mark.parametrize("params, text", [
@@ -13,9 +13,9 @@ from brelay.primitives.mosfet import Params, mosfet, netlist
     (Params("pfet_01v8_lvt", 0.415, 0.5), "w = 0.415 um: allowed range is 0.42 to 1010 um"),
     (Params("nfet_01v8_lvt", 1.0, 0.34), "l = 0.34 um: allowed range is 0.35 to 20.2 um"),
     (Params("pfet_01v8_lvt", 1.0, 0.34), "l = 0.34 um: allowed range is 0.35 to 20.2 um"),
-    (Params("nfet_03v3_nvt", 1.0, 0.91), "l = 0.91 um: allowed range is 0.5 to 0.908 um"),
-    (Params("nfet_03v3_nvt", 1.0, 0.495), "l = 0.495 um: allowed range is 0.5 to 0.908 um"),
-    (Params("nfet_01v8_lvt", 1.0, 0.5, 0), "fingers = 0 : allowed range is 1 to 64"),
+    (Params("nfet_03v3_nvt", 1.0, 0.91), "l = 0.91 um: allowed range is 0.5 to 0.905 um"),
+    (Params("nfet_03v3_nvt", 1.0, 0.495), "l = 0.495 um: allowed range is 0.5 to 0.905 um"),
+    (Params("nfet_01v8_lvt", 1.0, 0.5, 0), "fingers = 0: allowed range is 1 to 64"),
     (Params("nfet_01v8_lvt", 1.0, 0.5, 2.0), "fingers = 2.0: must be a whole number"),
     (Params("nfet_01v8_lvt", 1.003, 0.5), "w = 1.003 um: must lie on the 0.005 um grid"),
     (Params("nokit", 1.0, 0.5), "model = 'nokit': allowed are"),
@@ -24,6 +24,17 @@ def test_bad_parameter_raises_and_writes_nothing(tmp_path, params, text):
     with pytest.raises(ValueError, match=text.replace("(", r"\(").replace(".", r"\.")):
         write("bad", lambda layout, name: mosfet(layout, name, params), tmp_path)
     assert list(tmp_path.iterdir()) == []
+
+
+def test_native_length_past_the_grid_names_the_longest_on_grid():
+    with pytest.raises(ValueError) as error:
+        check(Params("nfet_03v3_nvt", 4.0, 0.91, 2))
+    assert str(error.value) == "l = 0.91 um: allowed range is 0.5 to 0.905 um"
+    assert tech.model("nfet_03v3_nvt").l_max == 0.908  # the kit's bin edge, which the sizing reads
+
+
+def test_native_longest_on_grid_passes():
+    check(Params("nfet_03v3_nvt", 4.0, 0.905, 2))
 
 
 @pytest.mark.parametrize("params", [

@@ -33,7 +33,7 @@ Layers, rules, device markers and model bins are kept in brelay/tech.py. A param
 |---|---|---|
 | nfet_01v8_lvt | 0.42 to 1010 um | 0.35 to 20.2 um |
 | pfet_01v8_lvt | 0.42 to 1010 um | 0.35 to 20.2 um |
-| nfet_03v3_nvt | 0.42 to 101 um | 0.5 to 0.908 um |
+| nfet_03v3_nvt | 0.42 to 101 um | 0.5 to 0.905 um |
 
 The mosfet netlist has one line a finger, so that each finger draws its own mismatch sample. Every finger line carries ad, as, pd and ps from `brelay.mosfet.diffusion`, the drain and source area and perimeter of one finger as the mosfet primitive draws them, because the kit's subcircuits default them to zero (design review, finding R46). The perimeter includes the gate edge, as the kit's models (permod = 1) and Magic's extraction count it. A shared column is split between its two fingers and each finger takes its device's mean, so parallel fingers still merge. diff_pair and cascode_mirror use the same function. The netlist gives each pair device one drain column less and one source column more than it draws, and each main device of the mirror one source column more, on RAIL, so the pair's drains carry a third to a half less junction in the netlist than drawn until the layout shares one finger row. doc/primitives.md describes the cascode mirror and the MiM array, with the mirror's characterisation (`make characterise`) and the array's capacitance at each corner.
 
