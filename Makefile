@@ -1,10 +1,10 @@
 PYTHON ?= $(firstword $(wildcard .venv/bin/python) $(PYTHON_EXE) python3)
 CONFIG := signoff/miller_opamp.toml
 CELLS ?=
-PAIRS := diff_pair diff_pair_small
+PAIRS := diff_pair diff_pair_small diff_pair_nat diff_pair_nat_small
 MIMS := mim_array mim_array_dummies
 
-.PHONY: all cells characterise check-dummies check-layout check-rings hand-sizing opamp overload signoff size tables test unit
+.PHONY: all cells characterise check-dummies check-layout check-rings hand-sizing opamp overload signoff size tables test unit xor
 
 all: cells opamp signoff
 
@@ -27,6 +27,19 @@ size:
 # gm/ID tables of the three devices at the nine points into build/tables, WORKERS ngspice processes side by side
 tables:
 	$(PYTHON) -m brelay.sizing.tables --workers $(WORKERS)
+
+# every cell against the same cell built from revision BASE, by KLayout's strmxor; fails on any difference
+BASE ?= HEAD
+BASE_PYTHON := $(if $(findstring /,$(PYTHON)),$(abspath $(PYTHON)),$(PYTHON))
+xor: cells
+	rm -rf build/xor && mkdir -p build/xor/base
+	git archive $(BASE) | tar -x -C build/xor/base
+	$(MAKE) -C build/xor/base --no-print-directory cells PYTHON=$(BASE_PYTHON) > /dev/null
+	status=0; for gds in build/xor/base/build/gds/*.gds; do \
+	    cell=$$(basename $$gds .gds); \
+	    if strmxor -u $$gds build/gds/$$cell.gds > build/xor/$$cell.txt; then echo "$$cell: no difference"; \
+	    else status=1; echo "$$cell: differs"; cat build/xor/$$cell.txt; fi; \
+	done; exit $$status
 
 check-layout: cells
 	$(MAKE) -k --no-print-directory check-rings check-dummies

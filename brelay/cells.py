@@ -39,4 +39,21 @@ CELLS = {
         layout, name, MirrorParams("nfet_01v8_lvt", 1.0, 0.5, (15, 15), 1.0, 0.5, 4)),
     "mim_array": lambda layout, name: mim_array(layout, name, MimParams(7.0, 7.0, 2, 2)),
     "mim_array_dummies": lambda layout, name: mim_array(layout, name, MimParams(5.0, 5.0, 2, 2, dummies=True)),
+
+    # PARTS OF VARIANTS B AND D
+    # at the recorded sizing's sizes: B's bias mirror, nulling device and its replica, M6's replica, the load's
+    # cascode diode and a unit source; D's sink, plain, and its native pair
+    "cascode_mirror_bias": lambda layout, name: cascode_mirror(
+        layout, name, MirrorParams("nfet_01v8_lvt", 1.08, 0.38, (16, 1, 2), 1.12, 0.48, 4, plain=(1, 2, 3))),
+    "cascode_mirror_plain": lambda layout, name: cascode_mirror(
+        layout, name, MirrorParams("nfet_01v8_lvt", 5.175, 0.58, (5,), 5.755, 0.485, 8, plain=(1,))),
+    "cascode_mirror_mixed": lambda layout, name: cascode_mirror(
+        layout, name, MirrorParams("pfet_01v8_lvt", 2.0, 0.5, (2, 4), 2.0, 0.5, 2, plain=(1,))),
+    "diff_pair_nat": lambda layout, name: diff_pair(layout, name, PairParams(8.6, 0.505, 30, "nfet_03v3_nvt")),
+    "diff_pair_nat_small": lambda layout, name: diff_pair(layout, name, PairParams(2.0, 0.5, 2, "nfet_03v3_nvt")),
+    "mosfet_nulling": lambda layout, name: mosfet(layout, name, Params("nfet_03v3_nvt", 3.45, 0.575, 5)),
+    "mosfet_nulling_replica": lambda layout, name: mosfet(layout, name, Params("nfet_03v3_nvt", 1.82, 0.54, 1)),
+    "mosfet_replica": lambda layout, name: mosfet(layout, name, Params("pfet_01v8_lvt", 9.63, 0.395, 1)),
+    "mosfet_vcp": lambda layout, name: mosfet(layout, name, Params("pfet_01v8_lvt", 7.265, 0.535, 14)),
+    "mosfet_units": lambda layout, name: mosfet(layout, name, Params("pfet_01v8_lvt", 6.635, 0.36, 3)),
 }

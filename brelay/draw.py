@@ -59,3 +59,13 @@ def snap(value):
 def grow(box, margin):
     x0, y0, x1, y1 = box
     return (x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+
+
+class Flipped:
+    """A drawing seen upside down: every box is mirrored about y = 0."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+
+    def box(self, layer, x0, y0, x1, y1):
+        return self.drawing.box(layer, x0, -y0, x1, -y1)

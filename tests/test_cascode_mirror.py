@@ -12,6 +12,8 @@ SIZES = [
     Params("nfet_01v8_lvt", 1.0, 0.5, (15, 15), 1.0, 0.5, 4),
     Params("nfet_01v8_lvt", 0.42, 0.35, (2,), 0.42, 0.35, 2),
     Params("pfet_01v8_lvt", 2.0, 1.0, (3, 1, 2), 3.0, 0.35, 4),
+    Params("nfet_01v8_lvt", 1.08, 0.38, (16, 1, 2), 1.12, 0.48, 4, plain=(1, 2, 3)),
+    Params("pfet_01v8_lvt", 2.0, 0.5, (2, 4), 2.0, 0.5, 2, plain=(1,)),
 ]
 METALS = [
     (tech.LI, tech.MCON, tech.MET1),
@@ -51,24 +53,24 @@ def test_bad_parameter_raises_and_writes_nothing(tmp_path, changes, text):
 def test_netlist_of_small_mirror():
     assert netlist("mirror", Params("nfet_01v8_lvt", 1.0, 0.5, (2,), 2.0, 0.35, 2)).text() == (
         ".subckt mirror IN OUT1 VC RAIL\n"
-        "XMIN_1 DIN IN RAIL RAIL sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.145 as=0.29 pd=1.29 ps=2.58\n"
-        "XMIN_2 DIN IN RAIL RAIL sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.145 as=0.29 pd=1.29 ps=2.58\n"
-        + "".join(f"XMOUT1_{i} DOUT1 IN RAIL RAIL sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.145 as=0.2175 pd=1.29 "
-                  f"ps=1.935\n" for i in range(1, 5))
+        "XMIN_1 DIN IN RAIL RAIL sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.145 as=0.145 pd=1.29 ps=1.29\n"
+        "XMIN_2 DIN IN RAIL RAIL sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.145 as=0.145 pd=1.29 ps=1.29\n"
+        + "".join(f"XMOUT1_{i} DOUT1 IN RAIL RAIL sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.145 as=0.145 pd=1.29 "
+                  f"ps=1.29\n" for i in range(1, 5))
         + "XMCIN_1 IN VC DIN RAIL sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.58 pd=2.29 ps=4.58\n"
         "XMCIN_2 IN VC DIN RAIL sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.58 pd=2.29 ps=4.58\n"
         + "".join(f"XMCOUT1_{i} OUT1 VC DOUT1 RAIL sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.435 pd=2.29 "
                   f"ps=3.435\n" for i in range(1, 5))
-        + "XMD1 RAIL RAIL RAIL RAIL sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
-        "XMD2 RAIL RAIL RAIL RAIL sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+        + "XMD1 RAIL RAIL RAIL RAIL sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29\n"
+        "XMD2 RAIL RAIL RAIL RAIL sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29\n"
         ".ends mirror\n"
     )
 
 
 def test_plain_output_has_no_cascode():
     text = netlist("mirror", Params("nfet_01v8_lvt", 1.0, 0.5, (2, 2), 2.0, 0.35, 2, plain=(2,))).text()
-    assert "".join(f"XMOUT2_{i} OUT2 IN RAIL RAIL sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.145 as=0.2175 pd=1.29 "
-                   f"ps=1.935\n" for i in range(1, 5)) in text
+    assert "".join(f"XMOUT2_{i} OUT2 IN RAIL RAIL sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.145 as=0.145 pd=1.29 "
+                   f"ps=1.29\n" for i in range(1, 5)) in text
     assert "XMCOUT2" not in text and "DOUT2" not in text
     assert "XMCOUT1_2 OUT1 VC DOUT1 RAIL" in text
     assert ports(Params("nfet_01v8_lvt", 1.0, 0.5, (2, 2), 2.0, 0.35, 2, plain=(2,))) == ["IN", "OUT1", "OUT2", "VC", "RAIL"]
@@ -80,11 +82,38 @@ def test_bad_plain_output_raises(plain):
         netlist("mirror", Params("nfet_01v8_lvt", 1.0, 0.5, (2, 2), 2.0, 0.35, 2, plain=plain))
 
 
-def test_plain_output_is_not_drawn_yet(tmp_path):
+def test_plain_output_is_drawn_without_a_cascode():
     params = Params("nfet_01v8_lvt", 1.0, 0.5, (2, 2), 2.0, 0.35, 2, plain=(1,))
-    with pytest.raises(ValueError, match="plain outputs are in the netlist only and are not drawn yet"):
+    found = extract(params)
+    assert not any("OUT1" in device[1:3] for device in found if device[0] == "VC")
+    drains = [device for device in found if device[0] == "IN" and "OUT1" in device[1:3]]
+    assert len(drains) == 2 * params.fingers and all("RAIL" in device[1:3] for device in drains)
+
+
+@pytest.mark.parametrize("changes, text", [
+    ({"w": "1.0"}, "w = '1.0': must be a finite number"),
+    ({"cascode_l": None}, "cascode_l = None: must be a finite number"),
+    ({"l": float("nan")}, "l = nan: must be a finite number"),
+    ({"fingers": 3, "plain": (1,)}, "fingers = 3: must be an even whole number from 2 to 16"),
+    ({"w": 1015.0, "plain": (1,)}, "w = 1015 um: allowed range is 0.42 to 1010 um"),
+])
+def test_bad_plain_mirror_raises_naming_its_field(tmp_path, changes, text):
+    params = Params(**{**Params("nfet_01v8_lvt", 1.0, 0.5, (2, 2), 2.0, 0.35, 2, plain=(2,)).__dict__, **changes})
+    with pytest.raises(ValueError, match=escaped(text)):
         write("plain", lambda layout, name: cascode_mirror(layout, name, params), tmp_path)
     assert list(tmp_path.iterdir()) == []
+
+
+def test_whole_units_are_one_line_a_finger():
+    params = Params("nfet_01v8_lvt", 1.08, 0.38, (16, 1, 2), 1.12, 0.48, 4, plain=(1, 2, 3))
+    lines = netlist("bias", params).lines
+    for drain, units in (("OUT1", 16), ("OUT2", 1), ("OUT3", 2)):
+        fingers = [line for line in lines if line.startswith(f"XM{drain}_")]
+        assert len(fingers) == units * params.fingers
+        assert all(" w=1.08 l=0.38 " in line and "mult" not in line for line in fingers)
+    drawn = [device for device in extract(params) if device[0] == "IN"]
+    assert len(drawn) == (1 + 16 + 1 + 2) * params.fingers
+    assert all((width, length) == pytest.approx((params.w, params.l)) for _, _, _, width, length, _ in drawn)
 
 
 def test_ports_name_every_output():
@@ -150,13 +179,15 @@ def test_ratio_from_drawn_gates(params):
         assert inner.setdefault(node, outer) == outer
         assert (width, length) == pytest.approx((params.cascode_w, params.cascode_l))
 
+    plain = {names[output] for output in params.plain}
+    assert set(inner.values()) == set(names) - plain
     main = {name: 0.0 for name in names}
     for _, source, drain, width, length, _ in (device for device in found if device[0] == "IN"):
         node = drain if source == "RAIL" else source
         assert "RAIL" in (source, drain)
-        main[inner[node]] += width
+        main[node if node in plain else inner[node]] += width
         assert (width, length) == pytest.approx((params.w, params.l))
-    assert len(found) == len(cascodes) + sum(main.values()) / params.w + 2
+    assert len(found) == pytest.approx(len(cascodes) + sum(main.values()) / params.w + 2)
     for name, ratio in zip(names, (1,) + params.ratio):
         assert main[name] == pytest.approx(ratio * params.fingers * params.w)
         assert main[name] / main["IN"] == pytest.approx(ratio)

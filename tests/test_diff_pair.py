@@ -7,7 +7,9 @@ from brelay.checks import dummies, guard_ring
 from brelay.draw import new_layout
 from brelay.primitives.diff_pair import Params, diff_pair, netlist, rows
 
-SIZES = [Params(5.0, 0.5, 4), Params(2.0, 1.0, 2), Params(0.42, 0.35, 6), Params(1.0, 0.5, 8)]
+SIZES = [Params(5.0, 0.5, 4), Params(2.0, 1.0, 2), Params(0.42, 0.35, 6), Params(1.0, 0.5, 8),
+         Params(2.0, 0.5, 2, "nfet_03v3_nvt"), Params(4.0, 0.6, 4, "nfet_03v3_nvt"),
+         Params(8.6, 0.505, 30, "nfet_03v3_nvt")]
 
 
 @pytest.mark.parametrize("params, text", [
@@ -18,6 +20,13 @@ SIZES = [Params(5.0, 0.5, 4), Params(2.0, 1.0, 2), Params(0.42, 0.35, 6), Params
     (Params(5.0, 0.34, 4), "l = 0.34 um: allowed range is 0.35 to 20.2 um"),
     (Params(0.415, 0.5, 4), "w = 0.415 um: allowed range is 0.42 to 1010 um"),
     (Params(5.002, 0.5, 4), "w = 5.002 um: must lie on the 0.005 um grid"),
+    (Params(4.0, 0.49, 4, "nfet_03v3_nvt"), "l = 0.49 um: allowed range is 0.5 to 0.905 um"),
+    (Params(4.0, 0.91, 4, "nfet_03v3_nvt"), "l = 0.91 um: allowed range is 0.5 to 0.905 um"),
+    (Params(102.0, 0.6, 4, "nfet_03v3_nvt"), "w = 102 um: allowed range is 0.42 to 101 um"),
+    (Params(4.0, 0.6, 5, "nfet_03v3_nvt"), "fingers = 5: must be an even whole number from 2 to 32"),
+    (Params("4.0", 0.6, 4, "nfet_03v3_nvt"), "w = '4.0': must be a finite number"),
+    (Params(4.0, None, 4, "nfet_03v3_nvt"), "l = None: must be a finite number"),
+    (Params(4.0, 0.6, "4", "nfet_03v3_nvt"), "fingers = '4': must be an even whole number"),
 ])
 def test_bad_parameter_raises_and_writes_nothing(tmp_path, params, text):
     with pytest.raises(ValueError, match=text.replace("(", r"\(").replace(".", r"\.")):
@@ -28,10 +37,10 @@ def test_bad_parameter_raises_and_writes_nothing(tmp_path, params, text):
 def test_netlist_of_known_pair():
     assert netlist("pair", Params(2.0, 1.0, 2)).text() == (
         ".subckt pair D1 D2 G1 G2 S B\n"
-        "XM1_1 D1 G1 S B sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.29 as=0.58 pd=2.29 ps=4.58\n"
-        "XM1_2 D1 G1 S B sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.29 as=0.58 pd=2.29 ps=4.58\n"
-        "XM2_1 D2 G2 S B sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.29 as=0.58 pd=2.29 ps=4.58\n"
-        "XM2_2 D2 G2 S B sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.29 as=0.58 pd=2.29 ps=4.58\n"
+        "XM1_1 D1 G1 S B sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.29 pd=4.58 ps=2.29\n"
+        "XM1_2 D1 G1 S B sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.29 pd=4.58 ps=2.29\n"
+        "XM2_1 D2 G2 S B sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.29 pd=4.58 ps=2.29\n"
+        "XM2_2 D2 G2 S B sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.29 pd=4.58 ps=2.29\n"
         "XMD1 B B B B sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
         "XMD2 B B B B sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
         "XMD3 B B B B sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
@@ -110,12 +119,24 @@ def test_layout_checks_pass(tmp_path, params):
     assert (findings, instances, count) == ([], 1, 2)
 
 
-def test_pmos_and_native_pairs_are_netlist_only():
+def test_pmos_pair_is_netlist_only():
     text = netlist("pair", Params(4.0, 0.5, 4, "pfet_01v8_lvt")).text()
     assert "sky130_fd_pr__pfet_01v8_lvt" in text and "nfet" not in text
     assert all(line.split()[1:5] == ["B"] * 4 for line in text.splitlines() if line.startswith("XMD"))
     layout = db.Layout()
-    with pytest.raises(ValueError, match="only nfet_01v8_lvt is drawn yet"):
-        diff_pair(layout, "pair", Params(4.0, 0.6, 4, "nfet_03v3_nvt"))
+    with pytest.raises(ValueError, match="a PMOS pair in its own well is in the netlist only"):
+        diff_pair(layout, "pair", Params(4.0, 0.5, 4, "pfet_01v8_lvt"))
     with pytest.raises(ValueError, match="model = 'nokit'"):
         netlist("pair", Params(4.0, 0.5, 4, "nokit"))
+
+
+def test_native_pair_carries_its_markers():
+    layout = new_layout()
+    cell, subckt = diff_pair(layout, "pair", Params(2.0, 0.5, 2, "nfet_03v3_nvt"))
+    assert all("sky130_fd_pr__nfet_03v3_nvt" in line for line in subckt.lines)
+    gates = db.Region(cell.shapes(layout.layer(*tech.POLY))) & db.Region(cell.shapes(layout.layer(*tech.DIFF)))
+    assert gates.count() == 8
+    for layer in (tech.LVTN, tech.HVI, tech.HVNTM, tech.LVID):
+        assert (gates - db.Region(cell.shapes(layout.layer(*layer)))).is_empty(), layer
+    taps = db.Region(cell.shapes(layout.layer(*tech.TAP)))
+    assert (taps - db.Region(cell.shapes(layout.layer(*tech.HVI)))).is_empty()

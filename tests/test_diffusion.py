@@ -8,7 +8,8 @@ from brelay import tech
 from brelay.build import write
 from brelay.opamp.schematic import merged
 from brelay.primitives import cascode_mirror, diff_pair
-from brelay.primitives.mosfet import Params, diffusion, mosfet, netlist
+from brelay.primitives.mosfet import Params, mosfet, netlist
+from brelay.primitives.row import diffusion
 from brelay.sim import models, spice
 
 KEYS = ("ad", "as", "pd", "ps")
@@ -56,59 +57,57 @@ def drawn(tmp_path, params):
 @pytest.mark.parametrize("params", SIZES, ids=lambda params: f"{params.model}-{params.fingers}")
 def test_function_matches_drawn_cell(tmp_path, params):
     found = drawn(tmp_path, params)
-    figures = diffusion(params.model, params.w, params.l, params.fingers)
+    figures = diffusion(params.model, params.w, params.fingers)
     for net, (area, perimeter) in (("D", ("ad", "pd")), ("S", ("as", "ps"))):
         assert figures[area] == pytest.approx(found[net][0] / params.fingers, rel=0.05), net
         assert figures[perimeter] == pytest.approx(found[net][1] / params.fingers, rel=0.05), net
 
 
 def test_odd_count_ends_in_a_drain():
-    even = diffusion("nfet_01v8_lvt", 2.0, 0.5, 2)
-    odd = diffusion("nfet_01v8_lvt", 2.0, 0.5, 3)
+    even = diffusion("nfet_01v8_lvt", 2.0, 2)
+    odd = diffusion("nfet_01v8_lvt", 2.0, 3)
     assert even["as"] == pytest.approx(2 * even["ad"])
     assert odd["as"] == pytest.approx(odd["ad"])
 
 
 def test_arrays_match_scalars():
     w = np.array([0.42, 4.0, 5.0, 2.5])
-    l = np.array([0.35, 0.5, 0.35, 1.0])
     fingers = np.array([1, 4, 6, 5])
-    found = diffusion("pfet_01v8_lvt", w, l, fingers)
+    found = diffusion("pfet_01v8_lvt", w, fingers)
     for i in range(len(w)):
-        alone = diffusion("pfet_01v8_lvt", float(w[i]), float(l[i]), int(fingers[i]))
+        alone = diffusion("pfet_01v8_lvt", float(w[i]), int(fingers[i]))
         assert all(found[key][i] == pytest.approx(alone[key]) for key in KEYS)
-    assert diffusion("pfet_01v8_lvt", w, 0.5, 2)["ad"].shape == (4,)
-    assert isinstance(diffusion("pfet_01v8_lvt", 4.0, 0.5, 4)["ps"], float)
+    assert diffusion("pfet_01v8_lvt", w, 2)["ad"].shape == (4,)
+    assert isinstance(diffusion("pfet_01v8_lvt", 4.0, 4)["ps"], float)
 
 
 # GARBLED INPUT
-@pytest.mark.parametrize("w, l, fingers, text", [
-    (4.0, 0.5, 0, "fingers = 0: must be a whole number of 1 or more"),
-    (4.0, 0.5, 2.5, "fingers = 2.5: must be a whole number"),
-    (4.0, 0.5, np.array([4, 0]), "fingers = 0: must be a whole number"),
-    (4.0, 0.5, "4", "fingers = '4': must be a number"),
-    (4.0, 0.5, True, "fingers = True: must be a number"),
-    (-0.005, 0.5, 4, "w = -0.005 um: must be positive"),
-    (0.0, 0.5, 4, "w = 0 um: must be positive"),
-    (np.array([4.0, -1.0]), 0.5, 4, "w = -1 um: must be positive"),
-    (4.0, -0.5, 4, "l = -0.5 um: must be positive"),
-    ("4", 0.5, 4, "w = '4': must be a number"),
-    (None, 0.5, 4, "w = None: must be a number"),
-    (4.0, float("nan"), 4, "l = nan um: must be a finite number"),
+@pytest.mark.parametrize("w, fingers, text", [
+    (4.0, 0, "fingers = 0: must be a whole number of 1 or more"),
+    (4.0, 2.5, "fingers = 2.5: must be a whole number"),
+    (4.0, np.array([4, 0]), "fingers = 0: must be a whole number"),
+    (4.0, "4", "fingers = '4': must be a number"),
+    (4.0, True, "fingers = True: must be a number"),
+    (-0.005, 4, "w = -0.005 um: must be positive"),
+    (0.0, 4, "w = 0 um: must be positive"),
+    (np.array([4.0, -1.0]), 4, "w = -1 um: must be positive"),
+    ("4", 4, "w = '4': must be a number"),
+    (None, 4, "w = None: must be a number"),
+    (float("nan"), 4, "w = nan um: must be a finite number"),
 ])
-def test_garbled_input_names_its_field(w, l, fingers, text):
+def test_garbled_input_names_its_field(w, fingers, text):
     with pytest.raises(ValueError, match=re.escape(text)):
-        diffusion("nfet_01v8_lvt", w, l, fingers)
+        diffusion("nfet_01v8_lvt", w, fingers)
 
 
 def test_least_values_pass():
-    found = diffusion("nfet_01v8_lvt", 0.005, 0.005, 1)
+    found = diffusion("nfet_01v8_lvt", 0.005, 1)
     assert all(value > 0 for value in found.values())
 
 
 def test_unknown_model_fails():
     with pytest.raises(ValueError, match="model = 'nokit'"):
-        diffusion("nokit", 4.0, 0.5, 4)
+        diffusion("nokit", 4.0, 4)
 
 
 # NETLISTS
@@ -130,7 +129,7 @@ def test_every_finger_line_has_its_junctions(subckt):
 
 def test_mosfet_lines_carry_the_function():
     params = Params("pfet_01v8_lvt", 5.0, 0.35, 6)
-    figures = diffusion(params.model, params.w, params.l, params.fingers)
+    figures = diffusion(params.model, params.w, params.fingers)
     for _, values in finger_lines(netlist("m", params)):
         assert {key: float(values[key]) for key in KEYS} == pytest.approx(figures, rel=1e-9)
 
@@ -184,5 +183,5 @@ def test_junction_capacitance_shows_in_ngspice(tmp_path):
         assert set(JUNCTION) <= set(card), params.model
         assert card["permod"] == 1 and card["tempmod"] == 0
         capbd = values[f"@m.x{k}.xm1.m{tech.model(params.model).spice}[capbd]"]
-        figures = diffusion(params.model, params.w, params.l, params.fingers)
+        figures = diffusion(params.model, params.w, params.fingers)
         assert capbd == pytest.approx(hand_capbd(card, figures, params.w, temp), rel=0.10), params.model

@@ -10,6 +10,16 @@ LOWER_LEFT_G1 = ("row 1 (y 0.000 to 1.000), left end gate is tied to input G1, n
                  "(gate centre (0.500, 0.500) in diff_pair)")
 UPPER_RIGHT_G1 = ("row 2 (y 3.000 to 4.000), right end gate is tied to input G1, not a dummy "
                   "(gate centre (4.600, 3.500) in diff_pair)")
+# generated pairs, lvt or native, of w 2.0 um and l 0.5 um
+UPPER_LEFT_G1 = ("row 2 (y 1.350 to 3.350), left end gate is tied to input G1, not a dummy "
+                 "(gate centre (0.540, 2.350) in diff_pair)")
+NATIVE_ENDS = [f"{ORIGIN}: row 1 (y -3.350 to -1.350), left end gate is tied to input G2, not a dummy "
+               "(gate centre (0.540, -2.350) in diff_pair)",
+               f"{ORIGIN}: row 1 (y -3.350 to -1.350), right end gate is tied to input G1, not a dummy "
+               "(gate centre (1.330, -2.350) in diff_pair)",
+               f"{ORIGIN}: {UPPER_LEFT_G1}",
+               f"{ORIGIN}: row 2 (y 1.350 to 3.350), right end gate is tied to input G2, not a dummy "
+               "(gate centre (1.330, 2.350) in diff_pair)"]
 
 
 def run(capsys, *argv):
@@ -34,6 +44,8 @@ def folder(tmp_path_factory):
     ("good_turned", "1 diff_pair instance, 2 rows"),
     ("good_twice", "2 diff_pair instances, 4 rows"),
     ("generated", "1 diff_pair instance, 2 rows"),
+    ("generated_native", "1 diff_pair instance, 2 rows"),
+    ("generated_native_wide", "1 diff_pair instance, 2 rows"),
 ])
 def test_good_layouts_pass(capsys, folder, name, summary):
     path = cases.write(name, folder)
@@ -54,8 +66,11 @@ def test_good_layouts_pass(capsys, folder, name, summary):
     ("tied_g2", [f"{ORIGIN}: row 2 (y 3.000 to 4.000), right end gate is tied to input G2, not a dummy "
                  "(gate centre (5.700, 3.500) in diff_pair)"]),
     ("turned_missing_upper_right", [f"{TURNED}: {UPPER_RIGHT_G1}"]),
-    ("generated_without_upper_left", [f"{ORIGIN}: row 2 (y 1.350 to 3.350), left end gate is tied to input G1, "
-                                      "not a dummy (gate centre (0.540, 2.350) in diff_pair)"]),
+    ("generated_without_upper_left", [f"{ORIGIN}: {UPPER_LEFT_G1}"]),
+    ("native_without_upper_left", [f"{ORIGIN}: {UPPER_LEFT_G1}"]),
+    ("native_without_dummies", NATIVE_ENDS),
+    ("native_upper_left_g1", [f"{ORIGIN}: row 2 (y 1.350 to 3.350), left end gate is tied to input G1, not a dummy "
+                              "(gate centre (-0.840, 2.350) in diff_pair)"]),
 ])
 def test_end_gates_tied_to_an_input_fail(capsys, folder, name, lines):
     code, out = run(capsys, cases.write(name, folder))

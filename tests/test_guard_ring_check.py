@@ -16,7 +16,9 @@ def folder(tmp_path_factory):
 
 @pytest.mark.parametrize("name", ["good_n", "good_p", "good_native", "island_inner_kept", "double_outer_contacted",
                                   "licon_right_under", "licon_top_under", "mcon_right_under", "mcon_top_under",
-                                  "licon_right_at", "licon_top_at", "mcon_right_at", "mcon_top_at"])
+                                  "licon_right_at", "licon_top_at", "mcon_right_at", "mcon_top_at",
+                                  "good_native_pair", "good_native_pair_wide", "good_mirror_plain",
+                                  "good_mirror_mixed", "native_licon_right_at"])
 def test_good_layouts_pass(capsys, folder, name):
     code, out = run(capsys, cases.write(name, folder))
     assert code == 0, out
@@ -35,6 +37,12 @@ def test_good_layouts_pass(capsys, folder, name):
     ("mcon_right_over", "p tap ring has a 1.005 um gap in mcon to met1 on its right side"),
     ("mcon_top_over", "p tap ring has a 1.005 um gap in mcon to met1 on its top side"),
     ("split_gate", "gate formed by poly and diffusion of different cells"),
+    ("native_pair_ring_removed", "native_pair (0.935, 2.350): nMOS device is not inside a closed p tap ring"),
+    ("native_island", "native_pair (0.935, 2.350): nMOS device is not inside a closed p tap ring"),
+    ("mirror_plain_ring_removed", "mirror (27.615, 0.540): nMOS device is not inside a closed p tap ring"),
+    ("native_no_contacts_right", "p tap ring has no licon to li and mcon to met1 on its right side "
+                                 "(10.600 um gap, longest allowed 1.000 um)"),
+    ("native_licon_right_over", "p tap ring has a 1.005 um gap in licon to li on its right side"),
 ])
 def test_bad_layouts_fail(capsys, folder, name, text):
     code, out = run(capsys, cases.write(name, folder))

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from brelay.opamp import schematic
+from brelay.primitives import row
 from brelay.sizing import measure, model
 
 POINTS = model.POINTS
@@ -140,6 +141,8 @@ def test_circuit_matches_the_netlist_writer(variant):
     for name, device in theirs.items():
         assert (ours[name].model, ours[name].nets) == (device.model, device.nets)
         assert (ours[name].w[0], ours[name].l[0], ours[name].m[0]) == pytest.approx((device.w, device.l, device.m))
+        geometry = row.diffusion(device.model, ours[name].w, ours[name].m, ours[name].row_kind)
+        assert tuple(geometry[key][0] for key in row.KEYS) == pytest.approx(device.junctions, rel=1e-9), name
 
 
 def test_charge_matrix_conserves_charge():

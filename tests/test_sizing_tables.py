@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 import tables_reference
-from brelay.primitives import mosfet
+from brelay.primitives import row
 from brelay.sizing import batch, tables
 
 POINTS = (("ss", 125), ("ff", -40))
@@ -170,7 +170,7 @@ def test_junction_against_a_drawn_device(folder, tmp_path, model, vrev):
     at ss, 125 C, within 5 percent."""
     table = tables.load(model, "ss", 125, folder)
     width, length = 2.0, BIAS[model]["l"]
-    geometry = mosfet.diffusion(model, width, length, 1)
+    geometry = row.diffusion(model, width, 1)
     gate = table.vgs_range()[0]
     case = {"w": width, "l": length, "vgs": gate, "vds": vrev, "vsb": 0.0, "ad": geometry["ad"], "pd": geometry["pd"]}
     figure, = tables_reference.simulate(model, "ss", 125, [case], tmp_path)

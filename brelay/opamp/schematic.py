@@ -309,6 +309,7 @@ class Device:
     l: float
     m: int  # parallel fingers
     nets: tuple  # d, g, s, b in the op-amp's nets; a primitive's inner net is instance.net
+    junctions: tuple = ()  # ad, as, pd and ps of one finger
 
     def path(self, dut):
         """ngspice's name of the device, for @path[param]."""
@@ -330,7 +331,8 @@ def devices(variant, sizing):
                 continue
             values = dict(word.split("=") for word in words[at + 1:])
             found.append(Device(instance, words[0], words[at].removeprefix("sky130_fd_pr__"), float(values["w"]),
-                                float(values["l"]), int(values.get("m", 1)), pins))
+                                float(values["l"]), int(values.get("m", 1)), pins,
+                                tuple(float(values[key]) for key in ("ad", "as", "pd", "ps"))))
     return found
 
 

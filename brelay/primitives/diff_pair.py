@@ -1,16 +1,18 @@
 from dataclasses import dataclass
 
 from .. import tech
-from ..draw import Drawing, cuts, grow, snap
+from ..draw import Drawing, Flipped, grow, snap
 from ..netlist import Subckt
 from ..tech import BUS, VIA, VIA_PAD
 from .guard_ring import draw_ring
-from .mosfet import RING_MARGIN, diffusion
+from .mosfet import RING_MARGIN
+from .row import Row, cut, junctions, markers, met1_column
 
 PORTS = ("D1", "D2", "G1", "G2", "S", "B")
 MODEL = "nfet_01v8_lvt"
-# the sizing may choose these; only MODEL is drawn yet
 MODELS = ("nfet_01v8_lvt", "nfet_03v3_nvt", "pfet_01v8_lvt")
+DRAWN = ("nfet_01v8_lvt", "nfet_03v3_nvt")
+DUMMIES = ("MD1", "MD2", "MD3", "MD4")
 FINGERS_MAX = 32
 
 # VERTICAL PLAN OF THE UPPER HALF (um from the centre line)
@@ -57,47 +59,45 @@ def rows(fingers):
 def netlist(name, params):
     """B is the substrate for an NMOS pair and the pair's own well for a PMOS pair; the dummies are tied to it."""
     model = check(params)
-    # The junctions are a mosfet's of as many fingers. The rows drawn here end in drains, so each device draws
-    # one drain column more and one source column less than its lines give.
-    junctions = diffusion(params.model, params.w, params.l, params.fingers)
-    alone = diffusion(params.model, params.w, params.l, 1)
+    plan = Plan.of(params)
+    geometry = junctions(plan.rows(), {"M1": params.fingers, "M2": params.fingers, **{dummy: 1 for dummy in DUMMIES}})
     subckt = Subckt(name, list(PORTS))
     for device, nets in (("M1", ("D1", "G1", "S", "B")), ("M2", ("D2", "G2", "S", "B"))):
         for finger in range(params.fingers):
-            subckt.device(f"{device}_{finger + 1}", nets, model.spice, w=params.w, l=params.l, **junctions)
-    for dummy in range(4):
-        subckt.device(f"MD{dummy + 1}", ("B", "B", "B", "B"), model.spice, w=params.w, l=params.l, **alone)
+            subckt.device(f"{device}_{finger + 1}", nets, model.spice, w=params.w, l=params.l, **geometry[device])
+    for dummy in DUMMIES:
+        subckt.device(dummy, ("B", "B", "B", "B"), model.spice, w=params.w, l=params.l, **geometry[dummy])
     return subckt
 
 
 @dataclass(frozen=True)
 class Plan:
-    """x of a row's parts, with the active diffusion from 0 to length."""
+    """The two rows and their dummies, each row in its own half's coordinates, and x of the ties and the ring."""
 
-    end: float  # diffusion beyond the outer gates
-    length: float
-    gates: list
-    columns: list
-    dummies: tuple  # left edge of each dummy diffusion
-    dummy_length: float
+    upper: Row  # ABBA, drawn as it is
+    lower: Row  # BAAB, drawn mirrored about the centre line
+    dummies: tuple  # upper left, upper right, lower left, lower right
     drain_ties: tuple
     gate_ties: tuple
     inner: tuple  # x of the ring's inner box
 
     @classmethod
     def of(cls, params):
-        rules = tech.LV
-        end = rules.licon_gate_space + rules.licon + rules.licon_diff_enclosure
-        pitch = params.l + rules.licon + 2 * rules.licon_gate_space
-        length = 2 * end + params.fingers * pitch - (pitch - params.l)
-        gates = [round(end + i * pitch, 6) for i in range(params.fingers)]
-        columns = [snap(end - rules.licon_gate_space - rules.licon / 2 + i * pitch) for i in range(params.fingers + 1)]
-        dummy_length = 2 * end + params.l
-        dummies = (-rules.diff_space - dummy_length, length + rules.diff_space)
-        drain_ties = (dummies[0] - TIE_STEP, dummies[1] + dummy_length + TIE_STEP)
+        rules = tech.model(params.model).rules
+        device = {"A": "M1", "B": "M2"}
+        upper, lower = (Row(rules, params.w, params.l, [device[gate] for gate in pattern], y0=DIFFUSION_BOTTOM,
+                            first="D") for pattern in rows(params.fingers))
+        dummy_length = Row(rules, params.w, params.l, ("MD",)).length
+        lefts = (-rules.diff_space - dummy_length, upper.length + rules.diff_space)
+        dummies = tuple(Row(rules, params.w, params.l, (name,), x0=x0, y0=DIFFUSION_BOTTOM, first="D")
+                        for name, x0 in zip(DUMMIES, lefts + lefts))
+        drain_ties = (lefts[0] - TIE_STEP, lefts[1] + dummy_length + TIE_STEP)
         gate_ties = (drain_ties[0] - TIE_STEP, drain_ties[1] + TIE_STEP)
         inner = (snap(gate_ties[0] - VIA_PAD[0] / 2 - RING_MARGIN), snap(gate_ties[1] + VIA_PAD[0] / 2 + RING_MARGIN))
-        return cls(end, length, gates, columns, dummies, dummy_length, drain_ties, gate_ties, inner)
+        return cls(upper, lower, dummies, drain_ties, gate_ties, inner)
+
+    def rows(self):
+        return (self.upper, self.lower) + self.dummies
 
 
 class Half:
@@ -107,98 +107,70 @@ class Half:
     """
 
     def __init__(self, drawing, params, plan, lower):
-        rules = tech.LV
-        self.drawing, self.params, self.plan = drawing, params, plan
-        self.sign = -1 if lower else 1
-        self.diffusion = (DIFFUSION_BOTTOM, DIFFUSION_BOTTOM + params.w)
-        top = self.diffusion[1]
-        self.head = (top + rules.poly_licon_diff_space, top + rules.poly_licon_diff_space + rules.licon)
+        self.params, self.plan = params, plan
+        self.model = tech.model(params.model)
+        self.target = Flipped(drawing) if lower else drawing
+        self.row = plan.lower if lower else plan.upper
+        self.dummies = plan.dummies[2:] if lower else plan.dummies[:2]
+        self.near = "M2" if lower else "M1"  # device whose drains and gates take the buses near the row
+        top = self.row.diffusion[3]
         self.gate_buses = tuple(top + offset for offset in GATE_BUSES)
-        self.licon_rows = cuts(DIFFUSION_BOTTOM + rules.licon_diff_enclosure, top - rules.licon_diff_enclosure,
-                               rules.licon, rules.licon_space)
-        half = rules.licon / 2
-        self.mcon_rows = cuts(self.licon_rows[0] - half, self.licon_rows[-1] + half, rules.mcon, rules.mcon_space)
-        self.metal_top = self.mcon_rows[-1] + half + rules.met1_mcon_end
 
     def box(self, layer, x0, y0, x1, y1):
-        self.drawing.box(layer, x0, self.sign * y0, x1, self.sign * y1)
-
-    def cut(self, layer, x, y):
-        half = tech.LV.licon / 2
-        self.box(layer, x - half, y - half, x + half, y + half)
+        self.target.box(layer, x0, y0, x1, y1)
 
     def via(self, x, y):
-        self.box(tech.VIA1, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        cut(self.target, tech.VIA1, x, y, VIA)
         self.box(tech.MET1, x - VIA_PAD[0] / 2, y - VIA_PAD[1] / 2, x + VIA_PAD[0] / 2, y + VIA_PAD[1] / 2)
 
-    def column(self, x, li_top=None, metal=True):
-        rules = tech.LV
-        half = rules.licon / 2
-        for y in self.licon_rows:
-            self.cut(tech.LICON, x, y)
-        self.box(tech.LI, x - half, self.licon_rows[0] - half - rules.li_licon_end,
-                 x + half, li_top or self.licon_rows[-1] + half + rules.li_licon_end)
-        if metal:
-            for y in self.mcon_rows:
-                self.cut(tech.MCON, x, y)
-
-    def gate(self, x0):
-        """Poly finger with its contact head above the diffusion; returns the head's centre x."""
-        rules = tech.LV
-        self.box(tech.POLY, x0, self.diffusion[0] - rules.poly_endcap,
-                 x0 + self.params.l, self.head[1] + rules.licon_poly_enclosure)
-        centre = snap(x0 + self.params.l / 2)
-        self.cut(tech.LICON, centre, sum(self.head) / 2)
-        return centre
-
     def draw_row(self):
-        rules = tech.LV
-        plan, upper = self.plan, rows(self.params.fingers)[0]
+        rules = self.model.rules
+        row = self.row
         half = rules.licon / 2
         reach = half + rules.met1_mcon_enclosure
-        self.box(tech.DIFF, 0, self.diffusion[0], plan.length, self.diffusion[1])
+        row.draw_diffusion(self.target)
 
         # SOURCES DOWN TO THE STRAP, DRAINS TO THEIR BUS
-        for i, x in enumerate(plan.columns):
-            self.column(x)
-            if i % 2:
-                self.box(tech.MET1, x - reach, 0, x + reach, self.metal_top)
+        for i, x in enumerate(row.columns):
+            row.draw_column(self.target, x)
+            if not row.is_drain(i):
+                met1_column(self.target, x, 0, row.metal[1])
                 continue
-            device = upper[min(i, len(upper) - 1)]
-            bus = DRAIN_BUSES[0] if device == "A" else DRAIN_BUSES[1]
-            self.box(tech.MET1, x - reach, bus, x + reach, self.metal_top)
+            device = row.devices[min(i, len(row.devices) - 1)]
+            bus = DRAIN_BUSES[0] if device == self.near else DRAIN_BUSES[1]
+            met1_column(self.target, x, bus, row.metal[1])
             self.via(x, bus)
 
         # GATES UP TO THEIR BUS
-        for x0, device in zip(plan.gates, upper):
-            x = self.gate(x0)
-            bus = self.gate_buses[0] if device == "A" else self.gate_buses[1]
-            self.box(tech.LI, x - half - rules.li_licon_end, self.head[0], x + half + rules.li_licon_end, self.head[1])
-            self.cut(tech.MCON, x, sum(self.head) / 2)
-            self.box(tech.MET1, x - VIA_PAD[0] / 2, self.head[0] - rules.met1_mcon_end, x + VIA_PAD[0] / 2, bus)
+        for gate, device in enumerate(row.devices):
+            row.draw_gate(self.target, gate)
+            row.contact_gate(self.target, gate)
+            x = row.centre(gate)
+            bus = self.gate_buses[0] if device == self.near else self.gate_buses[1]
+            self.box(tech.LI, x - half - rules.li_licon_end, row.head[0], x + half + rules.li_licon_end, row.head[1])
+            cut(self.target, tech.MCON, x, sum(row.head) / 2)
+            self.box(tech.MET1, x - VIA_PAD[0] / 2, row.head[0] - rules.met1_mcon_end, x + VIA_PAD[0] / 2, bus)
             self.via(x, bus)
 
         # IMPLANT AND MARKERS
-        left, right = plan.dummies[0], plan.dummies[1] + plan.dummy_length
-        self.box(tech.NPC, left + plan.end - rules.npc_enclosure, self.diffusion[1] + rules.npc_gate_space,
-                 right - plan.end + rules.npc_enclosure, self.head[1] + rules.npc_enclosure)
-        self.box(tech.NSDM, *grow((left, self.diffusion[0], right, self.diffusion[1]), rules.implant_enclosure))
-        self.box(tech.LVTN, *grow((left + plan.end, self.diffusion[0], right - plan.end, self.diffusion[1]),
-                                  rules.lvtn_enclosure))
+        left, right = self.dummies
+        self.box(tech.NPC, left.gates[0] - rules.npc_enclosure, row.diffusion[3] + rules.npc_gate_space,
+                 right.gates[0] + right.l + rules.npc_enclosure, row.head[1] + rules.npc_enclosure)
+        markers(self.target, [left, row, right], self.model)
 
     def draw_dummies(self):
         """One finger on its own diffusion at each end of the row, every terminal on li to the ring."""
-        rules = tech.LV
-        plan = self.plan
+        rules = self.model.rules
         half = rules.licon / 2
-        for x0, ring in zip(plan.dummies, (plan.inner[0] - rules.tap_width / 2, plan.inner[1] + rules.tap_width / 2)):
-            self.box(tech.DIFF, x0, self.diffusion[0], x0 + plan.dummy_length, self.diffusion[1])
-            self.gate(x0 + plan.end)
-            columns = (snap(x0 + plan.end - rules.licon_gate_space - half),
-                       snap(x0 + plan.end + self.params.l + rules.licon_gate_space + half))
-            for x in columns:
-                self.column(x, li_top=self.head[1], metal=False)
-            self.box(tech.LI, min(ring, columns[0] - half), self.head[0], max(ring, columns[1] + half), self.head[1])
+        for dummy, ring in zip(self.dummies, (self.plan.inner[0] - rules.tap_width / 2,
+                                              self.plan.inner[1] + rules.tap_width / 2)):
+            dummy.draw_diffusion(self.target)
+            dummy.draw_gate(self.target, 0)
+            dummy.contact_gate(self.target, 0)
+            for x in dummy.columns:
+                dummy.draw_column(self.target, x, metal=False, li_top=dummy.head[1])
+            self.box(tech.LI, min(ring, dummy.columns[0] - half), dummy.head[0], max(ring, dummy.columns[1] + half),
+                     dummy.head[1])
 
     def draw_buses(self):
         """Every bus spans both ties, so D1 and D2, and G1 and G2, carry equal wiring."""
@@ -209,10 +181,11 @@ class Half:
 
 
 def diff_pair(layout, name, params):
-    check(params)
-    if params.model != MODEL:
-        raise ValueError(f"model = {params.model!r}: only {MODEL} is drawn yet; the others are in the netlist only")
-    rules = tech.LV
+    model = check(params)
+    if params.model not in DRAWN:
+        raise ValueError(f"model = {params.model!r}: only {' and '.join(DRAWN)} are drawn yet; "
+                         f"a PMOS pair in its own well is in the netlist only")
+    rules = model.rules
     drawing = Drawing(layout, name)
     plan = Plan.of(params)
     upper, lower = (Half(drawing, params, plan, flag) for flag in (False, True))
@@ -234,14 +207,18 @@ def diff_pair(layout, name, params):
 
     # SOURCE STRAP
     reach = rules.licon / 2 + rules.met1_mcon_enclosure
-    drawing.box(tech.MET1, plan.columns[1] - reach, -SOURCE_STRAP, plan.columns[-2] + reach, SOURCE_STRAP)
+    columns = plan.upper.columns
+    drawing.box(tech.MET1, columns[1] - reach, -SOURCE_STRAP, columns[-2] + reach, SOURCE_STRAP)
 
     # RING
-    box = drawing.bbox(tech.DIFF, tech.POLY, tech.LI, tech.MET1, tech.NSDM, tech.LVTN)
-    draw_ring(drawing, "p", (plan.inner[0], snap(box[1] - RING_MARGIN), plan.inner[1], snap(box[3] + RING_MARGIN)), "B")
+    box = drawing.bbox(tech.DIFF, tech.POLY, tech.LI, tech.MET1, tech.NSDM, tech.LVTN, tech.HVNTM)
+    inner = (plan.inner[0], snap(box[1] - RING_MARGIN), plan.inner[1], snap(box[3] + RING_MARGIN))
+    outer = draw_ring(drawing, "p", inner, "B", thick=model.thick)
+    if tech.HVI in model.markers:
+        drawing.box(tech.HVI, *grow(outer, rules.hvi_enclosure))
 
     # LABELS
-    middle = plan.length / 2
+    middle = plan.upper.length / 2
     for net, y in (("D1", DRAIN_BUSES[0]), ("D2", DRAIN_BUSES[1]), ("G1", upper.gate_buses[0]), ("G2", upper.gate_buses[1])):
         drawing.label(tech.MET2, net, middle, y)
     drawing.label(tech.MET1, "S", middle, 0)

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from ..opamp import schematic
-from ..primitives import mim_array, mosfet
+from ..primitives import mim_array, row
 from ..sim import models
 from . import area, measure, tables
 
@@ -39,6 +39,7 @@ class Device:
     w: np.ndarray  # per finger, um
     l: np.ndarray
     m: np.ndarray  # parallel fingers
+    row_kind: str = "plain"  # how its primitive draws it, for the junctions
 
     @property
     def instance(self):
@@ -83,16 +84,16 @@ def circuit(variant, sizing, f):
     compensation = sizing["compensation"]
     found = []
 
-    def add(name, model, nets, part, units=1, w=None, l=None, fingers=None):
+    def add(name, model, nets, part, units=1, w=None, l=None, fingers=None, row_kind="plain"):
         found.append(Device(name, model, tuple(nets), f[w or f"{part}.w"], f[l or f"{part}.l"],
-                            (f[fingers] if fingers else f[f"{part}.fingers"]) * units))
+                            (f[fingers] if fingers else f[f"{part}.fingers"]) * units, row_kind))
 
     def mirror(instance, part, model, rail, gate, vc, outputs):
         """outputs: (drain net, units, plain) of each output."""
-        add(f"{instance}.XMIN_1", model, (f"{instance}.DIN", gate, rail, rail), part)
+        add(f"{instance}.XMIN_1", model, (f"{instance}.DIN", gate, rail, rail), part, row_kind="mirror")
         for k, (drain, units, plain) in enumerate(outputs, 1):
             inner = drain if plain else f"{instance}.DOUT{k}"
-            add(f"{instance}.XMOUT{k}_1", model, (inner, gate, rail, rail), part, units)
+            add(f"{instance}.XMOUT{k}_1", model, (inner, gate, rail, rail), part, units, row_kind="mirror")
         add(f"{instance}.XMCIN_1", model, (gate, vc, f"{instance}.DIN", rail), part,
             w=f"{part}.cascode_w", l=f"{part}.cascode_l")
         for k, (drain, units, plain) in enumerate(outputs, 1):
@@ -103,8 +104,8 @@ def circuit(variant, sizing, f):
     # SIGNAL PATH
     well = "VW" if sizing.get("well_kind") == "replica" else "TAIL"
     pair_bulk = bottom if n else well
-    add("pair.XM1_1", sizing["pair"]["model"], ("D1", "INP", "TAIL", pair_bulk), "pair")
-    add("pair.XM2_1", sizing["pair"]["model"], ("D2", "INN", "TAIL", pair_bulk), "pair")
+    add("pair.XM1_1", sizing["pair"]["model"], ("D1", "INP", "TAIL", pair_bulk), "pair", row_kind="pair")
+    add("pair.XM2_1", sizing["pair"]["model"], ("D2", "INN", "TAIL", pair_bulk), "pair", row_kind="pair")
     add("mc1.XM1", sizing["cascode"]["model"], ("X", "VBN", "D1", bottom), "cascode")
     add("mc2.XM1", sizing["cascode"]["model"], ("M", "VBN", "D2", bottom), "cascode")
     add("m6.XM1", near, ("OUT", "X", top, top), "second")
@@ -496,7 +497,7 @@ class Bias:
         vcm = flat(self.vcm)
         zeros = np.zeros(shape)
         devices = [Device(device.name, device.model, device.nets, flat(_column(device.w, zeros)),
-                          flat(_column(device.l, zeros)), flat(_column(device.m, zeros)))
+                          flat(_column(device.l, zeros)), flat(_column(device.m, zeros)), device.row_kind)
                    for device in self.devices.values()]
 
         def assemble(rows, here):
@@ -508,7 +509,8 @@ class Bias:
             if "IBIAS" in index:
                 residual[:, index["IBIAS"]] -= UNIT
             for device in devices:
-                part = Device(device.name, device.model, device.nets, device.w[rows], device.l[rows], device.m[rows])
+                part = Device(device.name, device.model, device.nets, device.w[rows], device.l[rows], device.m[rows],
+                              device.row_kind)
                 current, slopes = self._branch(part, [voltage(net) for net in device.nets])
                 d, g, s, b = ["OUT" if net == "INN" else net for net in device.nets]
                 for node, sign in ((d, 1), (s, -1)):
@@ -621,8 +623,7 @@ class Bias:
 def junctions(point, device, op):
     """Drain-bulk and source-bulk junction capacitance of all fingers, from the drawn geometry."""
     table = point.table(device.model)
-    # each primitive writes a mosfet's geometry of as many fingers as the device has
-    geometry = mosfet.diffusion(device.model, device.w, device.l, device.m)
+    geometry = row.diffusion(device.model, device.w, device.m, device.row_kind)
     d, g, s, b = device.nets
     vdb = op["vdb"]
     drain = table.junction(_column(device.w, vdb), _column(geometry["ad"], vdb), _column(geometry["pd"], vdb),

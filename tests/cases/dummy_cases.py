@@ -29,6 +29,10 @@ HALF_CUT = 0.085
 HALF_PAD = 0.15
 LABELS = ("G1", "G2", "B")
 
+NATIVE = Params(2.0, 0.5, 2, "nfet_03v3_nvt")
+NATIVE_WIDE = Params(8.6, 0.505, 30, "nfet_03v3_nvt")
+CORNERS = (("upper", "left"), ("upper", "right"), ("lower", "left"), ("lower", "right"))
+
 
 def _square(drawing, layer, x, y, half):
     drawing.box(layer, x - half, y - half, x + half, y + half)
@@ -151,6 +155,62 @@ def _delete_upper_left_dummy(layout, cell):
     poly.erase(finger)
 
 
+def native(layout, params=NATIVE, omit=(), upper_left_g1=False):
+    """The generated native pair, less the dummies in omit, keyed by (row, end), with its upper left dummy's gate
+    on G1 or not."""
+    cell, _ = diff_pair(layout, "diff_pair", params)
+    if upper_left_g1:
+        _tie_upper_left_dummy(layout, cell)
+    _delete_dummies(layout, cell, omit)
+    return cell
+
+
+def _dummy_fingers(layout, cell):
+    """{(row, end): (diffusion shape, gate shape)} of the dummy at each end of each row."""
+    diff = cell.shapes(layout.layer(*tech.DIFF))
+    poly = cell.shapes(layout.layer(*tech.POLY))
+    middle = db.Region(diff).bbox().center().y
+    found = {}
+    for row in ("upper", "lower"):
+        islands = sorted((shape for shape in diff.each() if (shape.bbox().center().y > middle) == (row == "upper")),
+                         key=lambda shape: shape.bbox().left)
+        for end, island in (("left", islands[0]), ("right", islands[-1])):
+            gate, = [shape for shape in poly.each() if shape.bbox().overlaps(island.bbox())]
+            found[(row, end)] = (island, gate)
+    return found
+
+
+def _delete_dummies(layout, cell, ends):
+    """Delete each named dummy's diffusion, its gate and the licon over either."""
+    fingers = _dummy_fingers(layout, cell)
+    licon = cell.shapes(layout.layer(*tech.LICON))
+    for end in ends:
+        island, gate = fingers[end]
+        for cut in [shape for shape in licon.each()
+                    if island.bbox().contains(shape.bbox().center()) or gate.bbox().contains(shape.bbox().center())]:
+            licon.erase(cut)
+        cell.shapes(layout.layer(*tech.DIFF)).erase(island)
+        cell.shapes(layout.layer(*tech.POLY)).erase(gate)
+
+
+def _tie_upper_left_dummy(layout, cell):
+    """Join the upper left dummy's gate by poly to the row's first gate, a G1 finger, and drop its head licon to B."""
+    island, gate = _dummy_fingers(layout, cell)[("upper", "left")]
+    diff = cell.shapes(layout.layer(*tech.DIFF))
+    row = min((shape for shape in diff.each() if shape.bbox().bottom == island.bbox().bottom
+               and shape.bbox().left > island.bbox().right), key=lambda shape: shape.bbox().left)
+    poly = cell.shapes(layout.layer(*tech.POLY))
+    first = min((shape for shape in poly.each() if shape.bbox().overlaps(row.bbox())),
+                key=lambda shape: shape.bbox().left)
+
+    licon = cell.shapes(layout.layer(*tech.LICON))
+    head, = [shape for shape in licon.each()
+             if gate.bbox().contains(shape.bbox().center()) and shape.bbox().bottom > island.bbox().top]
+    enclosure = gate.bbox().top - head.bbox().top
+    poly.insert(db.Box(gate.bbox().left, head.bbox().bottom - enclosure, first.bbox().right, gate.bbox().top))
+    licon.erase(head)
+
+
 LOWER_LEFT_G1 = {("lower", "left"): "G1"}
 TURNED = (1, True, 20.0, 5.0)
 
@@ -175,6 +235,11 @@ CASES = {
                                                      omit=[("upper", "right")]),
     "generated": generated,
     "generated_without_upper_left": lambda layout: generated(layout, without_upper_left=True),
+    "generated_native": native,
+    "generated_native_wide": lambda layout: native(layout, NATIVE_WIDE),
+    "native_without_upper_left": lambda layout: native(layout, omit=[("upper", "left")]),
+    "native_without_dummies": lambda layout: native(layout, omit=CORNERS),
+    "native_upper_left_g1": lambda layout: native(layout, upper_left_g1=True),
     "no_pair": lambda layout: pair(layout, name="input_stage"),
     "near_name": lambda layout: pair(layout, name="diff_pairs"),
     "no_g2_label": lambda layout: pair(layout, labels=("G1", "B")),

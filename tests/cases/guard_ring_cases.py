@@ -4,6 +4,7 @@ import klayout.db as db
 
 from brelay import tech
 from brelay.draw import Drawing, grow, to_dbu
+from brelay.primitives import cascode_mirror, diff_pair
 from brelay.primitives.guard_ring import draw_ring
 from brelay.primitives.mosfet import Params, draw_device, mosfet, ring_box
 
@@ -13,8 +14,11 @@ from gds_files import write_garbled
 NMOS = Params("nfet_01v8_lvt", 1.0, 0.5, 2)
 PMOS = Params("pfet_01v8_lvt", 1.0, 0.5, 2)
 TALL = Params("nfet_01v8_lvt", 2.0, 0.5, 2)
+NATIVE = diff_pair.Params(2.0, 0.5, 2, "nfet_03v3_nvt")
+NATIVE_WIDE = diff_pair.Params(8.6, 0.505, 30, "nfet_03v3_nvt")
+MIRROR_PLAIN = cascode_mirror.Params("nfet_01v8_lvt", 1.08, 0.38, (16, 1, 2), 1.12, 0.48, 4, plain=(1, 2, 3))
+MIRROR_MIXED = cascode_mirror.Params("pfet_01v8_lvt", 2.0, 0.5, (2, 4), 2.0, 0.5, 2, plain=(1,))
 
-CUTS = {tech.LICON: (tech.LV.licon, tech.LV.licon_space), tech.MCON: (tech.LV.mcon, tech.LV.mcon_space)}
 NEAR_LIMIT = {
     "under": round(tech.RING_CONTACT_GAP_MAX - tech.GRID, 3),
     "at": tech.RING_CONTACT_GAP_MAX,
@@ -31,10 +35,14 @@ def _ring_of(cell, layout):
     return tuple(value * layout.dbu for value in (box.left, box.bottom, box.right, box.top))
 
 
-def _side(tap, side):
+def _cut_sizes(rules):
+    return {tech.LICON: (rules.licon, rules.licon_space), tech.MCON: (rules.mcon, rules.mcon_space)}
+
+
+def _side(tap, side, rules=tech.LV):
     """The straight part of one side of a ring whose tap spans the box tap, corners left out."""
     x0, y0, x1, y1 = tap
-    width = tech.LV.tap_width
+    width = rules.tap_width
     return {
         "right": (x1 - width, y0 + width, x1, y1 - width),
         "top": (x0 + width, y1 - width, x1 - width, y1),
@@ -57,11 +65,11 @@ def _drop_cuts(layout, cell, layer, box, keep=0):
         cell.shapes(index).erase(shape)
 
 
-def _redraw_cuts(layout, cell, layer, side, gaps):
+def _redraw_cuts(layout, cell, layer, side, gaps, rules=tech.LV):
     """Redraw one side's cuts of layer: the given gaps between the first cuts, then the usual space to the corner."""
-    box = _side(_ring_of(cell, layout), side)
+    box = _side(_ring_of(cell, layout), side, rules)
     _drop_cuts(layout, cell, layer, box)
-    size, space = CUTS[layer]
+    size, space = _cut_sizes(rules)[layer]
     x0, y0, x1, y1 = box
     vertical = side in ("left", "right")
     start, stop = (y0, y1) if vertical else (x0, x1)
@@ -82,6 +90,17 @@ def _redraw_cuts(layout, cell, layer, side, gaps):
             shapes.insert(db.Box(across[0], along[0], across[1], along[1]))
         else:
             shapes.insert(db.Box(along[0], across[0], along[1], across[1]))
+
+
+def _remove_ring(layout, cell):
+    """Erase the cell's ring: its tap, and the li, met1, licon and mcon over the tap's band."""
+    band = db.Region(cell.shapes(layout.layer(*tech.TAP))).merged()
+    for layer in (tech.TAP, tech.LI, tech.MET1, tech.LICON, tech.MCON):
+        index = layout.layer(*layer)
+        drawn = db.Region(cell.shapes(index))
+        kept = drawn.not_inside(band) if layer in (tech.LICON, tech.MCON) else drawn - band
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(kept)
 
 
 def good(layout, model="nfet_01v8_lvt"):
@@ -154,6 +173,35 @@ def ring_sweep(layout, kind, thick=False):
     return top.cell
 
 
+def native_pair(layout, params=NATIVE, ring=True):
+    cell, _ = diff_pair.diff_pair(layout, "native_pair", params)
+    if not ring:
+        _remove_ring(layout, cell)
+    return cell
+
+
+def native_side_without_contacts(layout, side="right"):
+    cell = native_pair(layout)
+    box = _side(_ring_of(cell, layout), side, tech.MV)
+    _drop_cuts(layout, cell, tech.LICON, box)
+    _drop_cuts(layout, cell, tech.MCON, box)
+    return cell
+
+
+def native_one_gap(layout, layer, side, gap):
+    """The native pair's thick ring with its longest gap in one layer's cuts set to gap, on one side."""
+    cell = native_pair(layout)
+    _redraw_cuts(layout, cell, layer, side, (gap,), tech.MV)
+    return cell
+
+
+def mirror(layout, params, ring=True):
+    cell, _ = cascode_mirror.cascode_mirror(layout, "mirror", params)
+    if not ring:
+        _remove_ring(layout, cell)
+    return cell
+
+
 def bare(layout, name, params=NMOS):
     drawing = Drawing(layout, name)
     draw_device(drawing, params)
@@ -166,10 +214,19 @@ def island(layout, inner_ring):
         child, _ = mosfet(layout, "device", NMOS)
     else:
         child = bare(layout, "device").cell
+    return _ringed(layout, child)
+
+
+def native_island(layout):
+    """The native pair, its own ring erased, inside a thick ring drawn by the enclosing cell."""
+    return _ringed(layout, native_pair(layout, ring=False), thick=True)
+
+
+def _ringed(layout, child, thick=False):
     top = Drawing(layout, "island")
     top.place(child, 2.0, 2.0)
     box = grow(top.bbox(tech.DIFF, tech.POLY, tech.LI, tech.MET1, tech.TAP, tech.NSDM, tech.PSDM, tech.LVTN), 0.5)
-    draw_ring(top, "p", tuple(round(value, 3) for value in box), "VSS")
+    draw_ring(top, "p", tuple(round(value, 3) for value in box), "VSS", thick)
     return top.cell
 
 
@@ -249,6 +306,17 @@ CASES = {
     "two_sides_right_first": lambda layout: two_sides(layout, ("right", "top")),
     "two_sides_top_first": lambda layout: two_sides(layout, ("top", "right")),
     "no_mcon_top": top_side_without_mcon,
+    "good_native_pair": native_pair,
+    "good_native_pair_wide": lambda layout: native_pair(layout, NATIVE_WIDE),
+    "good_mirror_plain": lambda layout: mirror(layout, MIRROR_PLAIN),
+    "good_mirror_mixed": lambda layout: mirror(layout, MIRROR_MIXED),
+    "native_pair_ring_removed": lambda layout: native_pair(layout, ring=False),
+    "native_island": native_island,
+    "mirror_plain_ring_removed": lambda layout: mirror(layout, MIRROR_PLAIN, ring=False),
+    "native_no_contacts_right": native_side_without_contacts,
+    **{f"native_licon_right_{where}": lambda layout, where=where: native_one_gap(layout, tech.LICON, "right",
+                                                                                 NEAR_LIMIT[where])
+       for where in ("at", "over")},
     "island_inner_removed": lambda layout: island(layout, inner_ring=False),
     "island_inner_kept": lambda layout: island(layout, inner_ring=True),
     "wrong_type": wrong_type,
