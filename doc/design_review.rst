@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the Miller op-amp and its primitives was reviewed before design work by reading and by short ngspice runs on the kit's combined models. Eleven findings came out of it (R1 to R11). Hand-sizing runs at all nine corner points after the first primitives added R12 to R14, and the topology search that answers R12 and R13 had a review of its own, by reading and one operating-point run, which added R15 to R19. A second reading of the plan added case S1, the later reviews added R20 to R40, and the review of the sizing study added R41 to R49. Every fix is carried in the plan. No limit of the specification was eased.
+The plan of the Miller op-amp and its primitives was reviewed before design work by reading and by short ngspice runs on the kit's combined models. Eleven findings came out of it (R1 to R11). Hand-sizing runs at all nine corner points after the first primitives added R12 to R14, and the topology search that answers R12 and R13 had a review of its own, by reading and one operating-point run, which added R15 to R19. A second reading of the plan added case S1, the later reviews added R20 to R40, the review of the sizing study added R41 to R49, and the review of the change that draws the op-amp before the screen and splits the screen into two tiers added R50 to R54. Every fix is carried in the plan. No limit of the specification was eased.
 
 A finding is covered once the test or run that shows it passes in CI. Until then its row stays on signoff/pending, which is named in the last column.
 
@@ -143,7 +143,7 @@ The later reviews of the plan added R20 to R40: four hand probes of further topo
      - Bias mirrors drawn as single wide devices against a narrow reference sit in different bins; the tail carried 40 percent of its design current at -40 C.
      - medium
      - Every mirrored bias device is fingers equal to the reference unit, and the search varies the number of units.
-     - tests/test_sizing_findings.py: the tail current of a candidate at ss, -40 C within 5 percent of its ratio times IBIAS. Covered.
+     - tests/test_sizing_findings.py: the tail current of a candidate at ss, -40 C within 5 percent of its ratio times IBIAS. Covered. The primitives now draw every mirrored bias output as whole units of the reference finger and write it one line a finger (separate instances), tested in tests/test_cascode_mirror.py.
    * - R23
      - A native pair with a simple load gives about 23 dB in the first stage, since the native's gm/gds is about 15.
      - high if D is chosen
@@ -153,7 +153,7 @@ The later reviews of the plan added R20 to R40: four hand probes of further topo
      - D with a cascoded tail and sink: at VCM 0.35 V the tail's cascode is 43 to 52 mV short of saturation.
      - high
      - cascode_mirror offers plain outputs, D's tail and sink are plain, and the sizing netlist comes from the layout's writer.
-     - tests/test_sizing_findings.py rejects D with a cascoded tail at VCM 0.35 V, ss, -40 C. LVS of the op-amp against this writer waits for the layout (release:review:R24).
+     - tests/test_sizing_findings.py rejects D with a cascoded tail at VCM 0.35 V, ss, -40 C. cascode_mirror draws plain outputs, and D's plain sink passes drc, lvs and pex as the cell cascode_mirror_plain. LVS of the op-amp against this writer waits for the layout (release:review:R24).
    * - R25
      - D with a 20/2 load breaks the VSG3 bound at ss, -40 C or puts the mirror pole at the UGF.
      - high if D is chosen
@@ -260,7 +260,7 @@ The review of the sizing study added R41 to R49. It was held on the study's earl
      - A PTAT reference of 10 uA at 27 C on the earlier run's D narrows the UGF spread but raises the supply current at ff, 125 C, and re-sized under it by CMA-ES neither B nor D holds any loop row at all nine points.
      - medium
      - The reference stays a constant 10 uA, and PTAT is set aside.
-     - doc/sizing.md, which names the trial with its figures. Set aside by the plan. doc/sizing.md names the trial with the review's figures. Covered.
+     - doc/sizing.md, which names the trial with the review's figures. Set aside by the plan. Covered.
    * - R44
      - The earlier run's B with its nulling device swept from 1 to 10 fingers has at best 42 degrees of least margin, at its own 3 fingers, and its worst UGF falls from 208 to 111 MHz as the fingers rise. M6 of 346 by 0.465 um puts about 1 pF on the first-stage output, close to CC and the load, so pole splitting is weak and no RZ puts the zero on p2.
      - medium
@@ -275,7 +275,7 @@ The review of the sizing study added R41 to R49. It was held on the study's earl
      - The netlist writer gives no ad, as, pd or ps, and the kit's subcircuits default them to zero, so no simulation of ours has junction capacitance. With the drawn geometry the earlier run's B loses 3.9 degrees at ff, -40 C and 6.7 degrees at ss, 125 C, and its D up to 3.0 degrees and 6 MHz, against schematic margins of 1 degree and 12 MHz (R34).
      - high
      - One function gives each finger's diffusion area and perimeter from the primitives' geometry. The netlist writer writes ad, as, pd and ps from it, the hand model adds the junctions from it, and the layout draws the same.
-     - tests/test_diffusion.py: the writer's geometry against the drawn mosfet cell's diffusion. Covered on the schematic. The extracted figures beside the schematic ones come with the layout.
+     - tests/test_row.py: the diffusion in the netlist of every primitive cell (mosfet, diff_pair and cascode_mirror) equals the drawn diffusion read back from its GDS, net by net, for every model at an even and an odd finger count. Covered on the schematic. The extracted figures beside the schematic ones come with the op-amp layout, and the row stays open for them alone (release:review:R34).
    * - R47
      - The screen picks its best out of a million candidates by a model whose errors run both ways, up to 2.7 dB of gain and 15 degrees of margin before R45 and R46. That best is the candidate its errors flatter most, so its figure neither bounds what ngspice can reach nor is itself reachable, and it cannot show a row out of reach.
      - high
@@ -290,6 +290,43 @@ The review of the sizing study added R41 to R49. It was held on the study's earl
      - .ci/run on the schematic took 13.0 min on 8 quiet cores and 67.8 min on 2 cores of a loaded machine. Signoff's runs summed 2,820 core-seconds, 1,613 of them in the step bench, which takes a 0.25 ns step across its whole transient. Every run on the extracted netlist will be several times slower (R28), so the plan's 45 min on 2 cores fails before layout.
      - high
      - The step bench takes a fine step only where the settling is measured, each bench's time on the first extracted netlist goes into the README, and the layout keeps its resistor mesh small. The plan's CI table takes the measured figures.
-     - the layout's timed run on 2 cores, with each bench's share. Open until the layout's timed run on 2 cores.
+     - the timed run of the op-amp's first layout on 2 cores, with each bench's share. Open (release:review:R28).
+
+The change that draws the op-amp before the screen and splits the screen into two tiers had a review of its own, by reading, short computations and timings of our code, which added R50 to R54. The figures in these rows come from that review's runs, not from ours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - R50
+     - Most of the capacitance extracted on the first-stage output and on OUT belongs to the primitives' own straps, 0.15 to 0.17 fF per um of finger width on the drain side and 0.10 to 0.16 fF on the gate side. B's M6 (48 fingers of 9.63/0.395 um) alone puts about 48 fF on the first-stage output and 77 fF on OUT. Taken as fixed node values from B's extraction, these charge a B candidate with a quarter of that M6 36 and 58 fF too much and one with twice it as much too little, and leave C's 1,600 um sink 167 fF short on OUT. About 16 fF of M6's straps couple the first-stage output to OUT, which no capacitance to ground can stand for.
+     - high
+     - The screen scales each primitive's strap and junction capacitance, taken per um of finger width by model and terminal from the extracted primitive cells, with the devices of every candidate. Only the routing between primitives comes from the op-amp's extraction, and the coupling from the first-stage output to OUT is a capacitor between the two nodes.
+     - the reader of extracted capacitances for the sizing, which comes with the second part of the op-amp layout, and a test of that reader. Open (release:review:R50).
+   * - R51
+     - If the first tier's error tightens the rows on top of the table model's own, the supply that UGF and margin need, 1.42 mA with no margin (R42), rises to 1.55 to 1.65 mA for a first tier 2 to 3 percent and 1 to 2 degrees off. That is over the supply row, so the first tier passes nothing on, and an empty screen then reads as a bound.
+     - high
+     - The first tier's error only widens the band of what it passes on. The table model judges with the study's constraints and R34's margins and nothing more, and ngspice confirms.
+     - the first tier's constraint tests and the screen's tests of its keep band. Open (release:review:R51).
+   * - R52
+     - Measured on 2,000 random candidates, the first tier's error is set by broken circuits. None of the recorded candidates was feasible, every best had a device 62 to 220 mV in triode at its worst point, and there even the table model missed ngspice by -10 dB, +47 degrees and -62 percent. A chain without Newton steps is wrong out of saturation by construction, and the reach rule counts no error at the first tier's cut.
+     - medium
+     - Half of the 2,000 come from the first tier's best 50,000 and half are drawn at random, and the error is given apart for candidates saturated at every point. A candidate out of saturation passes on by its saturation excess, and the reach rule adds the first tier's upper error at the cut or a table-model sample just under it.
+     - the first tier's error table and the reach section of Op-amp sizing. Open (release:review:R52).
+   * - R53
+     - The present lookups cannot give 5,000 candidate-points per core-second. A query costs 18 to 31 us by density and 7 to 10 us by VGS whatever the batch, B's chain makes 26 of them a pass, and the mapping with the netlist writer takes 13.2 ms a candidate. That comes to about 350 candidate-points per core-second and seven core-hours a topology, and the second tier, the best 10,000 with a front of about 5,600 judged at 8.6 a core-second, adds 4.5 core-hours a topology.
+     - medium
+     - Tables regridded on density at every L and width bin, so no lookup inverts at run time, the finger rules vectorised, and the netlist writer run only on what passes on. The first tier must judge 2,000 candidate-points per core-second in batches of 10,000 and the table model 40 in batches of 1,024. The second tier judges at most 10,000 a topology, its front thinned by crowding, and each tier's core-hours are budgeted before it runs.
+     - the first tier's throughput benchmark at three batch sizes, in the Throughput section of Op-amp sizing. Open (release:review:R53).
+   * - R54
+     - Once B is laid out, each row it meets after extraction leaves signoff/pending and fails CI when a redraw misses it. B holds 1.456 mA against 1.5 mA and 2.89 mV against 3 mV, and a sigma from 40 samples has a relative standard error of about 11 percent, so a redraw estimated at 2.8 mV reads over the row about one time in four. Four draws of 40 samples of B at ss, -40 C with other seeds read 3.13, 3.14, 2.80 and 2.53 mV (2.91 mV pooled over the 160 samples). While B misses the UGF row, tail_halved cannot be shown caught, because signoff counts a fault as caught only where its check passes on the design without the fault.
+     - medium
+     - A met row keeps binding, as the customer asks. The screen holds the offset estimate at 2.6 mV or less and confirms its pick's supply current in ngspice at every point, and tail_halved stays a listed miss with its UGF until the UGF row holds.
+     - the screen's constraints and the tail_halved fault. Open (release:review:R54 and release:fault:tail_halved).
 
 The S1 figures come from ``ngspice -b tests/cases/loop_recrossing.sp`` (ngspice 45), run on 2026-12-19. That deck ends its crossing search with a measure that fails on purpose past the last crossing, so its log holds one ``out of interval`` error line.

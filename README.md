@@ -23,11 +23,11 @@ The project needs ngspice, Magic, Netgen, KLayout and the SKY130A PDK under `$PD
 |---|---|---|
 | mosfet | brelay/primitives/mosfet.py | one nfet_01v8_lvt, pfet_01v8_lvt or nfet_03v3_nvt with its fingers on shared diffusion, source and drain straps on li and met1, a poly gate strap, and its own guard ring |
 | guard_ring | brelay/primitives/guard_ring.py | a closed p tap ring (substrate) or n tap ring (in an n-well) around an inner box, contacted on li and met1 along all four sides and labelled with its net |
-| diff_pair | brelay/primitives/diff_pair.py | the op-amp's input pair of nfet_01v8_lvt as a two-row common centroid with dummies, mirror-image wiring and its own p tap ring |
-| cascode_mirror | brelay/primitives/cascode_mirror.py | a low-voltage cascode mirror of nfet_01v8_lvt or pfet_01v8_lvt with one or more outputs, its main devices interdigitated as a common centroid, and its own guard ring |
+| diff_pair | brelay/primitives/diff_pair.py | the op-amp's input pair of nfet_01v8_lvt or nfet_03v3_nvt as a two-row common centroid with dummies, mirror-image wiring and its own p tap ring |
+| cascode_mirror | brelay/primitives/cascode_mirror.py | a low-voltage cascode mirror of nfet_01v8_lvt or pfet_01v8_lvt with one or more outputs, each cascoded or plain, its main devices interdigitated as a common centroid, and its own guard ring |
 | mim_array | brelay/primitives/mim_array.py | rows and columns of cap_mim_m3_1 units on one met3 bottom plate, top plates joined on met4, with an optional ring of dummies |
 
-Layers, rules, device markers and model bins are kept in brelay/tech.py. A parameter outside the kit's model bins, or an lvt length under the project's floor of 0.35 um, raises an error that names the parameter, its value and the allowed range, and no file is written.
+mosfet, diff_pair and cascode_mirror draw their fingers from one finger row, brelay/primitives/row.py. Layers, rules, device markers and model bins are kept in brelay/tech.py. A parameter outside the kit's model bins, or an lvt length under the project's floor of 0.35 um, raises an error that names the parameter, its value and the allowed range, a size that is not a finite number raises one that names the parameter, and no file is written.
 
 | Model | W per finger | L |
 |---|---|---|
@@ -35,7 +35,7 @@ Layers, rules, device markers and model bins are kept in brelay/tech.py. A param
 | pfet_01v8_lvt | 0.42 to 1010 um | 0.35 to 20.2 um |
 | nfet_03v3_nvt | 0.42 to 101 um | 0.5 to 0.905 um |
 
-The mosfet netlist has one line a finger, so that each finger draws its own mismatch sample. Every finger line carries ad, as, pd and ps from `brelay.mosfet.diffusion`, the drain and source area and perimeter of one finger as the mosfet primitive draws them, because the kit's subcircuits default them to zero (design review, finding R46). The perimeter includes the gate edge, as the kit's models (permod = 1) and Magic's extraction count it. A shared column is split between its two fingers and each finger takes its device's mean, so parallel fingers still merge. diff_pair and cascode_mirror use the same function. The netlist gives each pair device one drain column less and one source column more than it draws, and each main device of the mirror one source column more, on RAIL, so the pair's drains carry a third to a half less junction in the netlist than drawn until the layout shares one finger row. doc/primitives.md describes the cascode mirror and the MiM array, with the mirror's characterisation (`make characterise`) and the array's capacitance at each corner.
+Every netlist has one line a finger, so that each finger draws its own mismatch sample. Every finger line carries ad, as, pd and ps, the drain and source area and perimeter of one finger taken from the drawn columns of its row, because the kit's subcircuits default them to zero (design review, finding R46). The perimeter includes the gate edge, as the kit's models (permod = 1) and Magic's extraction count it. A shared column is split between its two fingers and each finger takes its device's mean, so parallel fingers still merge. doc/primitives.md describes the finger row and the check of its junctions against the GDS, the cascode mirror with its plain outputs, the native pair, the cells of variants B and D, and the MiM array, with the mirror's characterisation (`make characterise`) and the array's capacitance at each corner. `make xor BASE=REV` compares every cell with the same cell built from revision REV, layer by layer.
 
 ### Differential pair
 
@@ -48,7 +48,7 @@ M1 and M2 are drawn in two rows, ABBA over BAAB, so the centroids of the two dev
 | S | met1 | common source |
 | B | met1 | p tap ring, bulk and dummies |
 
-The parameters are w per finger, l, and fingers per device (even, 2 to 32). The netlist lists every finger of M1 and M2 on its own line, then the four dummies with every terminal on B.
+The parameters are w per finger, l, fingers per device (even, 2 to 32) and the model, nfet_01v8_lvt or nfet_03v3_nvt. The native pair carries its HVI, LVTN, LVID and HVNTM markers and the thick-oxide spacing (doc/primitives.md). A pfet_01v8_lvt pair is written in the netlist only, and diff_pair raises an error if one is to be drawn. The netlist lists every finger of M1 and M2 on its own line, then the four dummies with every terminal on B.
 
 brelay/sim/offset.py estimates the pair's input offset sigma as sqrt(2) Avt / sqrt(W L), with W the total width of one device and Avt read from the kit's models_global.spice for the device's own model (5.456 mV um for nfet_01v8_lvt, 10.89 mV um for pfet_01v8_lvt). At the size of the diff_pair cell the estimate is 2.440 mV. A Monte Carlo of 40 copies of the pair in one ngspice run at tt and 27 C (seed 11, each copy balanced by a high-gain loop to equal drain currents) gives 2.227 mV, from tests/test_offset.py on 2026-12-19.
 
@@ -82,7 +82,7 @@ brelay/opamp/schematic.py writes the subcircuit miller_opamp from sizing/result.
 | mz, mzr, svz | mosfet | MZ in triode, its gate VZ from a native diode on the M6 replica (nulling_replica), or at VDD (nulling_vdd) |
 | vw, svw | mosfet | in C with `well_kind = "replica"`, a PMOS diode from VDD that sets VW, the pair's well, and the NMOS bias units that feed it (design review, finding R13); otherwise the well is on TAIL |
 
-Every cascode gate comes from a diode-connected replica fed from IBIAS, never from a fixed voltage. VBN sits a diode's VGS above the tail node, so the pair's drains follow its common source. VCP hangs from the replica of M6, so the load's cascode follows the first-stage output over the corners. The tail and the reference branches are plain mirror outputs, so the bias starts from IBIAS alone before any cascode gate is up. A plain output is written in the netlist only, and cascode_mirror raises an error if one is to be drawn. The same holds for a PMOS or native pair in diff_pair.
+Every cascode gate comes from a diode-connected replica fed from IBIAS, never from a fixed voltage. VBN sits a diode's VGS above the tail node, so the pair's drains follow its common source. VCP hangs from the replica of M6, so the load's cascode follows the first-stage output over the corners. The tail and the reference branches are plain mirror outputs, so the bias starts from IBIAS alone before any cascode gate is up. The primitives draw every part of variants A, B and D, plain outputs and the native pair included (tests/test_variants.py). C's PMOS pair in its own well is written in the netlist only (design review, finding R17).
 
 ### Benches
 
@@ -125,7 +125,7 @@ brelay/sim/bench.py builds a run deck from a committed bench the way signoff's r
 
 brelay/checks/guard_ring.py runs on every built GDS except the MiM arrays, which hold no transistor. Each device must lie inside a closed tap ring of the right type (p tap outside n-well for NMOS, n tap in n-well for PMOS) that is drawn in the device's own cell or in a ring-only subcell of it, contacted all round. Along each of the ring's four sides, corners included, no stretch of tap may be longer than `RING_CONTACT_GAP_MAX` (brelay/tech.py) without a licon to li, and the same holds for mcon to met1. A ring drawn by an enclosing cell does not count. The check prints one line per finding, or the largest contact gap when the layout passes, and exits non-zero on a finding, a missing or unreadable file, a missing or ambiguous top cell, or a layout without a device.
 
-brelay/checks/dummies.py runs on every GDS that holds a diff_pair (the cells diff_pair and diff_pair_small). A cell counts as a diff_pair when its name is diff_pair or begins with diff_pair_, and every placement of it under the top cell is checked in its own frame. The check groups the pair's diffusion into rows by their vertical span and orders the gates of a row by x. The first and the last gate of every row must be tied to neither input, that is, to no net that carries the pair's own G1 or G2 label, tracing connectivity from diffusion and poly up to met4 over the whole flattened top cell. It works from the drawn shapes and labels only. It exits non-zero on a finding, a missing or unreadable file, a layout without a diff_pair, or a diff_pair whose G1 or G2 label sits on no conductor.
+brelay/checks/dummies.py runs on every GDS that holds a diff_pair (the cells diff_pair, diff_pair_small, diff_pair_nat and diff_pair_nat_small). A cell counts as a diff_pair when its name is diff_pair or begins with diff_pair_, and every placement of it under the top cell is checked in its own frame. The check groups the pair's diffusion into rows by their vertical span and orders the gates of a row by x. The first and the last gate of every row must be tied to neither input, that is, to no net that carries the pair's own G1 or G2 label, tracing connectivity from diffusion and poly up to met4 over the whole flattened top cell. It works from the drawn shapes and labels only. It exits non-zero on a finding, a missing or unreadable file, a layout without a diff_pair, or a diff_pair whose G1 or G2 label sits on no conductor.
 
 ## Faults
 
@@ -155,10 +155,20 @@ LVS cannot catch dummies_deleted, because netgen drops devices whose terminals a
 | cascode_mirror_n | nfet_01v8_lvt mirror 1:15:15, units of 4 fingers of W 1 um, L 0.5 um, cascodes alike | 966.96 | 185.46 | 9501 |
 | mim_array | cap_mim_m3_1, 2 by 2 units of 7 by 7 um | 243.36 | 28.05 | 8 |
 | mim_array_dummies | cap_mim_m3_1, 2 by 2 units of 5 by 5 um in a ring of 12 dummies | 605.16 | 31.34 | 65 |
+| cascode_mirror_bias | nfet_01v8_lvt mirror 1:16:1:2, every output plain, units of 4 fingers of W 1.08 um, L 0.38 um, input cascode of W 1.12 um, L 0.48 um | 541.73 | 65.91 | 4651 |
+| cascode_mirror_plain | nfet_01v8_lvt mirror 1:5, output plain, units of 8 fingers of W 5.175 um, L 0.58 um, input cascode of W 5.755 um, L 0.485 um | 795.46 | 82.10 | 2954 |
+| cascode_mirror_mixed | pfet_01v8_lvt mirror 1:2:4, OUT1 plain, units of 2 fingers of W 2 um, L 0.5 um, cascodes alike | 185.70 | 50.45 | 965 |
+| diff_pair_nat | nfet_03v3_nvt pair, 30 fingers of W 8.6 um, L 0.505 um a device, 4 dummies | 742.50 | 141.55 | 1277 |
+| diff_pair_nat_small | nfet_03v3_nvt pair, 2 fingers of W 2 um, L 0.5 um a device, 4 dummies | 92.59 | 12.74 | 285 |
+| mosfet_nulling | nfet_03v3_nvt, 5 fingers of W 3.45 um, L 0.575 um | 43.85 | 6.13 | 52 |
+| mosfet_nulling_replica | nfet_03v3_nvt, W 1.82 um, L 0.54 um | 16.09 | 1.23 | 4 |
+| mosfet_replica | pfet_01v8_lvt, W 9.63 um, L 0.395 um | 39.95 | 11.34 | 36 |
+| mosfet_vcp | pfet_01v8_lvt, 14 fingers of W 7.265 um, L 0.535 um | 142.80 | 47.04 | 329 |
+| mosfet_units | pfet_01v8_lvt, 3 fingers of W 6.635 um, L 0.36 um | 42.46 | 13.33 | 43 |
 
-The figures are signoff's `area_um2` and `wiring_fF` and the resistor count of pex's item text, from report.json of the `.ci/run` of 2026-12-19 on this commit's sources. Every cell is extracted with wire resistance (`parasitics = "rc"`). All twelve cells pass drc (the kit's KLayout deck and Magic's full rules), lvs and pex in that run, and every built netlist loads in ngspice with the combined models at tt (tests/test_models.py).
+The figures are signoff's `area_um2` and `wiring_fF` and the resistor count of pex's item text, from report.json of `signoff run signoff/miller_opamp.toml --only drc,lvs,pex` on the sources of the change that shares the finger row (2026-12-21, 14:42). The first twelve cells read there as in the `.ci/run` of 2026-12-19, and their GDS is unchanged (doc/primitives.md). Every cell is extracted with wire resistance (`parasitics = "rc"`). All twenty-two cells pass drc (the kit's KLayout deck and Magic's full rules), lvs and pex in that run, and every built netlist loads in ngspice with the combined models at tt (tests/test_models.py).
 
-The first three cells are at sizes the op-amp will use (a replica branch of the bias, second stage, pair cascode). mosfet_plvt_min and mosfet_nat_min are the smallest devices that their bins allow. diff_pair is the op-amp's first pair size (20 um a device), and diff_pair_small exercises the generator at a second size. cascode_mirror_p is the first-stage load, cascode_mirror_n the tail and sink bias, mim_array the Miller capacitor, and mim_array_dummies exercises the dummy ring. In the extracted netlist of diff_pair, D1 and D2 each carry 6.97 fF of wiring capacitance and G1 and G2 each 8.16 fF, the sum of every extracted capacitor on the net in that run. The centroids of the M1 and M2 gates, taken from the drawn shapes, coincide exactly in both cells (tests/test_diff_pair.py).
+The first three cells are at sizes the op-amp will use (a replica branch of the bias, second stage, pair cascode). mosfet_plvt_min and mosfet_nat_min are the smallest devices that their bins allow. diff_pair is the op-amp's first pair size (20 um a device), and diff_pair_small exercises the generator at a second size. cascode_mirror_p is the first-stage load, cascode_mirror_n the tail and sink bias, mim_array the Miller capacitor, and mim_array_dummies exercises the dummy ring. The last ten are the parts of variants B and D that no earlier cell drew (doc/primitives.md). In the extracted netlist of diff_pair, D1 and D2 each carry 6.97 fF of wiring capacitance and G1 and G2 each 8.16 fF, the sum of every extracted capacitor on the net in that run. The centroids of the M1 and M2 gates, taken from the drawn shapes, coincide exactly in both cells (tests/test_diff_pair.py).
 
 ## Repository
 

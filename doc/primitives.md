@@ -1,6 +1,23 @@
-# Cascode mirror and MiM array
+# Primitives
 
-These two primitives complete the first release of the library. The cascode mirror is the op-amp's first-stage load and its tail and sink bias, and the MiM array is its Miller capacitor. The differential pair, mosfet and guard ring are described in the README.
+This note covers the finger row that the transistor primitives share, the cascode mirror, the native pair, the parts of variants B and D that are drawn as cells of their own, and the MiM array. The mosfet, the lvt pair and the guard ring are described in the README.
+
+## Finger row
+
+brelay/primitives/row.py holds one row of gates on a shared diffusion. It knows the device of each gate and draws the gate poly with its contact head, the licon, mcon and li of each source and drain column, the poly bar and NPC over a run of contacted gates, and the implant and model markers over a run of rows. mosfet, diff_pair and cascode_mirror draw every row through it, and their netlists take ad, as, pd and ps from the same rows, so the junctions written are the ones drawn.
+
+Each column's diffusion runs between its two gates, or from a gate to the end of the diffusion. A column between two gates is split evenly between them, and every finger of a device takes its device's mean over all of its rows, so parallel fingers still merge. The perimeter includes the gate edge, as the kit's models (permod = 1) and Magic's extraction count it. An end column and a shared column are both 0.29 um wide for every model, so in area an end column counts as two halves.
+
+| Row | Drain of a device of F fingers | Source |
+|---|---|---|
+| mosfet and each cascode of cascode_mirror, own diffusion, source column first, F even | F halves | 2 end columns and F - 2 halves |
+| the same, F odd | 1 end column and F - 1 halves | 1 end column and F - 1 halves |
+| diff_pair, ABBA over BAAB, drain columns at both ends of each row | 2 end columns and F - 2 halves | F halves |
+| cascode_mirror main row, finger pairs between two dummies | F halves | F halves |
+
+`row.diffusion` gives the same figures elementwise on arrays for the hand model of the sizing, which takes each device's row from the netlist writer's own list. tests/test_row.py holds it equal to the rows for every model and finger count, and reads every drawn source and drain piece back from the GDS, traces it to its net and holds the sums of area and perimeter per net equal to the netlist's. That test covers mosfet of each model at even and odd finger counts, diff_pair of both drawn models with one to four fingers a device in a row, and cascode_mirror with cascoded, plain and mixed outputs. A pair netlist with its old columns fails it.
+
+Until this row was shared, diff_pair and cascode_mirror wrote a mosfet's geometry of as many fingers as a device had. That gave each pair device one drain column too few and one source column too many, and each main device of the mirror one source column too many. Only the netlists were wrong. `make xor BASE=0af4578` builds every cell at the commit whose GDS the last CI run's signoff passed and compares it with the cell built now, layer by layer, with KLayout's strmxor. Run on 2026-12-21 on this change, none of the twelve cells of that commit shows a difference on any layer, the two pairs included. The netlists of diff_pair, diff_pair_small, cascode_mirror_n, cascode_mirror_p and the four op-amp variants changed in their ad, as, pd and ps alone. tests/test_netlists.py holds the digest of every cell's and variant's netlist against tests/cases/netlists.sha256, which tests/cases/netlists.sh writes.
 
 ## Cascode mirror
 
@@ -9,7 +26,7 @@ brelay/primitives/cascode_mirror.py draws a low-voltage cascode mirror of nfet_0
 | Port | Layer | Description |
 |---|---|---|
 | IN | met1 | reference current in, drain of the input cascode and gate of every main device |
-| OUT1 to OUTn | met1 | drain of each output cascode |
+| OUT1 to OUTn | met1 | drain of each output cascode, or of the main device of a plain output |
 | VC | met1 | gate of every cascode |
 | RAIL | met1 | main sources, body and guard ring |
 
@@ -20,16 +37,22 @@ brelay/primitives/cascode_mirror.py draws a low-voltage cascode mirror of nfet_0
 | ratio | one whole number from 1 to 32 per output, in units of the input device |
 | cascode_w, cascode_l | cascode finger, same limits as w and l |
 | fingers | fingers of one unit, even, 2 to 16 |
-| plain | outputs, counted from 1, whose main device drives the output with no cascode; netlist only, the generator raises an error for them until they are drawn |
+| plain | outputs, counted from 1, whose main device drives the output with no cascode |
 
 The main devices share one diffusion row. Two neighbouring fingers share a drain column, so the row is built from finger pairs, and the pairs are placed as a palindrome with every device spread evenly over it. Every device's centroid then lies at the row's centre. A palindrome allows at most one device with an odd number of pairs, so a ratio of 1:15:15 needs 4 fingers a unit, and the generator raises an error for 2. A dummy finger at each end of the row shares the end source column, and its gate is contacted below the row onto the rail strap. The cascodes sit in a second row, one diffusion a device, in the order IN, OUT1, OUT2. Each device's inner node has a met2 bus above the main row and a second one below the cascode row, joined by a met1 tie at the right-hand side, so no main drain column has to cross a cascode source column. The main gates are joined on poly and li, and a met1 tie on the left takes them up to the drain strap of the input cascode. The rail strap runs down into the ring's met1.
 
-The netlist lists every finger on its own line (MIN, MOUTk for the main devices and MCIN, MCOUTk for the cascodes, with the inner nodes DIN and DOUTk), then the two dummies with every terminal on RAIL. signoff's LVS merges the fingers and drops the dummies.
+A plain output has no cascode. Its main device's drain bus is the output, which ends at the right-hand side on a via and a labelled met1 pad. The cascode row then holds the cascoded devices alone, and only they have a source bus. The input is always cascoded, as the netlist writes it.
+
+The netlist lists every finger on its own line (MIN, MOUTk for the main devices and MCIN, MCOUTk for the cascodes, with the inner nodes DIN and DOUTk), then the two dummies with every terminal on RAIL. An output of k units is k times the input's fingers, each on its own line, so every finger draws its own mismatch sample (findings R22 and R36), and the drawn gates count the same. signoff's LVS merges the fingers and drops the dummies.
 
 | Cell | Use | Main devices | Cascodes |
 |---|---|---|---|
 | cascode_mirror_p | first-stage load, 1:1 | pfet_01v8_lvt, 16 fingers of 5.4/0.5 um a device (86.4/0.5 um) | 16 fingers of 5.4/0.5 um |
 | cascode_mirror_n | tail and sink bias, 1:15:15 | nfet_01v8_lvt, unit of 4 fingers of 1/0.5 um at 10 uA, outputs of 60/0.5 um | 4 fingers of 1/0.5 um a unit |
+
+| cascode_mirror_bias | B's bias, 1:16:1:2, every output plain | nfet_01v8_lvt, unit of 4 fingers of 1.08/0.38 um | input only, 4 fingers of 1.12/0.48 um |
+| cascode_mirror_plain | D's sink, 1:5, plain | nfet_01v8_lvt, unit of 8 fingers of 5.175/0.58 um | input only, 8 fingers of 5.755/0.485 um |
+| cascode_mirror_mixed | 1:2:4 with OUT1 plain, for the generator | pfet_01v8_lvt, unit of 2 fingers of 2/0.5 um | 2 fingers of 2/0.5 um a unit |
 
 The load is sized as the design review suggests for the offset and the mirror pole (finding R10), until the sizing study sets it. The n cell carries one reference diode for both bias outputs, and its 124 main fingers make it long (103.7 by 9.3 um). The areas, wiring capacitance and resistor counts of both cells are in the README's table of signed-off cells.
 
@@ -56,6 +79,31 @@ The p cell's rout is low for a cascode, because its 0.5 um devices have a low in
 The deck was tested against behavioural stand-ins whose figures are known by hand (tests/cases/mirror_model.spice, tests/test_characterise.py). The two rout methods agree to within 0.01 percent on both the extracted and the schematic netlists.
 
 An extracted mirror with a long rail mesh (9501 resistors in the n cell) converges slowly in a DC sweep, because every point falls back to gmin stepping. The deck therefore uses the KLU solver, which gives the same figures several times faster. At low VC it is still slow, and the p cell at VC of 0.6 V gave no result within the 600 s guard of brelay/sim/spice.py.
+
+## Native pair
+
+diff_pair draws nfet_03v3_nvt as well as nfet_01v8_lvt, in the same two rows and with the same wiring. The native pair takes the thick-oxide spacing of the kit (diffusion 0.3 um apart, tap 0.38 um from diffusion) and its own markers: LVID over each gate, LVTN and HVNTM over each row, and HVI over the whole cell with its p tap ring, which is what Magic's GDS rules look for in a native device. L runs from 0.5 to 0.905 um, the longest length on the 5 nm grid inside the model's bins.
+
+| Cell | Use | Device |
+|---|---|---|
+| diff_pair_nat | D's pair | nfet_03v3_nvt, 30 fingers of 8.6/0.505 um a device, 4 dummies |
+| diff_pair_nat_small | the generator at its least size | nfet_03v3_nvt, 2 fingers of 2/0.5 um a device, 4 dummies |
+
+Variant C needs a PMOS pair in its own n-well on the tail, ringed by an n tap on that net and with its dummy gates on the well (finding R17). It is not drawn yet. diff_pair raises an error for pfet_01v8_lvt, and C stays in the netlist only.
+
+## Parts of variants B and D
+
+Every primitive instance of variants A, B and D in sizing/result.toml is drawn by its primitive in tests/test_variants.py, with its netlist equal to the op-amp writer's subcircuit and its own guard ring found by the ring check. The parts that no earlier cell exercised are cells of their own, at the recorded sizing's sizes, and pass drc, lvs and pex in CI.
+
+| Cell | Part | Device |
+|---|---|---|
+| mosfet_nulling | B's MZ | nfet_03v3_nvt, 5 fingers of 3.45/0.575 um |
+| mosfet_nulling_replica | B's MZR | nfet_03v3_nvt, 1 finger of 1.82/0.54 um |
+| mosfet_replica | B's M6R, the replica of M6 | pfet_01v8_lvt, 1 finger of 9.63/0.395 um |
+| mosfet_vcp | B's diode that sets the load's cascode gate | pfet_01v8_lvt, 14 fingers of 7.265/0.535 um |
+| mosfet_units | B's unit sources from VBP (three units of the sink's feed) | pfet_01v8_lvt, 3 fingers of 6.635/0.36 um |
+
+The bias mirror of B and the sink of D are the cascode_mirror cells above, and D's pair is diff_pair_nat.
 
 ## MiM array
 

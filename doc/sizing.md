@@ -290,7 +290,7 @@ Away from the test's points, a development sweep of 400 random off-grid points a
 
 ### Junction geometry
 
-`brelay.mosfet.diffusion` gives one finger's drain and source area and perimeter from the mosfet primitive's own columns, and every netlist writer now writes them as ad, as, pd and ps (finding R46). tests/test_diffusion.py holds the function within 5 percent of the diffusion that the mosfet cell draws, for every model at an even and an odd finger count. The recorded bests of B and D were run again through signoff at the nine points with the geometry written, `signoff run signoff/miller_opamp.toml -D variant=b --only spec` and `-D variant=d` (2026-12-21 from 07:46 and 07:54), and without it from a copy of the sources before the change (from 08:14 and 08:07). Gain, supply current, offset and noise do not move. The figures without the geometry are in brackets:
+Every netlist writer writes each finger's drain and source area and perimeter as ad, as, pd and ps (finding R46), taken from the columns of the finger row that the primitive draws (doc/primitives.md), and the hand model takes the same figures from `brelay.primitives.row.diffusion`. The recorded bests of B and D were run again through signoff at the nine points with the geometry written, `signoff run signoff/miller_opamp.toml -D variant=b --only spec` and `-D variant=d` (2026-12-21 from 07:46 and 07:54), and without it from a copy of the sources before the change (from 08:14 and 08:07). Gain, supply current, offset and noise do not move. The figures without the geometry are in brackets:
 
 | Point | B UGF (MHz) | B PM (deg) | D gain (dB) | D UGF (MHz) | D PM (deg) |
 |---|---|---|---|---|---|
@@ -304,7 +304,7 @@ Away from the test's points, a development sweep of 400 random off-grid points a
 | ff 27 C | 206.0 (209.4) | 42.0 (45.5) | 38.01 | 151.1 (159.2) | 30.6 (33.8) |
 | ff 125 C | 141.9 (144.5) | 43.7 (46.4) | 37.72 | 106.6 (111.3) | 43.3 (46.8) |
 
-B's gains are in its table above. D's worst figures with the geometry are 34.54 dB at ss, -40 C, 106.6 MHz at ff, 125 C, 24.6 degrees at tt, 27 C, 0.448 mA and an offset of 5.04 mV at ss, -40 C, which is over the row. The pair draws its rows ending in drains, so the netlist gives each pair device one drain column less and one source column more than drawn, until the layout shares one finger row. C's recorded best forward-biases its pair's source-well junction by 0.16 to 0.57 V, which ngspice now counts as junction current and the tables leave out, so C's figures are not rerun here.
+B's gains are in its table above. D's worst figures with the geometry are 34.54 dB at ss, -40 C, 106.6 MHz at ff, 125 C, 24.6 degrees at tt, 27 C, 0.448 mA and an offset of 5.04 mV at ss, -40 C, which is over the row. The table above was run while the pair's netlist gave each device one drain column less and one source column more than drawn. With the columns as drawn, B run again through signoff, `signoff run signoff/miller_opamp.toml --only spec` (2026-12-21, 14:37), reads every UGF 0.1 to 0.2 MHz and every margin 0.1 degree lower, with its worst points at 141.8 MHz (ff, 125 C) and 41.9 degrees (ff, 27 C). Its gain, supply current, offset, noise and PSRR equal B's table at that table's precision. C's recorded best forward-biases its pair's source-well junction by 0.16 to 0.57 V, which ngspice now counts as junction current and the tables leave out, so C's figures are not rerun here.
 
 ### Hand model
 
