@@ -3,10 +3,10 @@ from dataclasses import dataclass
 from .. import tech
 from ..draw import Drawing, grow, snap
 from ..netlist import Subckt
-from ..tech import BUS, VIA, VIA_PAD
+from ..tech import BUS, VIA_PAD
 from .guard_ring import draw_ring
 from .mosfet import RING_MARGIN
-from .row import Row, cut, gate_bar, junctions, markers, met1_column
+from .row import Row, cut, gate_bar, junctions, markers, met1_column, via
 
 MODELS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 OUTPUTS_MAX = 4
@@ -151,12 +151,7 @@ def rows(params):
     return main, cascodes
 
 
-# ROW GEOMETRY
-def via(drawing, x, y):
-    cut(drawing, tech.VIA1, x, y, VIA)
-    drawing.box(tech.MET1, x - VIA_PAD[0] / 2, y - VIA_PAD[1] / 2, x + VIA_PAD[0] / 2, y + VIA_PAD[1] / 2)
-
-
+# WIRING
 def pad(drawing, x, y):
     """mcon from li to a met1 pad of the least met1 area."""
     cut(drawing, tech.MCON, x, y)

@@ -3,10 +3,10 @@ from dataclasses import dataclass
 from .. import tech
 from ..draw import Drawing, Flipped, grow, snap
 from ..netlist import Subckt
-from ..tech import BUS, VIA, VIA_PAD
+from ..tech import BUS, VIA_PAD
 from .guard_ring import draw_ring
 from .mosfet import RING_MARGIN
-from .row import Row, cut, junctions, markers, met1_column
+from .row import Row, cut, junctions, markers, met1_column, via
 
 PORTS = ("D1", "D2", "G1", "G2", "S", "B")
 MODEL = "nfet_01v8_lvt"
@@ -120,8 +120,7 @@ class Half:
         self.target.box(layer, x0, y0, x1, y1)
 
     def via(self, x, y):
-        cut(self.target, tech.VIA1, x, y, VIA)
-        self.box(tech.MET1, x - VIA_PAD[0] / 2, y - VIA_PAD[1] / 2, x + VIA_PAD[0] / 2, y + VIA_PAD[1] / 2)
+        via(self.target, x, y)
 
     def draw_row(self):
         rules = self.model.rules

@@ -119,6 +119,13 @@ def cut(drawing, layer, x, y, size=None):
     drawing.box(layer, x - half, y - half, x + half, y + half)
 
 
+def via(drawing, x, y):
+    """via1 with its met1 landing."""
+    cut(drawing, tech.VIA1, x, y, tech.VIA)
+    drawing.box(tech.MET1, x - tech.VIA_PAD[0] / 2, y - tech.VIA_PAD[1] / 2,
+                x + tech.VIA_PAD[0] / 2, y + tech.VIA_PAD[1] / 2)
+
+
 def met1_column(drawing, x, y0, y1):
     reach = tech.LV.licon / 2 + tech.LV.met1_mcon_enclosure
     drawing.box(tech.MET1, x - reach, y0, x + reach, y1)
