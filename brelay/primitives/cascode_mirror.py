@@ -108,13 +108,12 @@ def arrangement(counts):
 def netlist(name, params):
     model = check(params)
     subckt = Subckt(name, ports(params))
-    plain = {names(params)[output] for output in params.plain}
     main, cascodes = rows(params)
     fingers = {drain: count * params.fingers for drain, count in zip(names(params), units(params))}
     geometry = junctions([main], {**fingers, **{dummy: 1 for dummy in DUMMIES}})
     cascode_geometry = junctions(cascodes.values(), {drain: fingers[drain] for drain in cascodes})
     for drain in names(params):
-        inner = drain if drain in plain else f"D{drain}"
+        inner = f"D{drain}" if drain in cascodes else drain
         for finger in range(fingers[drain]):
             subckt.device(f"M{drain}_{finger + 1}", (inner, "IN", "RAIL", "RAIL"), model.spice,
                           w=params.w, l=params.l, **geometry[drain])

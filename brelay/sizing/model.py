@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -496,8 +496,8 @@ class Bias:
         x = np.stack([flat(self.v[net]) for net in names], axis=-1)
         vcm = flat(self.vcm)
         zeros = np.zeros(shape)
-        devices = [Device(device.name, device.model, device.nets, flat(_column(device.w, zeros)),
-                          flat(_column(device.l, zeros)), flat(_column(device.m, zeros)), device.row_kind)
+        devices = [replace(device, w=flat(_column(device.w, zeros)), l=flat(_column(device.l, zeros)),
+                           m=flat(_column(device.m, zeros)))
                    for device in self.devices.values()]
 
         def assemble(rows, here):
@@ -509,8 +509,7 @@ class Bias:
             if "IBIAS" in index:
                 residual[:, index["IBIAS"]] -= UNIT
             for device in devices:
-                part = Device(device.name, device.model, device.nets, device.w[rows], device.l[rows], device.m[rows],
-                              device.row_kind)
+                part = replace(device, w=device.w[rows], l=device.l[rows], m=device.m[rows])
                 current, slopes = self._branch(part, [voltage(net) for net in device.nets])
                 d, g, s, b = ["OUT" if net == "INN" else net for net in device.nets]
                 for node, sign in ((d, 1), (s, -1)):
