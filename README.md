@@ -91,7 +91,7 @@ Each bench is a plain ngspice deck with a unity-gain follower, INP held at `{vcm
 | Deck | Setup | Prints |
 |---|---|---|
 | benches/loop.sp | Tian probe in the feedback wire, one AC run with voltage and one with current injection, 1 Hz to 10 GHz | dc_gain_db, ugf_mhz (first unity crossing), phase_margin_deg (least margin over every unity crossing, phase by cph) |
-| benches/supply.sp | operating point | idd_ma, IBIAS included |
+| benches/supply.sp | operating point, nominal devices | idd_ma, IBIAS included |
 | benches/offset.sp | operating point, one mismatch sample a run | offset_mv |
 | benches/psrr.sp | AC of 1 V on VDD at 1 MHz | psrr_db |
 | benches/noise.sp | noise at the output referred to INP, 1 MHz | noise_nv_rthz |

@@ -214,7 +214,7 @@ These are signoff's own runs of every bench on the schematic with no parasitic s
 | ff 27 C | 59.05 | 206.0 | 42.0 | 1.279 |  | 9.47 | 49.3 | 71.6 | 9.8 | 1.54 | 6.36 |
 | ff 125 C | 44.38 | 141.9 | 43.7 | 1.456 | 2.29 | 11.89 | 45.2 | 54.8 | 11.9 | 6.87 | 6.37 |
 
-It fails the gain row at 4 points (worst 44.38 dB at ff, 125 C), the UGF row at 6 points (worst 141.9 MHz at ff, 125 C) and the phase margin row at 8 points (worst 42.0 degrees at ff, 27 C). The supply row (1.456 mA at ff, 125 C), the offset row (2.89 mV at ss, -40 C), the noise row (12.84 nV/rtHz at ss, 125 C) and the PSRR row (43.4 dB at ss, -40 C) hold. The junctions take 2 to 4 MHz and 2.7 to 4.3 degrees at every point and leave gain, supply, offset and noise as they were (the run without them, 2026-12-21 from 08:14, read 144.5 MHz and 45.5 degrees at the same worst points). The study judged B without junctions and with the parasitic set, 141.5 MHz and 43.6 degrees. The offset row's 2.89 mV from 40 samples stands against the study's estimate of 2.90 mV.
+It fails the gain row at 4 points (worst 44.38 dB at ff, 125 C), the UGF row at 6 points (worst 141.9 MHz at ff, 125 C) and the phase margin row at 8 points (worst 42.0 degrees at ff, 27 C). The supply row (1.456 mA at ff, 125 C), the offset row (2.89 mV at ss, -40 C), the noise row (12.84 nV/rtHz at ss, 125 C) and the PSRR row (43.4 dB at ss, -40 C) hold. The supply row is held with nominal devices. With mismatch, samples at ff, 125 C draw more than 1.5 mA. The junctions take 2 to 4 MHz and 2.7 to 4.3 degrees at every point and leave gain, supply, offset and noise as they were (the run without them, 2026-12-21 from 08:14, read 144.5 MHz and 45.5 degrees at the same worst points). The study judged B without junctions and with the parasitic set, 141.5 MHz and 43.6 degrees. The offset row's 2.89 mV from 40 samples stands against the study's estimate of 2.90 mV.
 
 The loop of B at VCM minus and plus 50 mV, from `python -m brelay.sim.bench benches/loop.sp --variant b --corner C --temp T --vcm-shift -0.05` (and 0.05), 2026-12-21:
 
